@@ -1,0 +1,482 @@
+library ("salix_pincap_tt_025C_1v80") {
+    define (salix_miller_rise_capacitance, pin, float) ;
+    define (salix_miller_fall_capacitance, pin, float) ;
+    technology ("cmos") ;
+    delay_model : "table_lookup" ;
+    time_unit : "1ns" ;
+    voltage_unit : "1V" ;
+    current_unit : "1mA" ;
+    pulling_resistance_unit : "1kohm" ;
+    leakage_power_unit : "1nW" ;
+    input_threshold_pct_rise : 50.000000000 ;
+    input_threshold_pct_fall : 50.000000000 ;
+    output_threshold_pct_rise : 50.000000000 ;
+    output_threshold_pct_fall : 50.000000000 ;
+    slew_lower_threshold_pct_rise : 20.000000000 ;
+    slew_lower_threshold_pct_fall : 20.000000000 ;
+    slew_upper_threshold_pct_rise : 80.00000000 ;
+    slew_upper_threshold_pct_fall : 80.00000000 ;
+    slew_derate_from_library : 1.0000000000 ;
+    nom_process : 1.0000000000 ;
+    nom_temperature : 25.000000000 ;
+    nom_voltage : 1.8000000000 ;
+    capacitive_load_unit (1.0000000000, "pf") ;
+    voltage_map ("VSS", 0.0000000000) ;
+    voltage_map ("KAPWR", 1.8000000000) ;
+    voltage_map ("LOWLVPWR", 1.8000000000) ;
+    voltage_map ("VGND", 0.0000000000) ;
+    voltage_map ("VNB", 0.0000000000) ;
+    voltage_map ("VPB", 1.8000000000) ;
+    voltage_map ("VPWR", 1.8000000000) ;
+    voltage_map ("VPWRIN", 1.8000000000) ;
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000 ;
+        process : 1.0000000000 ;
+        temperature : 25.000000000 ;
+        tree_type : "balanced_tree" ;
+    }
+    default_operating_conditions : "tt_025C_1v80" ;
+    lu_table_template (salix_mux2i_1_1) {
+        variable_1 : input_net_transition ;
+        variable_2 : total_output_net_capacitance ;
+        index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+        index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+    }
+    lu_table_template (salix_ebufn_4_1) {
+        variable_1 : input_net_transition ;
+        variable_2 : total_output_net_capacitance ;
+        index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+        index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+    }
+    lu_table_template (salix_ebufn_4_2) {
+        variable_1 : input_net_transition ;
+        index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+    }
+    cell ("sky130_fd_sc_hd__mux2i_1") {
+        area : 10.009600000 ;
+        cell_footprint : "sky130_fd_sc_hd__mux2i" ;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A0") {
+            direction : input ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            capacitance : 0.001752778 ;
+            rise_capacitance : 0.001845722 ;
+            fall_capacitance : 0.001659833 ;
+            rise_capacitance_range (0.00129462, 0.001845722) ;
+            fall_capacitance_range (0.001349917, 0.001659833) ;
+            salix_miller_rise_capacitance : 0.0001402685 ;
+            salix_miller_fall_capacitance : 2.911111e-05 ;
+        }
+        pin ("A1") {
+            direction : input ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            capacitance : 0.001752685 ;
+            rise_capacitance : 0.001845417 ;
+            fall_capacitance : 0.001659954 ;
+            rise_capacitance_range (0.00129462, 0.001845417) ;
+            fall_capacitance_range (0.001349944, 0.001659954) ;
+            salix_miller_rise_capacitance : 0.0001402037 ;
+            salix_miller_fall_capacitance : 2.911111e-05 ;
+        }
+        pin ("S") {
+            direction : input ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            capacitance : 0.003944431 ;
+            rise_capacitance : 0.004217731 ;
+            fall_capacitance : 0.00367113 ;
+            rise_capacitance_range (0.004062454, 0.004217731) ;
+            fall_capacitance_range (0.003665231, 0.003698824) ;
+            salix_miller_rise_capacitance : 2.399074e-05 ;
+            salix_miller_fall_capacitance : -3.407407e-06 ;
+        }
+        pin ("Y") {
+            direction : output ;
+            function : "(!A0&!S) | (!A1&S)" ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            max_capacitance : 0.07 ;
+            timing () {
+                related_pin : "A0" ;
+                timing_sense : negative_unate ;
+                timing_type : combinational ;
+                cell_rise (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.05988767, 0.06987467, 0.09238967, 0.1421997, 0.2536987, 0.5114587, 1.116717", \
+                        "0.06346967, 0.07350667, 0.09627567, 0.1466587, 0.2588317, 0.5171197, 1.122677", \
+                        "0.075998, 0.08582, 0.108364, 0.158849, 0.271665, 0.530749, 1.13689", \
+                        "0.1089573, 0.1189433, 0.1407873, 0.1905433, 0.3031173, 0.5627793, 1.169733", \
+                        "0.1661503, 0.1811723, 0.2114903, 0.2671033, 0.3782203, 0.6371503, 1.244503", \
+                        "0.2522747, 0.2744717, 0.3193947, 0.4014267, 0.5402867, 0.7987967, 1.404707", \
+                        "0.39019, 0.42138, 0.48559, 0.60505, 0.80858, 1.14067, 1.74751") ;
+                }
+                rise_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.0513551, 0.0639813, 0.093313, 0.160099, 0.312046, 0.665397, 1.496274", \
+                        "0.051349, 0.06398, 0.09332, 0.160107, 0.312048, 0.665395, 1.496266", \
+                        "0.051174, 0.063912, 0.09332, 0.160109, 0.312054, 0.665398, 1.496269", \
+                        "0.060425, 0.070671, 0.096315, 0.160022, 0.312059, 0.665406, 1.496271", \
+                        "0.088004, 0.101099, 0.127224, 0.178281, 0.314617, 0.665405, 1.496273", \
+                        "0.131759, 0.150153, 0.185766, 0.249277, 0.364625, 0.67374, 1.49627", \
+                        "0.19782, 0.22477, 0.27725, 0.36847, 0.51763, 0.78408, 1.51189") ;
+                }
+                cell_fall (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.02470247, 0.02849597, 0.03682657, 0.05484667, 0.09464867, 0.1861307, 0.4004787", \
+                        "0.02973867, 0.03354667, 0.04194067, 0.06007267, 0.09999367, 0.1915557, 0.4059487", \
+                        "0.04134, 0.045593, 0.054061, 0.072173, 0.112233, 0.203924, 0.418394", \
+                        "0.05636033, 0.06288933, 0.07579133, 0.09917733, 0.1404073, 0.2321593, 0.4467083", \
+                        "0.07089133, 0.08077533, 0.1005783, 0.1364393, 0.1966373, 0.2963573, 0.5106603", \
+                        "0.07509967, 0.08989067, 0.1196597, 0.1737617, 0.2645197, 0.4110867, 0.6469567", \
+                        "0.04796, 0.06978, 0.11392, 0.19453, 0.33031, 0.54912, 0.89194") ;
+                }
+                fall_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.0179771, 0.0223276, 0.0323972, 0.0553183, 0.107575, 0.229267, 0.515531", \
+                        "0.0177061, 0.0221785, 0.032346, 0.055308, 0.107574, 0.229268, 0.515532", \
+                        "0.022066, 0.025455, 0.034075, 0.055466, 0.10756, 0.229269, 0.515533", \
+                        "0.033578, 0.038667, 0.048621, 0.067353, 0.111446, 0.229276, 0.51554", \
+                        "0.054684, 0.062277, 0.076666, 0.102231, 0.146555, 0.243405, 0.51553", \
+                        "0.089575, 0.101106, 0.122948, 0.160182, 0.220827, 0.323384, 0.54838", \
+                        "0.14776, 0.16539, 0.19857, 0.25446, 0.34285, 0.48323, 0.71832") ;
+                }
+            }
+            timing () {
+                related_pin : "A1" ;
+                timing_sense : negative_unate ;
+                timing_type : combinational ;
+                cell_rise (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.05978367, 0.06978467, 0.09231767, 0.1421437, 0.2536507, 0.5114227, 1.116687", \
+                        "0.06341267, 0.07346167, 0.09624867, 0.1466477, 0.2588327, 0.5171187, 1.122677", \
+                        "0.075954, 0.08579, 0.108354, 0.158858, 0.271686, 0.530778, 1.13691", \
+                        "0.1089453, 0.1189333, 0.1407693, 0.1905513, 0.3031453, 0.5628183, 1.169773", \
+                        "0.1661463, 0.1811713, 0.2114923, 0.2671033, 0.3782383, 0.6371873, 1.244543", \
+                        "0.2522767, 0.2744757, 0.3194017, 0.4014367, 0.5402967, 0.7988167, 1.404747", \
+                        "0.39019, 0.42139, 0.4856, 0.60506, 0.80859, 1.14068, 1.74754") ;
+                }
+                rise_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.0514762, 0.064103, 0.09344, 0.160225, 0.312167, 0.665513, 1.496387", \
+                        "0.051457, 0.064095, 0.09344, 0.160226, 0.312168, 0.665513, 1.496392", \
+                        "0.051209, 0.063978, 0.093425, 0.160228, 0.312171, 0.665515, 1.496393", \
+                        "0.060437, 0.070696, 0.096366, 0.160103, 0.312175, 0.665523, 1.496392", \
+                        "0.088035, 0.101124, 0.127246, 0.178327, 0.314703, 0.665523, 1.496391", \
+                        "0.131793, 0.150183, 0.185793, 0.249301, 0.36467, 0.67382, 1.49639", \
+                        "0.19785, 0.2248, 0.27727, 0.3685, 0.51765, 0.78414, 1.51198") ;
+                }
+                cell_fall (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.02485707, 0.02864997, 0.03697677, 0.05498367, 0.09476767, 0.1862347, 0.4005747", \
+                        "0.02982667, 0.03364167, 0.04203867, 0.06016267, 0.1000657, 0.1916137, 0.4060027", \
+                        "0.041362, 0.045621, 0.054104, 0.072231, 0.112276, 0.203951, 0.418412", \
+                        "0.05636833, 0.06289633, 0.07580033, 0.09919533, 0.1404443, 0.2321773, 0.4467113", \
+                        "0.07089233, 0.08077333, 0.1005763, 0.1364383, 0.1966453, 0.2963853, 0.5106633", \
+                        "0.07509567, 0.08988567, 0.1196527, 0.1737537, 0.2645147, 0.4110867, 0.6469767", \
+                        "0.04796, 0.06977, 0.11391, 0.19452, 0.33029, 0.54911, 0.89194") ;
+                }
+                fall_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.0180031, 0.0223344, 0.0323686, 0.0552425, 0.107463, 0.229142, 0.515403", \
+                        "0.0177642, 0.0222158, 0.0323378, 0.055242, 0.107463, 0.229142, 0.515403", \
+                        "0.022084, 0.02548, 0.034089, 0.055441, 0.107464, 0.229143, 0.515402", \
+                        "0.033574, 0.038664, 0.048619, 0.067354, 0.111399, 0.229165, 0.515409", \
+                        "0.054674, 0.062265, 0.076655, 0.102224, 0.146545, 0.243346, 0.515403", \
+                        "0.089559, 0.10109, 0.122933, 0.160171, 0.220819, 0.323367, 0.5483", \
+                        "0.14774, 0.16538, 0.19856, 0.25445, 0.34284, 0.48323, 0.7183") ;
+                }
+            }
+            timing () {
+                related_pin : "S" ;
+                timing_sense : negative_unate ;
+                timing_type : combinational ;
+                cell_rise (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.06903667, 0.07854567, 0.1002977, 0.1492337, 0.2599627, 0.5171357, 1.121947", \
+                        "0.07495567, 0.08454767, 0.1064807, 0.1556917, 0.2666967, 0.5240697, 1.128977", \
+                        "0.08919, 0.098736, 0.120657, 0.170013, 0.281343, 0.53905, 1.14419", \
+                        "0.1200573, 0.1297003, 0.1515543, 0.2008303, 0.3122763, 0.5703633, 1.175913", \
+                        "0.1747313, 0.1876403, 0.2148713, 0.2692323, 0.3809643, 0.6392743, 1.245273", \
+                        "0.2605987, 0.2796987, 0.3183597, 0.3905267, 0.5224767, 0.7845567, 1.391137", \
+                        "0.39721, 0.4254, 0.48273, 0.58788, 0.76775, 1.08206, 1.69803") ;
+                }
+                rise_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.051474, 0.064023, 0.093223, 0.159862, 0.311701, 0.664986, 1.495846", \
+                        "0.051483, 0.064029, 0.093233, 0.159871, 0.311709, 0.664987, 1.495843", \
+                        "0.051563, 0.064099, 0.093295, 0.159936, 0.311777, 0.665049, 1.495875", \
+                        "0.056225, 0.06776, 0.095152, 0.160107, 0.311931, 0.665201, 1.496", \
+                        "0.076292, 0.087918, 0.113705, 0.171471, 0.314281, 0.665314, 1.496131", \
+                        "0.117196, 0.13081, 0.159707, 0.219085, 0.346396, 0.67243, 1.4962", \
+                        "0.18685, 0.20532, 0.24327, 0.31535, 0.45274, 0.74508, 1.51001") ;
+                }
+                cell_fall (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.02722017, 0.03087917, 0.03900757, 0.05681167, 0.09643967, 0.1877977, 0.4020437", \
+                        "0.03188967, 0.03557067, 0.04373767, 0.06158467, 0.1012457, 0.1926267, 0.4068927", \
+                        "0.041645, 0.045656, 0.054143, 0.072084, 0.111861, 0.203325, 0.417651", \
+                        "0.05671933, 0.06215933, 0.07322133, 0.09444633, 0.1357633, 0.2275123, 0.4420013", \
+                        "0.07370933, 0.08209333, 0.09885733, 0.1294743, 0.1826653, 0.2812413, 0.4964393", \
+                        "0.08239767, 0.09543967, 0.1215367, 0.1687027, 0.2474697, 0.3771967, 0.6099367", \
+                        "0.06205, 0.08217, 0.12258, 0.19547, 0.31626, 0.50839, 0.81365") ;
+                }
+                fall_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.018024, 0.022349, 0.0323684, 0.0552234, 0.107424, 0.229076, 0.515304", \
+                        "0.0179558, 0.0223037, 0.0323576, 0.05523, 0.107435, 0.22909, 0.515318", \
+                        "0.020546, 0.024354, 0.033618, 0.055578, 0.107458, 0.229126, 0.515365", \
+                        "0.02972, 0.033986, 0.043187, 0.062901, 0.110267, 0.229165, 0.515394", \
+                        "0.048483, 0.054052, 0.065531, 0.087817, 0.132502, 0.238376, 0.515518", \
+                        "0.081094, 0.089229, 0.105437, 0.134988, 0.187527, 0.290334, 0.536496", \
+                        "0.13689, 0.14909, 0.17318, 0.21586, 0.28697, 0.40924, 0.64746") ;
+                }
+            }
+            timing () {
+                related_pin : "S" ;
+                timing_sense : positive_unate ;
+                timing_type : combinational ;
+                cell_rise (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.08460167, 0.09416067, 0.1159687, 0.1649107, 0.2755947, 0.5327017, 1.137457", \
+                        "0.08996767, 0.09956467, 0.1214657, 0.1705567, 0.2813767, 0.5385897, 1.143407", \
+                        "0.099948, 0.109569, 0.131567, 0.18088, 0.291993, 0.549468, 1.1545", \
+                        "0.1129343, 0.1226293, 0.1446863, 0.1941073, 0.3054463, 0.5631733, 1.168393", \
+                        "0.1263433, 0.1359703, 0.1579893, 0.2075333, 0.3191393, 0.5770763, 1.182493", \
+                        "0.1317217, 0.1413787, 0.1634127, 0.2128737, 0.3244767, 0.5827567, 1.188367", \
+                        "0.11096, 0.12098, 0.1433, 0.19277, 0.30432, 0.56258, 1.16852") ;
+                }
+                rise_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.051254, 0.063841, 0.093115, 0.159825, 0.311703, 0.665022, 1.495918", \
+                        "0.051404, 0.064003, 0.093303, 0.160031, 0.311897, 0.665163, 1.495994", \
+                        "0.051497, 0.064093, 0.093412, 0.16018, 0.312098, 0.665396, 1.496208", \
+                        "0.051846, 0.064378, 0.093638, 0.160314, 0.312166, 0.665493, 1.496346", \
+                        "0.052072, 0.064583, 0.093835, 0.160576, 0.312386, 0.665521, 1.49638", \
+                        "0.053025, 0.065313, 0.094181, 0.160635, 0.312546, 0.665795, 1.49645", \
+                        "0.05733, 0.06894, 0.09651, 0.16157, 0.3128, 0.66597, 1.4967") ;
+                }
+                cell_fall (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.06262767, 0.06648167, 0.07489167, 0.09295567, 0.1327157, 0.2241297, 0.4384107", \
+                        "0.06877967, 0.07263567, 0.08105267, 0.09912467, 0.1388957, 0.2303277, 0.4446447", \
+                        "0.084606, 0.088478, 0.096927, 0.115034, 0.154834, 0.246287, 0.460619", \
+                        "0.1176353, 0.1216023, 0.1302143, 0.1484983, 0.1884013, 0.2799083, 0.4942693", \
+                        "0.1714733, 0.1756213, 0.1845423, 0.2032883, 0.2436223, 0.3353903, 0.5497943", \
+                        "0.2541037, 0.2587587, 0.2684377, 0.2879937, 0.3288867, 0.4208767, 0.6356767", \
+                        "0.38635, 0.39214, 0.40361, 0.4253, 0.46778, 0.56028, 0.77506") ;
+                }
+                fall_transition (salix_mux2i_1_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
+                    values ("0.019165, 0.023415, 0.033263, 0.055803, 0.107686, 0.229224, 0.515451", \
+                        "0.019184, 0.023432, 0.033275, 0.055819, 0.107712, 0.229265, 0.515511", \
+                        "0.019255, 0.023496, 0.033325, 0.055847, 0.107726, 0.229274, 0.515527", \
+                        "0.020035, 0.024247, 0.033923, 0.056196, 0.107805, 0.229297, 0.515533", \
+                        "0.021832, 0.025985, 0.035347, 0.057325, 0.108601, 0.229584, 0.515545", \
+                        "0.026048, 0.029929, 0.038817, 0.059692, 0.109708, 0.230121, 0.51598", \
+                        "0.03352, 0.03751, 0.04624, 0.0658, 0.11303, 0.23101, 0.51629") ;
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        area : 16.265600000 ;
+        cell_footprint : "sky130_fd_sc_hd__ebufn" ;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground" ;
+            voltage_name : "VGND" ;
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell" ;
+            voltage_name : "VNB" ;
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell" ;
+            voltage_name : "VPB" ;
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power" ;
+            voltage_name : "VPWR" ;
+        }
+        pin ("A") {
+            direction : input ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            capacitance : 0.001874125 ;
+            rise_capacitance : 0.001957241 ;
+            fall_capacitance : 0.001791009 ;
+            rise_capacitance_range (0.001957241, 0.00198937) ;
+            fall_capacitance_range (0.001791009, 0.001813407) ;
+            salix_miller_rise_capacitance : 4.777778e-06 ;
+            salix_miller_fall_capacitance : 4.740741e-06 ;
+        }
+        pin ("TE_B") {
+            direction : input ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            capacitance : 0.005769056 ;
+            rise_capacitance : 0.005937861 ;
+            fall_capacitance : 0.00560025 ;
+            rise_capacitance_range (0.005767639, 0.005937861) ;
+            fall_capacitance_range (0.005503759, 0.00560025) ;
+            salix_miller_rise_capacitance : -2.040741e-05 ;
+            salix_miller_fall_capacitance : 9.259259e-09 ;
+        }
+        pin ("Z") {
+            direction : output ;
+            function : "(A)" ;
+            three_state : "(TE_B)" ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            capacitance : 0.005564866 ;
+            rise_capacitance : 0.005326037 ;
+            fall_capacitance : 0.005803694 ;
+            rise_capacitance_range (0.004751352, 0.005326037) ;
+            fall_capacitance_range (0.004984648, 0.005803694) ;
+            max_capacitance : 0.22 ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : positive_unate ;
+                timing_type : combinational ;
+                cell_rise (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.06220167, 0.06684567, 0.07827067, 0.1078587, 0.1841877, 0.3863267, 0.9354617", \
+                        "0.06773067, 0.07237367, 0.08378567, 0.1133177, 0.1896497, 0.3918527, 0.9410067", \
+                        "0.080889, 0.085499, 0.096769, 0.125909, 0.202028, 0.404565, 0.954", \
+                        "0.1075243, 0.1120853, 0.1231563, 0.1516243, 0.2272723, 0.4302713, 0.9803533", \
+                        "0.1432313, 0.1483443, 0.1599033, 0.1882043, 0.2631353, 0.4659393, 1.016593", \
+                        "0.1796377, 0.1861557, 0.1998887, 0.2292897, 0.3031857, 0.5053567, 1.056117", \
+                        "0.20047, 0.20895, 0.2268, 0.26157, 0.33567, 0.53603, 1.08636") ;
+                }
+                rise_transition (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.021855, 0.026683, 0.039515, 0.075674, 0.175499, 0.449554, 1.200962", \
+                        "0.021859, 0.026687, 0.039518, 0.075675, 0.175499, 0.449555, 1.200959", \
+                        "0.021912, 0.026724, 0.039554, 0.075693, 0.175501, 0.449555, 1.200966", \
+                        "0.023337, 0.028004, 0.040284, 0.075896, 0.17553, 0.449566, 1.200968", \
+                        "0.027763, 0.031967, 0.043437, 0.077408, 0.176016, 0.449606, 1.200965", \
+                        "0.035928, 0.040543, 0.0513, 0.081664, 0.177201, 0.450283, 1.20108", \
+                        "0.049, 0.05445, 0.06636, 0.09431, 0.18122, 0.4514, 1.20181") ;
+                }
+                cell_fall (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.09485867, 0.09852367, 0.1063417, 0.1220897, 0.1533697, 0.2247167, 0.4126117", \
+                        "0.1010847, 0.1047447, 0.1125597, 0.1283147, 0.1596157, 0.2309757, 0.4188737", \
+                        "0.116637, 0.120282, 0.128072, 0.143791, 0.175083, 0.246459, 0.434369", \
+                        "0.1535683, 0.1572113, 0.1649483, 0.1805913, 0.2118833, 0.2833433, 0.4713173", \
+                        "0.2314713, 0.2355083, 0.2439573, 0.2605483, 0.2924903, 0.3642173, 0.5522813", \
+                        "0.3522427, 0.3572967, 0.3680367, 0.3887867, 0.4252267, 0.4993667, 0.6875467", \
+                        "0.53707, 0.54332, 0.55682, 0.58343, 0.62911, 0.70966, 0.89818") ;
+                }
+                fall_transition (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.018451, 0.020588, 0.025307, 0.036753, 0.067473, 0.154922, 0.403737", \
+                        "0.018459, 0.020593, 0.025315, 0.036756, 0.067475, 0.154922, 0.403737", \
+                        "0.018499, 0.020656, 0.025386, 0.036815, 0.067507, 0.15493, 0.403739", \
+                        "0.018607, 0.020958, 0.025722, 0.037045, 0.067672, 0.154956, 0.40375", \
+                        "0.023135, 0.025276, 0.02998, 0.040436, 0.069407, 0.155369, 0.403774", \
+                        "0.033403, 0.036078, 0.041773, 0.052966, 0.07918, 0.16013, 0.40472", \
+                        "0.0499, 0.05292, 0.05984, 0.07363, 0.09981, 0.17201, 0.40822") ;
+                }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_sense : positive_unate ;
+                timing_type : three_state_disable ;
+                cell_rise (salix_ebufn_4_2) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    values ("0.03201617, 0.03752267, 0.049634, 0.06394833, 0.07964033, 0.08825167, 0.06947") ;
+                }
+                cell_fall (salix_ebufn_4_2) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    values ("0.03523497, 0.03073667, 0.027944, 0.01647633, -0.001459667, -0.03610733, -0.10843") ;
+                }
+            }
+            timing () {
+                related_pin : "TE_B" ;
+                timing_sense : negative_unate ;
+                timing_type : three_state_enable ;
+                cell_rise (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.03406637, 0.03820837, 0.04816267, 0.07480667, 0.1475067, 0.3472887, 0.8953887", \
+                        "0.04114567, 0.04525467, 0.05519467, 0.08185367, 0.1545547, 0.3543377, 0.9024377", \
+                        "0.055344, 0.059639, 0.069729, 0.096402, 0.169106, 0.368889, 0.91699", \
+                        "0.07872333, 0.08432233, 0.09722733, 0.1269863, 0.2000373, 0.3999043, 0.9480333", \
+                        "0.1158243, 0.1244123, 0.1436263, 0.1844083, 0.2688993, 0.4696803, 1.018073", \
+                        "0.1639777, 0.1784427, 0.2101927, 0.2739077, 0.3906667, 0.6156067, 1.165387", \
+                        "0.21362, 0.23901, 0.29359, 0.39966, 0.58112, 0.88587, 1.4733") ;
+                }
+                rise_transition (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.0220294, 0.0267452, 0.0394521, 0.075504, 0.17548, 0.449554, 1.200965", \
+                        "0.021957, 0.026686, 0.039414, 0.075518, 0.175481, 0.449553, 1.200966", \
+                        "0.023385, 0.027819, 0.03995, 0.07559, 0.175485, 0.449555, 1.200968", \
+                        "0.031178, 0.03581, 0.047464, 0.079793, 0.175741, 0.449559, 1.200963", \
+                        "0.049136, 0.054446, 0.068082, 0.101643, 0.187393, 0.449726, 1.200966", \
+                        "0.08717, 0.093895, 0.110587, 0.149607, 0.237559, 0.47111, 1.20097", \
+                        "0.16142, 0.17106, 0.19273, 0.24249, 0.34529, 0.57496, 1.23033") ;
+                }
+                cell_fall (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.05715667, 0.05965667, 0.06538867, 0.07847867, 0.1078937, 0.1787797, 0.3666477", \
+                        "0.06326067, 0.06575867, 0.07148967, 0.08457967, 0.1139937, 0.1848787, 0.3727467", \
+                        "0.079237, 0.081735, 0.08747, 0.100564, 0.129982, 0.200866, 0.388733", \
+                        "0.1144483, 0.1171233, 0.1230803, 0.1363953, 0.1659453, 0.2369013, 0.4247913", \
+                        "0.1723183, 0.1757423, 0.1829853, 0.1980133, 0.2291523, 0.3011693, 0.4892983", \
+                        "0.2589517, 0.2634337, 0.2729117, 0.2914927, 0.3264077, 0.4010167, 0.5901367", \
+                        "0.39514, 0.40112, 0.41364, 0.43767, 0.47987, 0.56046, 0.75141") ;
+                }
+                fall_transition (salix_ebufn_4_1) {
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    values ("0.011191, 0.013467, 0.018999, 0.032495, 0.065594, 0.154574, 0.403732", \
+                        "0.01121, 0.013487, 0.019004, 0.032496, 0.065595, 0.154574, 0.403732", \
+                        "0.011275, 0.013558, 0.019077, 0.032537, 0.065617, 0.154582, 0.403734", \
+                        "0.012697, 0.01497, 0.019972, 0.033061, 0.065819, 0.154625, 0.403746", \
+                        "0.016755, 0.018837, 0.023865, 0.036119, 0.067856, 0.155498, 0.403799", \
+                        "0.023716, 0.025878, 0.031067, 0.043182, 0.073192, 0.158119, 0.40449", \
+                        "0.03401, 0.03625, 0.04182, 0.05475, 0.08457, 0.16467, 0.40595") ;
+                }
+            }
+        }
+    }
+}

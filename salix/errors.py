@@ -1,0 +1,10 @@
+class SalixError(Exception):
+    pass
+
+
+class KitError(SalixError):
+    pass
+
+
+class SimulationError(SalixError):
+    pass

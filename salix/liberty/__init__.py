@@ -1,0 +1,3 @@
+from salix.liberty.errors import HeaderError, LibertyError
+
+__all__ = ["HeaderError", "LibertyError"]

@@ -1,0 +1,6 @@
+class LibertyError(Exception):
+    pass
+
+
+class HeaderError(LibertyError):
+    pass

@@ -1,0 +1,139 @@
+from bisect import bisect_right
+
+import numpy as np
+
+from salix.liberty.errors import LibertyError
+
+
+def parse_numbers(values, where):
+    numbers = []
+    for value in values:
+        for piece in value.text.split(","):
+            try:
+                numbers.append(float(piece))
+            except ValueError:
+                raise LibertyError(f"{where}: {piece.strip()!r} is not a number") from None
+    return numbers
+
+
+def read_index(group, name, where):
+    entry = group.complex(name)
+    return None if entry is None else parse_numbers(entry.values, f"{where} {name}")
+
+
+def check_index(index, name):
+    if index is None:
+        return None
+    index = np.asarray(index, dtype=float)
+    if index.ndim != 1 or index.size == 0:
+        raise LibertyError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(index)):
+        raise LibertyError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(index) <= 0):
+        raise LibertyError(f"{name} is not strictly increasing: {index.tolist()}")
+    return index
+
+
+def interval(index, x):
+    # OpenSTA keeps the first or last interval outside the grid, so lookups extrapolate
+    if x <= index[0]:
+        position = 0
+    elif x >= index[-1]:
+        position = len(index) - 2
+    else:
+        position = bisect_right(index, x) - 1
+    lower, upper = index[position], index[position + 1]
+    return position, (x - lower) / (upper - lower)
+
+
+def interpolate(index, row, x):
+    if len(index) == 1:
+        return row[0]
+    position, fraction = interval(index, x)
+    return (1.0 - fraction) * row[position] + fraction * row[position + 1]
+
+
+class Table:
+    def __init__(self, index_1, index_2, values):
+        self.index_1 = check_index(index_1, "index_1")
+        self.index_2 = check_index(index_2, "index_2")
+        try:
+            self.values = np.asarray(values, dtype=float)
+        except ValueError:
+            raise LibertyError("values rows differ in length or hold a value that is not a number") from None
+
+        if self.index_1 is None:
+            if self.index_2 is not None:
+                raise LibertyError("index_2 is given without index_1")
+            if self.values.size != 1:
+                raise LibertyError(f"a table without index_1 holds one value, found {self.values.size}")
+            self.values = self.values.reshape(())
+            shape = ()
+        elif self.index_2 is None:
+            shape = (len(self.index_1),)
+        else:
+            shape = (len(self.index_1), len(self.index_2))
+        if self.values.shape != shape:
+            raise LibertyError(f"values have shape {self.values.shape}, the indices need {shape}")
+
+        self.axis_1 = None if self.index_1 is None else self.index_1.tolist()
+        self.axis_2 = None if self.index_2 is None else self.index_2.tolist()
+        self.rows = self.values.tolist()
+
+    @classmethod
+    def from_group(cls, group):
+        where = f"{group.kind} ({', '.join(value.text for value in group.args)})"
+        if group.complex("index_3") is not None:
+            raise LibertyError(f"{where}: tables with index_3 are not supported")
+
+        index_1 = read_index(group, "index_1", where)
+        index_2 = read_index(group, "index_2", where)
+
+        entry = group.complex("values")
+        if entry is None:
+            raise LibertyError(f"{where}: values are missing")
+        rows = [parse_numbers([row], f"{where} values") for row in entry.values]
+
+        try:
+            if index_1 is None:
+                values = [number for row in rows for number in row]
+            elif index_2 is None:
+                if len(rows) != 1:
+                    raise LibertyError(f"values have {len(rows)} rows, a table on index_1 alone needs one")
+                values = rows[0]
+            else:
+                if len(rows) != len(index_1):
+                    raise LibertyError(f"values have {len(rows)} rows for {len(index_1)} index_1 points")
+                for number, row in enumerate(rows, 1):
+                    if len(row) != len(index_2):
+                        raise LibertyError(f"values row {number} has {len(row)} numbers for {len(index_2)} index_2 points")
+                values = rows
+            return cls(index_1, index_2, values)
+        except LibertyError as error:
+            raise LibertyError(f"{where}: {error}") from None
+
+    def lookup(self, x, y=None):
+        if self.axis_1 is None:
+            return float(self.rows)
+
+        if self.axis_2 is None:
+            if y is not None:
+                raise LibertyError("a table on index_1 alone takes no index_2 value")
+            return float(interpolate(self.axis_1, self.rows, x))
+        if y is None:
+            raise LibertyError("lookup needs a value on index_2")
+
+        if len(self.axis_1) == 1:
+            return float(interpolate(self.axis_2, self.rows[0], y))
+        if len(self.axis_2) == 1:
+            return float(interpolate(self.axis_1, [row[0] for row in self.rows], x))
+
+        i, dx = interval(self.axis_1, x)
+        j, dy = interval(self.axis_2, y)
+        lower, upper = self.rows[i], self.rows[i + 1]
+        return float(
+            (1.0 - dx) * (1.0 - dy) * lower[j]
+            + dx * (1.0 - dy) * upper[j]
+            + dx * dy * upper[j + 1]
+            + (1.0 - dx) * dy * lower[j + 1]
+        )

@@ -1,0 +1,141 @@
+import itertools
+
+from ..errors import SalixError
+from .arcs import arcs as cell_arcs
+from .decks import CLAMP, OPEN, Run, base_params, level_echo, make_deck, side_echo, slew_echo, step_for
+
+SETTLE_S = 0.5e-9
+SETTLE_S_PER_F = 4e4
+DISABLE_CURRENT_SHARE = 0.1
+
+
+class TableError(SalixError):
+    pass
+
+
+def input_crossing(corner, edge, tstart, ramp):
+    share = corner.input_threshold[edge]
+    return tstart + ramp * (share if edge == "rise" else 1 - share)
+
+
+def delay_run(cell, corner, arc, case, slew, load):
+    params = base_params(cell, corner, case.state, moving=arc.related, edge=case.input_edge, slew=slew)
+    echo = side_echo(cell, corner, case.state, arc.related)
+    measures = level_echo([pin for pin in cell.inputs if pin != arc.related], params["tstart"])
+    vdd = corner.vdd
+    for output in cell.outputs:
+        name = output.name
+        if name != arc.output:
+            params[f"cl_{name}"] = 0.0
+            continue
+        if arc.timing_type == "three_state_disable":
+            # the driver works into a mid-rail source, so its current and not the load sets the time
+            params.update({f"cl_{name}": 0.0, f"r_{name}": CLAMP, f"v0_{name}": vdd / 2, f"v1_{name}": vdd / 2,
+                           f"ic_{name}": vdd / 2})
+            continue
+        params[f"cl_{name}"] = load
+        params[f"v0_{name}"] = params[f"v1_{name}"] = case.start * vdd
+        params[f"r_{name}"] = OPEN
+        if output.three_state is not None:
+            params[f"ic_{name}"] = case.start * vdd
+    node = arc.output.lower()
+    edge = case.output_edge
+    direction = "rise" if case.end > case.start else "fall"
+    if arc.timing_type == "three_state_disable":
+        # ngspice gives a source current of zero at time zero, so the search starts at the ramp
+        measures += [f"meas tran i_start find i(v_{node}) at={params['tstart'] / 2:.6g}",
+                     f"let i_limit = {DISABLE_CURRENT_SHARE}*i_start",
+                     f"meas tran t_out when i(v_{node})=$&i_limit cross=1 td={params['tstart']:.6g}"]
+        results = ["t_out", "i_start"]
+    else:
+        measures.append(f"let echo_load = @c_{node}[capacitance]")
+        echo["echo_load"] = (load, load * 1e-6)
+        mid = vdd * corner.output_threshold[edge]
+        low, high = vdd * corner.slew_lower[edge], vdd * corner.slew_upper[edge]
+        measures += [f"meas tran t_out when v({node})={mid:.6g} {direction}=1",
+                     f"meas tran t_low when v({node})={low:.6g} {direction}=1",
+                     f"meas tran t_high when v({node})={high:.6g} {direction}=1"]
+        results = ["t_out", "t_low", "t_high"]
+    measures.append(slew_echo(arc.related, corner, case.input_edge))
+    echo["echo_slew"] = (slew, slew * 1e-3)
+    stop = params["tstart"] + params["ramp"] + SETTLE_S + (load or 0.0) * SETTLE_S_PER_F
+    run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures, results=results, echo=echo)
+    run.t_in = input_crossing(corner, case.input_edge, params["tstart"], params["ramp"])
+    return run
+
+
+def loads_for(arc, grid):
+    return [None] if arc.timing_type == "three_state_disable" else grid["load_f"]
+
+
+def plan(cell, corner, grid, arcs=None):
+    jobs, runs = [], []
+    for arc in arcs if arcs is not None else cell_arcs(cell):
+        for number, case in enumerate(arc.cases):
+            for (row, slew), (column, load) in itertools.product(enumerate(grid["slew_s"]), enumerate(loads_for(arc, grid))):
+                jobs.append((arc, number, row, column))
+                runs.append(delay_run(cell, corner, arc, case, slew, load))
+    return jobs, runs
+
+
+def slowest(delays, transitions):
+    """Per grid point, the case with the greatest delay, and that case's transition."""
+    if not delays:
+        raise TableError("no case to choose from")
+    rows, columns = len(delays[0]), len(delays[0][0])
+    delay = [[None] * columns for _ in range(rows)]
+    transition = [[None] * columns for _ in range(rows)]
+    chosen = [[None] * columns for _ in range(rows)]
+    for row, column in itertools.product(range(rows), range(columns)):
+        best = max(range(len(delays)), key=lambda number: delays[number][row][column])
+        delay[row][column] = delays[best][row][column]
+        chosen[row][column] = best
+        if transitions is not None:
+            transition[row][column] = transitions[best][row][column]
+    return delay, (transition if transitions is not None else None), chosen
+
+
+def measure(runner, cell, corner, kit, subcircuit_text, grid, folder):
+    arcs = cell_arcs(cell)
+    jobs, runs = plan(cell, corner, grid, arcs)
+    deck = make_deck("tables", folder, cell, corner, kit, subcircuit_text, runs)
+    results = runner.run(deck)
+    raw = {}
+    for (arc, number, row, column), run, result in zip(jobs, runs, results):
+        shape = (len(grid["slew_s"]), len(loads_for(arc, grid)))
+        entry = raw.setdefault((id(arc), number), {"delay": _empty(shape), "transition": _empty(shape)})
+        entry["delay"][row][column] = result["t_out"] - run.t_in
+        if "t_high" in result:
+            entry["transition"][row][column] = abs(result["t_high"] - result["t_low"]) / corner.slew_derate
+        else:
+            entry["transition"] = None
+    built = []
+    for arc in arcs:
+        edges = {}
+        for edge in ("rise", "fall"):
+            numbers = [number for number, case in enumerate(arc.cases) if case.output_edge == edge]
+            if not numbers:
+                continue
+            delays = [raw[id(arc), number]["delay"] for number in numbers]
+            transitions = [raw[id(arc), number]["transition"] for number in numbers]
+            has_transition = all(table is not None for table in transitions)
+            delay, transition, chosen = slowest(delays, transitions if has_transition else None)
+            edges[edge] = {
+                "delay": delay,
+                "transition": transition,
+                "cases": [_case_text(arc.cases[number]) for number in numbers],
+                "chosen": chosen,
+                "per_case": {_case_text(arc.cases[number]): raw[id(arc), number]["delay"] for number in numbers},
+            }
+        built.append({"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
+                      "sense": arc.sense, "slew_s": list(grid["slew_s"]), "load_f": loads_for(arc, grid), "edges": edges})
+    return {"arcs": built}
+
+
+def _empty(shape):
+    return [[None] * shape[1] for _ in range(shape[0])]
+
+
+def _case_text(case):
+    side = "&".join(f"{'' if level else '!'}{pin}" for pin, level in sorted(case.state.items()))
+    return f"{case.input_edge}:{side or '1'}"

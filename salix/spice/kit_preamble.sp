@@ -1,0 +1,3 @@
+.lib "{{models}}" {{section}}
+.include "cell.spice"
+.temp {{temp}}

@@ -1,0 +1,235 @@
+import hashlib
+import json
+import os
+import re
+import shlex
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from ..errors import SimulationError
+
+FIELD = re.compile(r"\{\{(\w+)\}\}")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted|"
+                        r"no such (vector|variable|command)|unable to open|undefined parameter|"
+                        r"too (few|many) parameters", re.I)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+HUNG_PROCESS_SECONDS = 3600
+TEMPLATES = Path(__file__).parent
+
+
+def render(template, fields):
+    text = (TEMPLATES / template).read_text() if not template.startswith("*") else template
+    missing = sorted({name for name in FIELD.findall(text) if name not in fields})
+    if missing:
+        raise SimulationError(f"template {template} needs {', '.join(missing)}")
+    return FIELD.sub(lambda match: str(fields[match[1]]), text)
+
+
+@dataclass
+class Run:
+    params: dict
+    step: float
+    stop: float
+    measures: list
+    results: list
+    echo: dict = field(default_factory=dict)
+
+
+@dataclass
+class Deck:
+    name: str
+    folder: Path
+    circuit: str
+    runs: list
+    files: dict = field(default_factory=dict)
+
+    def control(self):
+        lines = [".control"]
+        for number, run in enumerate(self.runs):
+            lines.append(f'echo "@@begin {number}"')
+            lines += [f"alterparam {key}={value:.9g}" for key, value in run.params.items()]
+            lines += ["reset", f"tran {run.step:.4g} {run.stop:.6g}"]
+            lines += run.measures
+            names = list(run.results) + list(run.echo)
+            lines.append(f'echo "@@result {number} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
+            lines.append(f'echo "@@end {number}"')
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def text(self):
+        return self.circuit.rstrip("\n") + "\n" + self.control()
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    found = re.search(r"ngspice-\S+", done.stdout)
+    if done.returncode != 0 or not found:
+        raise SimulationError(f"ngspice -v gave no version: {done.stdout.strip()[:200]}")
+    return found[0]
+
+
+def _include_targets(text, base):
+    section_lib = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+(\S+)", re.I | re.M)
+    include = re.compile(r"^\s*\.include\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
+    for match in section_lib.finditer(text):
+        yield base / match[1].strip("\"'"), match[2].lower()
+    for match in include.finditer(text):
+        yield base / match[1].strip("\"'"), None
+
+
+def _section(text, name):
+    found = re.search(rf"(?ims)^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl\b", text)
+    if not found:
+        raise SimulationError(f"no .lib section {name}")
+    return found[1]
+
+
+def content_key(deck_text, folder):
+    digest = hashlib.sha256()
+    digest.update(ngspice_version().encode())
+    digest.update(deck_text.encode())
+    seen, pending = set(), list(_include_targets(deck_text, Path(folder)))
+    while pending:
+        path, section = pending.pop(0)
+        path = Path(os.path.normpath(path))
+        if (path, section) in seen:
+            continue
+        seen.add((path, section))
+        if not path.is_file():
+            raise SimulationError(f"included file {path} is missing")
+        text = path.read_text(errors="replace")
+        digest.update(f"{path.name}:{section}\n".encode())
+        digest.update(text.encode())
+        part = _section(text, section) if section else text
+        pending += list(_include_targets(part, path.parent))
+    return digest.hexdigest()
+
+
+def _atomic_write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, path)
+
+
+def parse_log(log, deck):
+    where = f"deck {deck.folder / 'deck.sp'}"
+    blocks = re.split(r"(?m)^@@begin (\d+)\s*$", log)
+    preamble = blocks[0]
+    bad = [line.strip() for line in preamble.splitlines() if ERROR_LINE.search(line)]
+    if bad:
+        raise SimulationError(f"{where}: ngspice: {bad[0]}")
+    found = {}
+    for number, body in zip(blocks[1::2], blocks[2::2]):
+        number = int(number)
+        run = deck.runs[number]
+        bad = [line.strip() for line in body.splitlines() if ERROR_LINE.search(line)]
+        if bad:
+            raise SimulationError(f"{where}, run {number} ({_describe(run)}): ngspice: {bad[0]}")
+        tagged = re.search(rf"(?m)^@@result {number} (.*)$", body)
+        if not tagged or not re.search(rf"(?m)^@@end {number}\s*$", body):
+            raise SimulationError(f"{where}, run {number}: no result line")
+        values = {}
+        for name, text in re.findall(r"(\w+)=(\S*)", tagged[1]):
+            if not re.fullmatch(NUMBER, text):
+                raise SimulationError(f"{where}, run {number}: measure {name} gave '{text}'")
+            values[name] = float(text)
+        for name in list(run.results) + list(run.echo):
+            if name not in values:
+                raise SimulationError(f"{where}, run {number}: measure {name} is missing")
+        for name, (expected, tolerance) in run.echo.items():
+            if not abs(values[name] - expected) <= tolerance:
+                raise SimulationError(f"{where}, run {number}: {name} echoed {values[name]:.6g}, "
+                                      f"asked for {expected:.6g}; the run did not take its parameters")
+        found[number] = {name: values[name] for name in run.results}
+    missing = [number for number in range(len(deck.runs)) if number not in found]
+    if missing:
+        raise SimulationError(f"{where}: runs {missing[:5]} printed nothing")
+    return [found[number] for number in range(len(deck.runs))]
+
+
+def _describe(run):
+    return " ".join(f"{key}={value:.4g}" for key, value in run.params.items())
+
+
+class Runner:
+    def __init__(self, build, workers=1, cache=True):
+        self.build = Path(build)
+        self.use_cache = cache
+        self.workers = max(1, int(workers))
+        self.cache = self.build / "cache"
+        self.spiceinit = self.build / "spiceinit"
+        self.stats = {"processes": 0, "transients": 0, "cached_runs": 0}
+
+    def _environment(self):
+        _atomic_write(self.spiceinit / ".spiceinit", SPICEINIT)
+        environment = dict(os.environ)
+        environment.update(SPICE_USERINIT_DIR=str(self.spiceinit.resolve()), OMP_NUM_THREADS="1",
+                           OPENBLAS_NUM_THREADS="1")
+        return environment
+
+    def _cached(self, key):
+        path = self.cache / f"{key}.json"
+        if not path.is_file():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            body = json.dumps(entry["results"], sort_keys=True)
+            if entry["key"] != key or hashlib.sha256(body.encode()).hexdigest() != entry["content"]:
+                raise ValueError
+        except (ValueError, KeyError, TypeError):
+            path.unlink()
+            return None
+        return entry["results"]
+
+    def _store(self, key, results):
+        body = json.dumps(results, sort_keys=True)
+        entry = {"key": key, "content": hashlib.sha256(body.encode()).hexdigest(), "results": results}
+        _atomic_write(self.cache / f"{key}.json", json.dumps(entry))
+
+    def run(self, deck):
+        deck.folder.mkdir(parents=True, exist_ok=True)
+        for name, text in deck.files.items():
+            _atomic_write(deck.folder / name, text)
+        text = deck.text()
+        _atomic_write(deck.folder / "deck.sp", text)
+        key = content_key(text, deck.folder)
+        cached = self._cached(key) if self.use_cache else None
+        if cached is not None:
+            self.stats["cached_runs"] += len(deck.runs)
+            return cached
+        command = ["ngspice", "-b", "deck.sp"]
+        try:
+            done = subprocess.run(command, cwd=deck.folder, env=self._environment(), capture_output=True,
+                                  text=True, timeout=HUNG_PROCESS_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice hung and was stopped") from None
+        log = done.stdout + done.stderr
+        _atomic_write(deck.folder / "ngspice.log", log)
+        self.stats["processes"] += 1
+        self.stats["transients"] += len(deck.runs)
+        if done.returncode != 0:
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice exited with {done.returncode}: "
+                                  f"{log.strip().splitlines()[-1] if log.strip() else 'no output'}")
+        results = parse_log(log, deck)
+        if self.use_cache:
+            self._store(key, results)
+        return results
+
+    def run_all(self, decks):
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(self.run, decks))
+
+
+def command_line(deck):
+    return shlex.join(["ngspice", "-b", str(deck.folder / "deck.sp")])
