@@ -6,9 +6,10 @@ JOBS ?= $(shell nproc)
 
 .PHONY: lib test unit signoff midpoints clean
 
-$(VENV)/installed: pyproject.toml
+# the project runs from its own folder, not from the venv, so a copy of it runs its own code
+$(VENV)/installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 lib: $(VENV)/installed

@@ -427,6 +427,12 @@ library ("salix_pincap_tt_025C_1v80") {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
                     values ("0.03523497, 0.03073667, 0.027944, 0.01647633, -0.001459667, -0.03610733, -0.10843") ;
                 }
+                rise_transition (scalar) {
+                    values ("0") ;
+                }
+                fall_transition (scalar) {
+                    values ("0") ;
+                }
             }
             timing () {
                 related_pin : "TE_B" ;

@@ -176,4 +176,11 @@ def timing_group(arc, templates, time_scale, cap_scale):
             continue
         values = [[value * time_scale for value in row] for row in arc["edges"][edge][quantity]]
         timing.add(table_group(kind, template, slews, loads, values))
+    if arc["timing_type"] == "three_state_disable":
+        # a disabled output drives no edge, so the arc adds no slew
+        for edge in ("rise", "fall"):
+            if edge in arc["edges"]:
+                scalar = Group(f"{edge}_transition", [Value("scalar")])
+                scalar.add(Complex("values", [Value("0", quoted=True)]))
+                timing.add(scalar)
     return timing

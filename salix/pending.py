@@ -1,0 +1,75 @@
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ACCURACY_CHECKS = ("arcs", "reference")
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class PendingError(Exception):
+    pass
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line)
+        if not match or match[1].count(":") < 1:
+            raise PendingError(f"{path}:{number}: a row is KEY then a reason, got '{line.strip()}'")
+        rows.append((number, match[1], match[2].strip()))
+    return rows
+
+
+def names_accuracy(key, limits):
+    parts = key.split(":")
+    if len(parts) >= 2 and parts[1] in ACCURACY_CHECKS:
+        return True
+    return len(parts) >= 3 and parts[1] == "spec" and any(
+        re.fullmatch(parts[2].replace("*", ".*"), row) for row in limits)
+
+
+def accuracy_rows(rows, limits):
+    return [(number, key, reason) for number, key, reason in rows
+            if names_accuracy(key, limits) and not reason.startswith("tool:")]
+
+
+def spec_rows(paths):
+    names = []
+    for path in paths:
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"{path}: {error}") from None
+        names += [row["name"] for row in data.get("spec", [])]
+    return names
+
+
+def main(argv=None):
+    arguments = argv if argv is not None else sys.argv[1:]
+    if not arguments:
+        print("usage: python -m salix.pending PENDING LIMITS...", file=sys.stderr)
+        return 2
+    try:
+        rows = read_rows(arguments[0])
+        limits = spec_rows(arguments[1:])
+    except (PendingError, OSError) as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    print(f"signoff/pending: {len(rows)} open rows")
+    for number, key, reason in rows:
+        print(f"  {key}  {reason}")
+    bad = accuracy_rows(rows, limits)
+    for number, key, reason in bad:
+        print(f"pending: line {number} names an accuracy check ({key}); leave the part out and list it instead",
+              file=sys.stderr)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+import itertools
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..liberty.lookup import Table
+from ..spice.runner import _atomic_write
+from .arcs import arcs as cell_arcs
+from .decks import make_deck
+from .tables import delay_run
+
+RELATIVE = 0.05
+ABSOLUTE_S = 2e-12
+
+
+def middles(index):
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def points(slews, loads):
+    """Every interval midpoint in each axis, and the centre of every cell."""
+    found = []
+    if loads == [None]:
+        return [(slew, None) for slew in middles(slews)]
+    found += [(slew, load) for slew in middles(slews) for load in loads]
+    found += [(slew, load) for slew in slews for load in middles(loads)]
+    found += [(slew, load) for slew in middles(slews) for load in middles(loads)]
+    return found
+
+
+def share(interpolated, direct):
+    return abs(interpolated - direct) / max(RELATIVE * abs(direct), ABSOLUTE_S)
+
+
+def check(build, report_path):
+    rows, jobs = [], []
+    for short in build.cells:
+        cell = build.cell(short)
+        built = {(arc["related"], arc["timing_type"], arc["sense"]): arc for arc in build.load(short, "tables")["arcs"]}
+        for number, arc in enumerate(cell_arcs(cell)):
+            jobs.append((short, cell, number, arc, built[arc.related, arc.timing_type, arc.sense]))
+
+    def run(job):
+        short, cell, number, arc, table = job
+        grid = points(table["slew_s"], table["load_f"])
+        runs, keys = [], []
+        for case_number, case in enumerate(arc.cases):
+            for slew, load in grid:
+                runs.append(delay_run(cell, build.corner, arc, case, slew, load))
+                keys.append((case_number, slew, load))
+        folder = build.runs(short) / f"midpoints_{number}"
+        deck = make_deck("midpoints", folder, cell, build.corner, build.kit, build.subcircuits[cell.name].text(), runs)
+        return job, keys, runs, build.runner.run(deck)
+
+    with ThreadPoolExecutor(max_workers=build.runner.workers) as pool:
+        done = list(pool.map(run, jobs))
+    for (short, cell, number, arc, table), keys, runs, results in done:
+        for edge, entry in table["edges"].items():
+            worst = None
+            for slew, load in points(table["slew_s"], table["load_f"]):
+                direct, transition = None, None
+                for key, run_, result in zip(keys, runs, results):
+                    case = arc.cases[key[0]]
+                    if key[1:] != (slew, load) or case.output_edge != edge:
+                        continue
+                    delay = result["t_out"] - run_.t_in
+                    if direct is None or delay > direct:
+                        direct = delay
+                        transition = abs(result["t_high"] - result["t_low"]) / build.corner.slew_derate if "t_high" in result else None
+                for quantity, value in (("delay", direct), ("transition", transition)):
+                    if value is None or entry[quantity] is None:
+                        continue
+                    lookup = _table(table, entry[quantity]).lookup(slew, load)
+                    found = (share(lookup, value), quantity, slew, load, lookup, value)
+                    rows.append((short, arc.name, edge) + found)
+    return _write(rows, report_path, build)
+
+
+def _table(table, values):
+    if table["load_f"] == [None]:
+        return Table(table["slew_s"], None, [row[0] for row in values])
+    return Table(table["slew_s"], table["load_f"], values)
+
+
+def _write(rows, report_path, build):
+    worst = {}
+    for row in rows:
+        key = row[:3] + (row[4],)
+        if key not in worst or row[3] > worst[key][3]:
+            worst[key] = row
+    lines = [
+        f"# Interpolation error at interval midpoints, {build.corner.name}",
+        "",
+        f"Made by `salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}` on the committed grids. "
+        f"Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, "
+        f"and the slowest state was compared with bilinear interpolation of the table. "
+        f"The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.",
+        "",
+        "| cell | arc | output edge | table | worst share | at slew ns | at load pF | table ps | ngspice ps | points |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    counts = {}
+    for row in rows:
+        key = row[:3] + (row[4],)
+        counts[key] = counts.get(key, 0) + 1
+    for key in sorted(worst):
+        short, arc, edge, value, quantity, slew, load, lookup, direct = worst[key]
+        load_text = "-" if load is None else f"{load * 1e12:.5g}"
+        lines.append(f"| {short} | {arc} | {edge} | {quantity} | {value:.3f} | {slew * 1e9:.4g} | {load_text} | "
+                     f"{lookup * 1e12:.2f} | {direct * 1e12:.2f} | {counts[key]} |")
+    largest = max(row[3] for row in rows)
+    missed = sum(1 for row in rows if row[3] > 1)
+    lines += ["", f"{len(rows)} comparisons; {missed} miss the allowance; worst share {largest:.3f}.", ""]
+    _atomic_write(Path(report_path), "\n".join(lines))
+    return largest

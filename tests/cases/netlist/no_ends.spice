@@ -1,0 +1,2 @@
+.subckt open A Y
+C1 A Y 1f

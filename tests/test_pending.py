@@ -1,0 +1,50 @@
+import pytest
+
+from salix.pending import PendingError, accuracy_rows, main, read_rows
+
+LIMITS = ["mux2i_1_capacitance", "ebufn_4_capacitance"]
+
+
+def rows(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return read_rows(path)
+
+
+@pytest.mark.parametrize("row", [
+    "pincap:arcs:sky130_fd_sc_hd__mux2i_1  5.2% at one point",
+    "pincap:reference  median 26%",
+    "pincap:spec:mux2i_1_capacitance  share 1.02",
+    "pincap:spec:*  not met",
+])
+def test_accuracy_rows_fail(tmp_path, row):
+    assert len(accuracy_rows(rows(tmp_path, row + "\n"), LIMITS)) == 1
+
+
+@pytest.mark.parametrize("row", [
+    "pincap:arcs:sky130_fd_sc_hd__mux2i_1  tool: the arcs check reads a table it cannot parse",
+    "pincap_lib:liberty:sky130_fd_sc_hd__fa_2/tt_025C_1v80/present  not built yet",
+    "salix:merge  not built yet",
+    "pincap:spec:leakage_row  not built yet",
+])
+def test_other_rows_pass(tmp_path, row):
+    assert accuracy_rows(rows(tmp_path, row + "\n"), LIMITS) == []
+
+
+def test_garbled_row_fails(tmp_path):
+    with pytest.raises(PendingError, match="KEY then a reason"):
+        rows(tmp_path, "just-a-key-without-reason\n")
+
+
+def test_missing_file_fails(tmp_path):
+    assert main([str(tmp_path / "none"), str(tmp_path / "limits.toml")]) == 1
+
+
+def test_command_fails_on_an_accuracy_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "mux2i_1_capacitance"\nfigure = "mux2i_1.cap_error_share"\nmax = 1.0\n')
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\nsalix:merge  not built yet\npincap:spec:mux2i_1_capacitance  1.3 of the allowance\n")
+    assert main([str(pending), str(limits)]) == 1
+    pending.write_text("salix:merge  not built yet\n")
+    assert main([str(pending), str(limits)]) == 0

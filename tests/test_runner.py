@@ -1,0 +1,87 @@
+import shutil
+
+import pytest
+
+from conftest import CASES
+from salix.errors import SimulationError
+from salix.spice.runner import Deck, Run, Runner
+
+pytestmark = pytest.mark.ngspice
+
+CIRCUIT = """* runner test
+.param ramp=100p ramp2=100p
+v1 a 0 pwl(0 0 10p 0 {10p+RAMP} 1)
+r1 a 0 1k
+"""
+
+
+def ramp_run(ramp, measures=None, echo=True):
+    measures = measures if measures is not None else [
+        "meas tran t_mid when v(a)=0.5 rise=1",
+        "meas tran echo_slew trig v(a) val=0.2 rise=1 targ v(a) val=0.8 rise=1"]
+    return Run(params={"ramp": ramp}, step=1e-12, stop=ramp + 50e-12, measures=measures, results=["t_mid"],
+               echo={"echo_slew": (0.6 * ramp, 1e-15)} if echo else {})
+
+
+def deck(tmp_path, runs, circuit=CIRCUIT.replace("RAMP", "ramp")):
+    return Deck("test", tmp_path / "run", circuit, runs)
+
+
+def test_runs_take_their_parameters(tmp_path):
+    results = Runner(tmp_path, cache=False).run(deck(tmp_path, [ramp_run(100e-12), ramp_run(300e-12)]))
+    assert results[0]["t_mid"] == pytest.approx(60e-12, rel=1e-3)
+    assert results[1]["t_mid"] == pytest.approx(160e-12, rel=1e-3)
+
+
+def test_echo_that_differs_from_the_request_fails(tmp_path):
+    # the source reads ramp2, which no run alters, so every run repeats one waveform
+    stale = deck(tmp_path, [ramp_run(100e-12), ramp_run(300e-12)], CIRCUIT.replace("RAMP", "ramp2"))
+    with pytest.raises(SimulationError, match="run 1: echo_slew .*did not take its parameters"):
+        Runner(tmp_path, cache=False).run(stale)
+
+
+def test_failed_measure_fails(tmp_path):
+    failing = ramp_run(100e-12, ["meas tran t_mid when v(a)=5 rise=1"], echo=False)
+    with pytest.raises(SimulationError, match=r"deck .*deck.sp, run 0 .*failed"):
+        Runner(tmp_path, cache=False).run(deck(tmp_path, [failing]))
+
+
+def test_non_zero_exit_fails(tmp_path):
+    with pytest.raises(SimulationError, match="exited with 5"):
+        Runner(tmp_path, cache=False).run(deck(tmp_path, [ramp_run(100e-12, ["quit 5"], echo=False)]))
+
+
+def test_missing_result_line_fails(tmp_path):
+    runs = [ramp_run(100e-12), ramp_run(100e-12, ["quit 0"], echo=False)]
+    with pytest.raises(SimulationError, match="run 1: no result line|printed nothing"):
+        Runner(tmp_path, cache=False).run(deck(tmp_path, runs))
+
+
+def test_cache_misses_after_a_model_file_changes(tmp_path):
+    models = tmp_path / "models.lib"
+    shutil.copy(CASES / "spice" / "models.lib", models)
+    circuit = f'* cache test\n.lib "{models}" typical\n' + CIRCUIT.replace("RAMP", "ramp").replace("1k", "{rload}")
+    runner = Runner(tmp_path / "build")
+    first = runner.run(deck(tmp_path, [ramp_run(100e-12)], circuit))
+    runner.run(deck(tmp_path, [ramp_run(100e-12)], circuit))
+    assert runner.stats["processes"] == 1 and runner.stats["cached_runs"] == 1
+
+    models.write_text(models.read_text().replace("rload=1k", "rload=1.5k"))
+    again = runner.run(deck(tmp_path, [ramp_run(100e-12)], circuit))
+    assert runner.stats["processes"] == 2
+    assert again == first
+
+
+def test_damaged_cache_entry_is_run_again(tmp_path):
+    runner = Runner(tmp_path / "build")
+    runner.run(deck(tmp_path, [ramp_run(100e-12)]))
+    entry = next((tmp_path / "build" / "cache").glob("*.json"))
+    entry.write_text(entry.read_text().replace("t_mid\": 6", "t_mid\": 7"))
+    runner.run(deck(tmp_path, [ramp_run(100e-12)]))
+    assert runner.stats["processes"] == 2
+
+
+def test_missing_included_file_fails(tmp_path):
+    circuit = '* missing\n.include "nowhere.spice"\n' + CIRCUIT.replace("RAMP", "ramp")
+    with pytest.raises(SimulationError, match="nowhere.spice is missing"):
+        Runner(tmp_path).run(deck(tmp_path, [ramp_run(100e-12)], circuit))
