@@ -39,7 +39,7 @@ library ("salix_pincap_tt_025C_1v80") {
     lu_table_template (salix_mux2i_1_1) {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
-        index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+        index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
         index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
     }
     lu_table_template (salix_ebufn_4_1) {
@@ -118,7 +118,7 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
                 cell_rise (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.05988767, 0.06987467, 0.09238967, 0.1421997, 0.2536987, 0.5114587, 1.116717", \
                         "0.06346967, 0.07350667, 0.09627567, 0.1466587, 0.2588317, 0.5171197, 1.122677", \
@@ -126,10 +126,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.1089573, 0.1189433, 0.1407873, 0.1905433, 0.3031173, 0.5627793, 1.169733", \
                         "0.1661503, 0.1811723, 0.2114903, 0.2671033, 0.3782203, 0.6371503, 1.244503", \
                         "0.2522747, 0.2744717, 0.3193947, 0.4014267, 0.5402867, 0.7987967, 1.404707", \
+                        "0.31659, 0.34333, 0.39796, 0.49847, 0.66855, 0.95006, 1.55402", \
                         "0.39019, 0.42138, 0.48559, 0.60505, 0.80858, 1.14067, 1.74751") ;
                 }
                 rise_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.0513551, 0.0639813, 0.093313, 0.160099, 0.312046, 0.665397, 1.496274", \
                         "0.051349, 0.06398, 0.09332, 0.160107, 0.312048, 0.665395, 1.496266", \
@@ -137,10 +138,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.060425, 0.070671, 0.096315, 0.160022, 0.312059, 0.665406, 1.496271", \
                         "0.088004, 0.101099, 0.127224, 0.178281, 0.314617, 0.665405, 1.496273", \
                         "0.131759, 0.150153, 0.185766, 0.249277, 0.364625, 0.67374, 1.49627", \
+                        "0.16339, 0.186, 0.22972, 0.30586, 0.43418, 0.7111, 1.49627", \
                         "0.19782, 0.22477, 0.27725, 0.36847, 0.51763, 0.78408, 1.51189") ;
                 }
                 cell_fall (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.02470247, 0.02849597, 0.03682657, 0.05484667, 0.09464867, 0.1861307, 0.4004787", \
                         "0.02973867, 0.03354667, 0.04194067, 0.06007267, 0.09999367, 0.1915557, 0.4059487", \
@@ -148,10 +150,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.05636033, 0.06288933, 0.07579133, 0.09917733, 0.1404073, 0.2321593, 0.4467083", \
                         "0.07089133, 0.08077533, 0.1005783, 0.1364393, 0.1966373, 0.2963573, 0.5106603", \
                         "0.07509967, 0.08989067, 0.1196597, 0.1737617, 0.2645197, 0.4110867, 0.6469567", \
+                        "0.066826, 0.08501, 0.12175, 0.18867, 0.30114, 0.48237, 0.76787", \
                         "0.04796, 0.06978, 0.11392, 0.19453, 0.33031, 0.54912, 0.89194") ;
                 }
                 fall_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.0179771, 0.0223276, 0.0323972, 0.0553183, 0.107575, 0.229267, 0.515531", \
                         "0.0177061, 0.0221785, 0.032346, 0.055308, 0.107574, 0.229268, 0.515532", \
@@ -159,6 +162,7 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.033578, 0.038667, 0.048621, 0.067353, 0.111446, 0.229276, 0.51554", \
                         "0.054684, 0.062277, 0.076666, 0.102231, 0.146555, 0.243405, 0.51553", \
                         "0.089575, 0.101106, 0.122948, 0.160182, 0.220827, 0.323384, 0.54838", \
+                        "0.116548, 0.131007, 0.15828, 0.20444, 0.2781, 0.39807, 0.61389", \
                         "0.14776, 0.16539, 0.19857, 0.25446, 0.34285, 0.48323, 0.71832") ;
                 }
             }
@@ -167,7 +171,7 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
                 cell_rise (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.05978367, 0.06978467, 0.09231767, 0.1421437, 0.2536507, 0.5114227, 1.116687", \
                         "0.06341267, 0.07346167, 0.09624867, 0.1466477, 0.2588327, 0.5171187, 1.122677", \
@@ -175,10 +179,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.1089453, 0.1189333, 0.1407693, 0.1905513, 0.3031453, 0.5628183, 1.169773", \
                         "0.1661463, 0.1811713, 0.2114923, 0.2671033, 0.3782383, 0.6371873, 1.244543", \
                         "0.2522767, 0.2744757, 0.3194017, 0.4014367, 0.5402967, 0.7988167, 1.404747", \
+                        "0.31659, 0.34334, 0.39797, 0.49849, 0.66856, 0.95007, 1.55405", \
                         "0.39019, 0.42139, 0.4856, 0.60506, 0.80859, 1.14068, 1.74754") ;
                 }
                 rise_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.0514762, 0.064103, 0.09344, 0.160225, 0.312167, 0.665513, 1.496387", \
                         "0.051457, 0.064095, 0.09344, 0.160226, 0.312168, 0.665513, 1.496392", \
@@ -186,10 +191,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.060437, 0.070696, 0.096366, 0.160103, 0.312175, 0.665523, 1.496392", \
                         "0.088035, 0.101124, 0.127246, 0.178327, 0.314703, 0.665523, 1.496391", \
                         "0.131793, 0.150183, 0.185793, 0.249301, 0.36467, 0.67382, 1.49639", \
+                        "0.16342, 0.18603, 0.22975, 0.30589, 0.43422, 0.71117, 1.49639", \
                         "0.19785, 0.2248, 0.27727, 0.3685, 0.51765, 0.78414, 1.51198") ;
                 }
                 cell_fall (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.02485707, 0.02864997, 0.03697677, 0.05498367, 0.09476767, 0.1862347, 0.4005747", \
                         "0.02982667, 0.03364167, 0.04203867, 0.06016267, 0.1000657, 0.1916137, 0.4060027", \
@@ -197,10 +203,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.05636833, 0.06289633, 0.07580033, 0.09919533, 0.1404443, 0.2321773, 0.4467113", \
                         "0.07089233, 0.08077333, 0.1005763, 0.1364383, 0.1966453, 0.2963853, 0.5106633", \
                         "0.07509567, 0.08988567, 0.1196527, 0.1737537, 0.2645147, 0.4110867, 0.6469767", \
+                        "0.066821, 0.085, 0.12174, 0.18866, 0.30113, 0.48236, 0.76789", \
                         "0.04796, 0.06977, 0.11391, 0.19452, 0.33029, 0.54911, 0.89194") ;
                 }
                 fall_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.0180031, 0.0223344, 0.0323686, 0.0552425, 0.107463, 0.229142, 0.515403", \
                         "0.0177642, 0.0222158, 0.0323378, 0.055242, 0.107463, 0.229142, 0.515403", \
@@ -208,6 +215,7 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.033574, 0.038664, 0.048619, 0.067354, 0.111399, 0.229165, 0.515409", \
                         "0.054674, 0.062265, 0.076655, 0.102224, 0.146545, 0.243346, 0.515403", \
                         "0.089559, 0.10109, 0.122933, 0.160171, 0.220819, 0.323367, 0.5483", \
+                        "0.116534, 0.130983, 0.158268, 0.204429, 0.27809, 0.39805, 0.61385", \
                         "0.14774, 0.16538, 0.19856, 0.25445, 0.34284, 0.48323, 0.7183") ;
                 }
             }
@@ -216,7 +224,7 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
                 cell_rise (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.06903667, 0.07854567, 0.1002977, 0.1492337, 0.2599627, 0.5171357, 1.121947", \
                         "0.07495567, 0.08454767, 0.1064807, 0.1556917, 0.2666967, 0.5240697, 1.128977", \
@@ -224,10 +232,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.1200573, 0.1297003, 0.1515543, 0.2008303, 0.3122763, 0.5703633, 1.175913", \
                         "0.1747313, 0.1876403, 0.2148713, 0.2692323, 0.3809643, 0.6392743, 1.245273", \
                         "0.2605987, 0.2796987, 0.3183597, 0.3905267, 0.5224767, 0.7845567, 1.391137", \
+                        "0.32404, 0.34776, 0.39565, 0.48345, 0.63697, 0.91801, 1.52546", \
                         "0.39721, 0.4254, 0.48273, 0.58788, 0.76775, 1.08206, 1.69803") ;
                 }
                 rise_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.051474, 0.064023, 0.093223, 0.159862, 0.311701, 0.664986, 1.495846", \
                         "0.051483, 0.064029, 0.093233, 0.159871, 0.311709, 0.664987, 1.495843", \
@@ -235,10 +244,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.056225, 0.06776, 0.095152, 0.160107, 0.311931, 0.665201, 1.496", \
                         "0.076292, 0.087918, 0.113705, 0.171471, 0.314281, 0.665314, 1.496131", \
                         "0.117196, 0.13081, 0.159707, 0.219085, 0.346396, 0.67243, 1.4962", \
+                        "0.15044, 0.16617, 0.19885, 0.26315, 0.39276, 0.69708, 1.49667", \
                         "0.18685, 0.20532, 0.24327, 0.31535, 0.45274, 0.74508, 1.51001") ;
                 }
                 cell_fall (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.02722017, 0.03087917, 0.03900757, 0.05681167, 0.09643967, 0.1877977, 0.4020437", \
                         "0.03188967, 0.03557067, 0.04373767, 0.06158467, 0.1012457, 0.1926267, 0.4068927", \
@@ -246,10 +256,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.05671933, 0.06215933, 0.07322133, 0.09444633, 0.1357633, 0.2275123, 0.4420013", \
                         "0.07370933, 0.08209333, 0.09885733, 0.1294743, 0.1826653, 0.2812413, 0.4964393", \
                         "0.08239767, 0.09543967, 0.1215367, 0.1687027, 0.2474697, 0.3771967, 0.6099367", \
+                        "0.07729, 0.09373, 0.12671, 0.18616, 0.28488, 0.44344, 0.70709", \
                         "0.06205, 0.08217, 0.12258, 0.19547, 0.31626, 0.50839, 0.81365") ;
                 }
                 fall_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.018024, 0.022349, 0.0323684, 0.0552234, 0.107424, 0.229076, 0.515304", \
                         "0.0179558, 0.0223037, 0.0323576, 0.05523, 0.107435, 0.22909, 0.515318", \
@@ -257,6 +268,7 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.02972, 0.033986, 0.043187, 0.062901, 0.110267, 0.229165, 0.515394", \
                         "0.048483, 0.054052, 0.065531, 0.087817, 0.132502, 0.238376, 0.515518", \
                         "0.081094, 0.089229, 0.105437, 0.134988, 0.187527, 0.290334, 0.536496", \
+                        "0.107012, 0.11705, 0.136957, 0.17261, 0.23349, 0.34388, 0.57782", \
                         "0.13689, 0.14909, 0.17318, 0.21586, 0.28697, 0.40924, 0.64746") ;
                 }
             }
@@ -265,7 +277,7 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_sense : positive_unate ;
                 timing_type : combinational ;
                 cell_rise (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.08460167, 0.09416067, 0.1159687, 0.1649107, 0.2755947, 0.5327017, 1.137457", \
                         "0.08996767, 0.09956467, 0.1214657, 0.1705567, 0.2813767, 0.5385897, 1.143407", \
@@ -273,10 +285,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.1129343, 0.1226293, 0.1446863, 0.1941073, 0.3054463, 0.5631733, 1.168393", \
                         "0.1263433, 0.1359703, 0.1579893, 0.2075333, 0.3191393, 0.5770763, 1.182493", \
                         "0.1317217, 0.1413787, 0.1634127, 0.2128737, 0.3244767, 0.5827567, 1.188367", \
+                        "0.12589, 0.13565, 0.15774, 0.20717, 0.31874, 0.577, 1.18283", \
                         "0.11096, 0.12098, 0.1433, 0.19277, 0.30432, 0.56258, 1.16852") ;
                 }
                 rise_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.051254, 0.063841, 0.093115, 0.159825, 0.311703, 0.665022, 1.495918", \
                         "0.051404, 0.064003, 0.093303, 0.160031, 0.311897, 0.665163, 1.495994", \
@@ -284,10 +297,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.051846, 0.064378, 0.093638, 0.160314, 0.312166, 0.665493, 1.496346", \
                         "0.052072, 0.064583, 0.093835, 0.160576, 0.312386, 0.665521, 1.49638", \
                         "0.053025, 0.065313, 0.094181, 0.160635, 0.312546, 0.665795, 1.49645", \
+                        "0.05462, 0.06662, 0.09491, 0.16091, 0.31261, 0.66592, 1.49659", \
                         "0.05733, 0.06894, 0.09651, 0.16157, 0.3128, 0.66597, 1.4967") ;
                 }
                 cell_fall (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.06262767, 0.06648167, 0.07489167, 0.09295567, 0.1327157, 0.2241297, 0.4384107", \
                         "0.06877967, 0.07263567, 0.08105267, 0.09912467, 0.1388957, 0.2303277, 0.4446447", \
@@ -295,10 +309,11 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.1176353, 0.1216023, 0.1302143, 0.1484983, 0.1884013, 0.2799083, 0.4942693", \
                         "0.1714733, 0.1756213, 0.1845423, 0.2032883, 0.2436223, 0.3353903, 0.5497943", \
                         "0.2541037, 0.2587587, 0.2684377, 0.2879937, 0.3288867, 0.4208767, 0.6356767", \
+                        "0.31581, 0.321, 0.33152, 0.35196, 0.39348, 0.48564, 0.70044", \
                         "0.38635, 0.39214, 0.40361, 0.4253, 0.46778, 0.56028, 0.77506") ;
                 }
                 fall_transition (salix_mux2i_1_1) {
-                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
+                    index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
                     values ("0.019165, 0.023415, 0.033263, 0.055803, 0.107686, 0.229224, 0.515451", \
                         "0.019184, 0.023432, 0.033275, 0.055819, 0.107712, 0.229265, 0.515511", \
@@ -306,6 +321,7 @@ library ("salix_pincap_tt_025C_1v80") {
                         "0.020035, 0.024247, 0.033923, 0.056196, 0.107805, 0.229297, 0.515533", \
                         "0.021832, 0.025985, 0.035347, 0.057325, 0.108601, 0.229584, 0.515545", \
                         "0.026048, 0.029929, 0.038817, 0.059692, 0.109708, 0.230121, 0.51598", \
+                        "0.02961, 0.03339, 0.04216, 0.06223, 0.11102, 0.23042, 0.51622", \
                         "0.03352, 0.03751, 0.04624, 0.0658, 0.11303, 0.23101, 0.51629") ;
                 }
             }
