@@ -1,5 +1,6 @@
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from ..liberty.header import read_header
 from ..liberty.parser import parse_file
 from ..liberty.writer import write_file
 from ..netlist import read_subcircuits
-from ..spice.runner import Runner, _atomic_write
+from ..spice.runner import Runner, atomic_write
 from . import capacitance, tables
 from .capacitance import Point
 from .cells import cell_from_liberty
@@ -54,7 +55,6 @@ class Build:
         return self.build / "runs" / self.corner_name / short
 
     def _jobs(self, kinds):
-        from concurrent.futures import ThreadPoolExecutor
         work = [(short, kind) for short in self.cells for kind in kinds]
         with ThreadPoolExecutor(max_workers=self.runner.workers) as pool:
             list(pool.map(lambda job: self._measure(*job), work))
@@ -71,7 +71,7 @@ class Build:
                 raise SalixError(f"no grid for {short} at {self.corner_name}")
             data = tables.measure(self.runner, cell, self.corner, self.kit, text, self.grids[short],
                                   self.runs(short) / "tables")
-        _atomic_write(self.results(short) / f"{kind}.json", json.dumps(data, indent=1))
+        atomic_write(self.results(short) / f"{kind}.json", json.dumps(data, indent=1))
 
     def measure(self, kinds=("capacitance", "tables")):
         self._jobs(kinds)

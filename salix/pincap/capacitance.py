@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..errors import SalixError
 from .decks import CLAMP, OPEN, Run, base_params, level_echo, make_deck, side_echo, slew_echo, step_for

@@ -88,6 +88,3 @@ def side_echo(cell, corner, levels, moving):
             expected[f"echo_{pin}"] = (levels[pin] * corner.vdd, 1e-6)
     return expected
 
-
-__all__ = ["Run", "circuit", "make_deck", "base_params", "step_for", "slew_echo", "level_echo", "side_echo", "NS", "PF",
-           "OPEN", "CLAMP"]

@@ -1,9 +1,8 @@
-import itertools
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..liberty.lookup import Table
-from ..spice.runner import _atomic_write
+from ..spice.runner import atomic_write
 from .arcs import arcs as cell_arcs
 from .decks import make_deck
 from .tables import delay_run
@@ -110,5 +109,5 @@ def _write(rows, report_path, build):
     largest = max(row[3] for row in rows)
     missed = sum(1 for row in rows if row[3] > 1)
     lines += ["", f"{len(rows)} comparisons; {missed} miss the allowance; worst share {largest:.3f}.", ""]
-    _atomic_write(Path(report_path), "\n".join(lines))
+    atomic_write(Path(report_path), "\n".join(lines))
     return largest

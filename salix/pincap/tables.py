@@ -45,7 +45,9 @@ def delay_run(cell, corner, arc, case, slew, load):
         # ngspice gives a source current of zero at time zero, so the search starts at the ramp
         measures += [f"meas tran i_start find i(v_{node}) at={params['tstart'] / 2:.6g}",
                      f"let i_limit = {DISABLE_CURRENT_SHARE}*i_start",
-                     f"meas tran t_out when i(v_{node})=$&i_limit cross=1 td={params['tstart']:.6g}"]
+                     f"meas tran t_out when i(v_{node})=$&i_limit cross=1 td={params['tstart']:.6g}",
+                     f"let echo_clamp = @r_{node}[resistance]"]
+        echo["echo_clamp"] = (CLAMP, CLAMP * 1e-6)
         results = ["t_out", "i_start"]
     else:
         measures.append(f"let echo_load = @c_{node}[capacitance]")
@@ -58,7 +60,8 @@ def delay_run(cell, corner, arc, case, slew, load):
         results = ["t_out", "t_low", "t_high"]
     measures.append(slew_echo(arc.related, corner, case.input_edge))
     echo["echo_slew"] = (slew, slew * 1e-3)
-    stop = params["tstart"] + params["ramp"] + SETTLE_S + (load or 0.0) * SETTLE_S_PER_F
+    settle = SETTLE_S if load is None else SETTLE_S + load * SETTLE_S_PER_F
+    stop = params["tstart"] + params["ramp"] + settle
     run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures, results=results, echo=echo)
     run.t_in = input_crossing(corner, case.input_edge, params["tstart"], params["ramp"])
     return run

@@ -2,10 +2,8 @@ import hashlib
 import json
 import os
 import re
-import shlex
 import subprocess
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -114,7 +112,7 @@ def content_key(deck_text, folder):
     return digest.hexdigest()
 
 
-def _atomic_write(path, text):
+def atomic_write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     with os.fdopen(handle, "w") as stream:
@@ -172,7 +170,7 @@ class Runner:
         self.stats = {"processes": 0, "transients": 0, "cached_runs": 0}
 
     def _environment(self):
-        _atomic_write(self.spiceinit / ".spiceinit", SPICEINIT)
+        atomic_write(self.spiceinit / ".spiceinit", SPICEINIT)
         environment = dict(os.environ)
         environment.update(SPICE_USERINIT_DIR=str(self.spiceinit.resolve()), OMP_NUM_THREADS="1",
                            OPENBLAS_NUM_THREADS="1")
@@ -195,14 +193,14 @@ class Runner:
     def _store(self, key, results):
         body = json.dumps(results, sort_keys=True)
         entry = {"key": key, "content": hashlib.sha256(body.encode()).hexdigest(), "results": results}
-        _atomic_write(self.cache / f"{key}.json", json.dumps(entry))
+        atomic_write(self.cache / f"{key}.json", json.dumps(entry))
 
     def run(self, deck):
         deck.folder.mkdir(parents=True, exist_ok=True)
         for name, text in deck.files.items():
-            _atomic_write(deck.folder / name, text)
+            atomic_write(deck.folder / name, text)
         text = deck.text()
-        _atomic_write(deck.folder / "deck.sp", text)
+        atomic_write(deck.folder / "deck.sp", text)
         key = content_key(text, deck.folder)
         cached = self._cached(key) if self.use_cache else None
         if cached is not None:
@@ -215,7 +213,7 @@ class Runner:
         except subprocess.TimeoutExpired:
             raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice hung and was stopped") from None
         log = done.stdout + done.stderr
-        _atomic_write(deck.folder / "ngspice.log", log)
+        atomic_write(deck.folder / "ngspice.log", log)
         self.stats["processes"] += 1
         self.stats["transients"] += len(deck.runs)
         if done.returncode != 0:
@@ -226,10 +224,3 @@ class Runner:
             self._store(key, results)
         return results
 
-    def run_all(self, decks):
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(self.run, decks))
-
-
-def command_line(deck):
-    return shlex.join(["ngspice", "-b", str(deck.folder / "deck.sp")])

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed once before work began, in one round, by three readers who each looked for one kind of
+failure: ordinary operation, limits and errors, and budgets. DR-11 came from a planning run after that round.
+DR-12 to DR-17 are the cases of a second reading of the plan, each run as the shortest simulation or header read
+that shows it (``reports/review/second_review_cases.md``). The table gives each finding, its fix, and the test or
+run that covers it. A row whose part belongs to a later step says plainly that it is not covered yet, and that
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Grid refinement inside CI needs about 9,800 transients for the six cells at one corner, 41 minutes on
+       two cores, before extraction or other corners.
+     - high
+     - CI builds mux2i_1 and ebufn_4 on committed grids. The midpoint check runs outside CI in every sensitising
+       side state and its report is committed.
+     - ``salix midpoints`` and ``reports/midpoints_tt_025C_1v80.md`` (worst share 0.911 after one slew point was
+       added to mux2i_1). The automatic ``--refine`` is not built yet.
+   * - DR-2
+     - One bench for all cells, run again for each of three capacitance faults, takes about 14 minutes.
+     - high
+     - One bench per cell, and the capacitance faults are planted on mux2i_1, so a fault runs one small bench.
+     - ``signoff/pincap.toml``: benches mux2i_1 and ebufn_4 and four faults, timed in the whole signoff run.
+   * - DR-3
+     - A cache key of deck text and model file names misses a change in the subcircuit, so the select-length
+       fault would be served stale results. A changed model file would be too.
+     - high
+     - The key hashes the ngspice version, the deck and the content of every file that the deck reads through
+       ``.lib`` and ``.include``, the subcircuit included.
+     - ``tests/test_runner.py`` (a copied model file is edited and the cache misses; a damaged entry is run
+       again) and the ``long_select`` fault, whose build measures mux2i_1 again.
+   * - DR-4
+     - Signing off every shipped corner in CI exceeds the 60-minute limit many times over.
+     - medium
+     - The locked CI specification names tt_025C_1v80 only. The whole library and the other corners are signed
+       off outside CI by ``signoff/pincap_lib.toml``.
+     - ``signoff/pincap.limits.toml``. ``pincap_lib`` is not built yet.
+   * - DR-5
+     - XOR-type pins have no held state, so a Miller split against a held state does not exist for them.
+     - medium
+     - The held case is the same state and edge with each output clamped at its starting level.
+     - ``tests/test_capacitance.py`` (a known 1 fF coupling gives the Miller part within 2%) and
+       ``tests/test_logic.py`` (every state of an XNOR3 pin is sensitising). No XOR-type kit cell is built yet.
+   * - DR-6
+     - The operating-point threshold puts the final level at 0.905 V where ngspice reaches 1.034 V, and d1 = 0
+       came closer to ngspice, so the d1 fault could not be caught.
+     - high
+     - V_TN is the constant-current threshold at I_0 W/L, and the ngspice level is read at the same current.
+     - Not covered yet: the device fit and threshold line are step 6.
+   * - DR-7
+     - Where the model's final level is below 50% of VDD and ngspice crosses 50% after 124 ns, a delay gate is
+       undecided.
+     - high
+     - A delay is compared only where both cross 50%, a one-sided crossing fails, and points near 50% form a
+       class judged on level and charge.
+     - Not covered yet: validation is step 7.
+   * - DR-8
+     - Source and drain on signal nets counts series stacks as switches in 356 of 437 kit subcircuits.
+     - high
+     - A switch has neither end on a stack node.
+     - Not covered yet: salix-check is step 8. DR-15 changes the stack-node rule.
+   * - DR-9
+     - Eq. 5 matched at tau/4 has no real solution in sky130 at 1.8 V, because conduction starts at 0.43 tau.
+     - high
+     - gamma is matched a quarter of the way from 1.3 t_n to tau.
+     - Not covered yet: the waveform model is step 7.
+   * - DR-10
+     - One bench printing ``worst_error_share`` fails the locked rows, which read ``mux2i_1.cap_error_share`` and
+       ``ebufn_4.cap_error_share``.
+     - medium
+     - Two benches named mux2i_1 and ebufn_4, each printing ``cap_error_share``.
+     - ``signoff/pincap.toml`` spec rows and ``tests/test_bench.py`` (cases just inside and just past 5% and
+       0.05 fF).
+   * - DR-11
+     - The paper's exponential tail gives 50% to 70% short delays on 11 points at tt_025C_1v80.
+     - high
+     - An ``exact`` variant solves eq. 3 once the input is at VDD, and only a variant that passes is used.
+     - Not covered yet: the waveform model is step 7.
+   * - DR-12
+     - The model fits only the nfet, while the switches found in mux4_2 and xnor3_1 are transmission gates.
+       With 10 fF at tt, an nMOS-only switch leaves the load at 1.045 V after 1 ns and delivers 36.6% less
+       charge by 10 ns than a transmission gate, which reaches 1.8 V.
+     - high
+     - A pfet fit and a transmission-gate model for both edges, with the ramp on source or gate, validated in
+       passgate before salix-check uses them. Until then such pins are reported as not judged.
+     - ``reports/review/case1_transmission_gate.sp``. The model is not built yet.
+   * - DR-13
+     - salix-check compares a select pin's capacitance with channel charge that another pin supplies. With a
+       1 um switch and 10 fF, node A supplies 10.97 fC and the select pin 1.14 fC net, against 3.6 fC implied
+       by 2 fF.
+     - high
+     - Channel charge is compared only for the pin that supplies it through a source or drain, and a gate pin
+       on the charge into that gate.
+     - ``reports/review/case2_select_pin_charge.sp``. salix-check is not built yet.
+   * - DR-14
+     - The plan allows a class of model points a bound up to twice the specification's, which eases a gate.
+     - high
+     - No bound is widened. A class that misses 5% or 2 ps is left out of the model's domain and listed with
+       its measured error.
+     - Not covered yet: validation is step 7. The rule stands in the pending row of the waveform model.
+   * - DR-15
+     - Two nMOS pass transistors in series share an inner net that is no port, drives no gate and touches one
+       polarity, so the plan's rule calls it a stack node and finds neither switch.
+     - high
+     - A net is a stack node only if it also reaches a supply through stack nodes. The two-transistor chain
+       becomes a test.
+     - Not covered yet: salix-check is step 8.
+   * - DR-16
+     - CI at three corners would exceed 60 minutes by the plan's budget of 16 minutes a corner.
+     - medium
+     - Before step 5 adds corners, the CI sample is sized by transient count for three corners.
+     - Not covered yet. A fresh clone's ``.ci/run``, held to two cores with ``taskset``, built the plain sample
+       at tt_025C_1v80 in 195 s (936 transients in 4 ngspice processes) and ran for 281 s in all, signoff and
+       its four faults included.
+   * - DR-17
+     - A merge compares units, thresholds, voltage and temperature, but not process, and ff_n40C_1v76 and
+       ss_n40C_1v76 agree in all of these and in the process value (1).
+     - medium
+     - A merge is also refused when the process corner of the operating conditions' name differs, tested with
+       those two files.
+     - ``reports/review/case6_read_headers.py``. Merge is not built yet.

@@ -1,0 +1,33 @@
+from types import SimpleNamespace
+
+import pytest
+
+from salix.pincap.midpoints import _write, points, share
+
+PS = 1e-12
+
+
+def test_points_cover_every_interval_and_centre():
+    found = points([1.0, 2.0, 4.0], [10.0, 20.0, 40.0])
+    assert len(found) == 2 * 3 + 3 * 2 + 2 * 2
+    assert (3.0, 30.0) in found and (1.0, 15.0) in found and (1.5, 40.0) in found
+    assert points([1.0, 2.0, 4.0], [None]) == [(1.5, None), (3.0, None)]
+
+
+@pytest.mark.parametrize("interpolated, direct, inside", [
+    (104.9 * PS, 100 * PS, True), (105.1 * PS, 100 * PS, False),
+    (95.1 * PS, 100 * PS, True), (94.9 * PS, 100 * PS, False),
+    (11.9 * PS, 10 * PS, True), (12.1 * PS, 10 * PS, False),
+])
+def test_share_limits(interpolated, direct, inside):
+    assert (share(interpolated, direct) <= 1) is inside
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_report_keeps_the_worst_point(tmp_path, order):
+    rows = [("mux2i_1", "A0_Y_negative", "fall", 0.4, "delay", 0.1e-9, 1e-15, 100 * PS, 102 * PS),
+            ("mux2i_1", "A0_Y_negative", "fall", 0.9, "delay", 0.5e-9, 2e-15, 200 * PS, 209 * PS)]
+    report = tmp_path / "midpoints.md"
+    worst = _write(rows if order == 0 else rows[::-1], report, SimpleNamespace(corner=SimpleNamespace(name="tt"), cells=["mux2i_1"]))
+    assert worst == 0.9
+    assert "| mux2i_1 | A0_Y_negative | fall | delay | 0.900 | 0.5 | 0.002 | 200.00 | 209.00 | 2 |" in report.read_text()
