@@ -3,7 +3,7 @@ import pytest
 from conftest import CASES
 from salix.errors import SalixError
 from salix.liberty.parser import parse_file
-from salix.pincap.bench import compare, error_share, written_figures
+from salix.pincap.bench import compare, error_share, ports_of, written_figures
 
 FF = 1e-15
 
@@ -51,3 +51,11 @@ def test_missing_figure_fails():
 def test_unwritten_pin_fails():
     with pytest.raises(SalixError, match="no capacitance for Q"):
         compare({}, {"Q": direct(1.0)})
+
+
+def test_port_order_from_the_signoff_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__mux2i_1 A0 A1 S VGND\n+ VNB VPB VPWR Y\nX0 a b c d e f\n.ends\n")
+    assert ports_of(netlist, "sky130_fd_sc_hd__mux2i_1") == ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    with pytest.raises(SalixError, match="no subcircuit sky130_fd_sc_hd__ebufn_4"):
+        ports_of(netlist, "sky130_fd_sc_hd__ebufn_4")

@@ -59,7 +59,7 @@ def test_tables_in_library_units_and_off_grid():
     pin = written().group("cell", "buf3").group("pin", "Z")
     timing = [group for group in pin.groups("timing") if group.get("timing_type") == "combinational"][0]
     table = Table.from_group(timing.group("cell_rise"))
-    # bilinear by hand at slew 0.055 ns, load 0.0055 pF: both fractions are one half
+    # hand calculation: at slew 0.055 ns and load 0.0055 pF both fractions are one half
     assert table.lookup(0.055, 0.0055) == pytest.approx((0.010 + 0.020 + 0.030 + 0.050) / 4)
     assert float(pin.get("max_capacitance")) == pytest.approx(0.01)
 
