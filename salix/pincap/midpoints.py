@@ -2,7 +2,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..liberty.lookup import Table
-from ..spice.runner import atomic_write
+from ..spice.runner import atomic_write, ngspice_version
 from .arcs import arcs as cell_arcs
 from .decks import make_deck
 from .tables import delay_run
@@ -89,7 +89,8 @@ def _write(rows, report_path, build):
     lines = [
         f"# Interpolation error at interval midpoints, {build.corner.name}",
         "",
-        f"Made by `salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}` on the committed grids. "
+        f"Made by `salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}` with {ngspice_version()} "
+        f"on the grids of salix/pincap/grids/{build.corner.name}.toml. "
         f"Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, "
         f"and the slowest state was compared with bilinear interpolation of the table. "
         f"The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.",

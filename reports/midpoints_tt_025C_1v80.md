@@ -1,6 +1,6 @@
 # Interpolation error at interval midpoints, tt_025C_1v80
 
-Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,ebufn_4` on the committed grids. Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, and the slowest state was compared with bilinear interpolation of the table. The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.
+Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,ebufn_4` with ngspice-45 on the grids of salix/pincap/grids/tt_025C_1v80.toml. Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, and the slowest state was compared with bilinear interpolation of the table. The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.
 
 | cell | arc | output edge | table | worst share | at slew ns | at load pF | table ps | ngspice ps | points |
 |---|---|---|---|---|---|---|---|---|---|
