@@ -273,3 +273,9 @@ def test_values_shape_mismatch():
 def test_index_not_increasing():
     with pytest.raises(LibertyError, match="index_1 is not strictly increasing"):
         Table([1.0, 1.0, 2.0], None, [1.0, 2.0, 3.0])
+
+
+@pytest.mark.parametrize("text", ["library (x) { a : : ; }", "library (x) { b : 1 2 3 ; }", "library (x) { c : d e ; }"])
+def test_garbled_simple_value_fails(text):
+    with pytest.raises(LibertyError, match="<text>:1:"):
+        parse_text(text)

@@ -10,7 +10,7 @@ from salix.liberty.tree import Attribute, Complex, Group
 INDENT = "    "
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*\Z")
-SIMPLE_TEXT = re.compile(r"(?!/\*)[^\s;\"{}\\](?:(?!/\*)[^;\"{}\n\\])*\Z")
+SIMPLE_TEXT = re.compile(r"(?!/\*)[^\s;:,\"{}()\\](?:(?!/\*)[^\s;:,\"{}()\\])*\Z")
 ARG_TEXT = re.compile(r"(?!/\*)[^\s,;()\"{}\\](?:(?!/\*)[^,;()\"{}\n\\])*\Z")
 QUOTED_TEXT = re.compile(r'(?:[^"\\]|\\.)*\Z', re.S)
 
