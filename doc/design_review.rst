@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before work began, in one round, by three readers who each looked for one kind of
-failure: ordinary operation, limits and errors, and budgets. DR-11 came from a planning run after that round.
+Design review of the Salix architecture records one round on the first plan, in which three readers each
+looked for one kind of failure: ordinary operation, limits and errors, and budgets. DR-11 came from a planning run after that round.
 DR-12 to DR-17 are the cases of a second reading of the plan, each run as the shortest simulation or header read
 that shows it (``reports/review/second_review_cases.md``). The table gives each finding, its fix, and the test or
 run that covers it. A row whose part belongs to a later step says plainly that it is not covered yet, and that

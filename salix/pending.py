@@ -1,3 +1,4 @@
+import fnmatch
 import re
 import sys
 import tomllib
@@ -27,11 +28,14 @@ def read_rows(path):
 
 
 def names_accuracy(key, limits):
+    """True when the key can cover an accuracy check, a blanket NAME:* or spec:* included."""
     parts = key.split(":")
-    if len(parts) >= 2 and parts[1] in ACCURACY_CHECKS:
+    check = parts[1]
+    if any(fnmatch.fnmatchcase(name, check) for name in ACCURACY_CHECKS):
         return True
-    return len(parts) >= 3 and parts[1] == "spec" and any(
-        re.fullmatch(parts[2].replace("*", ".*"), row) for row in limits)
+    if not fnmatch.fnmatchcase("spec", check):
+        return False
+    return len(parts) < 3 or any(fnmatch.fnmatchcase(row, parts[2]) for row in limits)
 
 
 def accuracy_rows(rows, limits):

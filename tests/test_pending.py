@@ -16,6 +16,10 @@ def rows(tmp_path, text):
     "pincap:reference  median 26%",
     "pincap:spec:mux2i_1_capacitance  share 1.02",
     "pincap:spec:*  not met",
+    "pincap:*  not built yet",
+    "pincap_lib:*  not built yet",
+    "pincap:arc*  not met",
+    "pincap:spec  not met",
 ])
 def test_accuracy_rows_fail(tmp_path, row):
     assert len(accuracy_rows(rows(tmp_path, row + "\n"), LIMITS)) == 1

@@ -1,11 +1,12 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..errors import SalixError
 from ..liberty.lookup import Table
 from ..spice.runner import atomic_write, ngspice_version
 from .arcs import arcs as cell_arcs
 from .decks import make_deck
-from .tables import delay_run
+from .tables import delay_run, timing_values
 
 RELATIVE = 0.05
 ABSOLUTE_S = 2e-12
@@ -53,24 +54,19 @@ def check(build, report_path):
     with ThreadPoolExecutor(max_workers=build.runner.workers) as pool:
         done = list(pool.map(run, jobs))
     for (short, cell, number, arc, table), keys, runs, results in done:
-        for edge, entry in table["edges"].items():
-            worst = None
-            for slew, load in points(table["slew_s"], table["load_f"]):
-                direct, transition = None, None
-                for key, run_, result in zip(keys, runs, results):
-                    case = arc.cases[key[0]]
-                    if key[1:] != (slew, load) or case.output_edge != edge:
-                        continue
-                    delay = result["t_out"] - run_.t_in
-                    if direct is None or delay > direct:
-                        direct = delay
-                        transition = abs(result["t_high"] - result["t_low"]) / build.corner.slew_derate if "t_high" in result else None
-                for quantity, value in (("delay", direct), ("transition", transition)):
-                    if value is None or entry[quantity] is None:
-                        continue
-                    lookup = _table(table, entry[quantity]).lookup(slew, load)
-                    found = (share(lookup, value), quantity, slew, load, lookup, value)
-                    rows.append((short, arc.name, edge) + found)
+        slowest = {}
+        for (case_number, slew, load), run_, result in zip(keys, runs, results):
+            key = (arc.cases[case_number].output_edge, slew, load)
+            values = timing_values(run_, result, build.corner)
+            if key not in slowest or values[0] > slowest[key][0]:
+                slowest[key] = values
+        for (edge, slew, load), (delay, transition) in slowest.items():
+            entry = table["edges"][edge]
+            for quantity, value in (("delay", delay), ("transition", transition)):
+                if value is None or entry[quantity] is None:
+                    continue
+                lookup = _table(table, entry[quantity]).lookup(slew, load)
+                rows.append((short, arc.name, edge, share(lookup, value), quantity, slew, load, lookup, value))
     return _write(rows, report_path, build)
 
 
@@ -81,6 +77,8 @@ def _table(table, values):
 
 
 def _write(rows, report_path, build):
+    if not rows:
+        raise SalixError("the midpoint check compared nothing")
     worst = {}
     for row in rows:
         key = row[:3] + (row[4],)

@@ -67,6 +67,14 @@ def delay_run(cell, corner, arc, case, slew, load):
     return run
 
 
+def timing_values(run, result, corner):
+    """Delay and transition of one run; a disable run has no transition."""
+    delay = result["t_out"] - run.t_in
+    if "t_high" not in result:
+        return delay, None
+    return delay, abs(result["t_high"] - result["t_low"]) / corner.slew_derate
+
+
 def loads_for(arc, grid):
     return [None] if arc.timing_type == "three_state_disable" else grid["load_f"]
 
@@ -107,11 +115,12 @@ def measure(runner, cell, corner, kit, subcircuit_text, grid, folder):
     for (arc, number, row, column), run, result in zip(jobs, runs, results):
         shape = (len(grid["slew_s"]), len(loads_for(arc, grid)))
         entry = raw.setdefault((id(arc), number), {"delay": _empty(shape), "transition": _empty(shape)})
-        entry["delay"][row][column] = result["t_out"] - run.t_in
-        if "t_high" in result:
-            entry["transition"][row][column] = abs(result["t_high"] - result["t_low"]) / corner.slew_derate
-        else:
+        delay, transition = timing_values(run, result, corner)
+        entry["delay"][row][column] = delay
+        if transition is None:
             entry["transition"] = None
+        else:
+            entry["transition"][row][column] = transition
     built = []
     for arc in arcs:
         edges = {}
