@@ -1,12 +1,14 @@
 Design review
 =============
 
-Design review of the Salix architecture records one round on the first plan, in which three readers each
-looked for one kind of failure: ordinary operation, limits and errors, and budgets. DR-11 came from a planning run after that round.
-DR-12 to DR-17 are the cases of a second reading of the plan, each run as the shortest simulation or header read
-that shows it (``reports/review/second_review_cases.md``). The table gives each finding, its fix, and the test or
-run that covers it. A row whose part belongs to a later step says plainly that it is not covered yet, and that
-part stands in ``signoff/pending``.
+Design review of the Salix architecture records a round on the first plan, in which three readers each looked
+for one kind of failure: ordinary operation, limits and errors, and budgets. DR-11 came from a planning run after
+that round. DR-12 to DR-17 are the cases of a second reading of the plan, each run as the shortest simulation or
+header read that shows it (``reports/review/second_review_cases.md``). The table also holds DR-23 to DR-27 from
+the round "Review of the pass-transistor model after its feasibility run" in the same document, in which one
+reader re-ran the feasibility data and one ngspice case and applied the switch rule to all 437 hd cells. The
+table gives each finding, its fix, and the test or run that covers it. A row whose part belongs to a later step
+says plainly that it is not covered yet, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +43,11 @@ part stands in ``signoff/pending``.
    * - DR-4
      - Signing off every shipped corner in CI exceeds the 60-minute limit many times over.
      - medium
-     - The locked CI specification names tt_025C_1v80 only. The whole library and the other corners are signed
-       off outside CI by ``signoff/pincap_lib.toml``.
-     - ``signoff/pincap.limits.toml``. ``pincap_lib`` is not built yet.
+     - The locked CI specification names tt_025C_1v80 only. The other corners of the whole library are to be
+       signed off outside CI by the pincap_lib configuration.
+     - ``signoff/pincap.limits.toml``. The locked specification of pincap_lib is copied into ``signoff/`` as
+       ``pincap_lib.limits.toml``, and no configuration includes it yet. ``signoff/pincap_lib.toml`` comes with
+       the six-cell step.
    * - DR-5
      - XOR-type pins have no held state, so a Miller split against a held state does not exist for them.
      - medium
@@ -92,7 +96,7 @@ part stands in ``signoff/pending``.
      - high
      - A pfet fit and a transmission-gate model for both edges, with the ramp on source or gate, validated in
        passgate before salix-check uses them. Until then such pins are reported as not judged.
-     - ``reports/review/case1_transmission_gate.sp``. The model is not built yet.
+     - ``reports/review/case1_transmission_gate.sp``. The model is not built yet. DR-23 names the pMOS device.
    * - DR-13
      - salix-check compares a select pin's capacitance with channel charge that another pin supplies. With a
        1 um switch and 10 fF, node A supplies 10.97 fC and the select pin 1.14 fC net, against 3.6 fC implied
@@ -100,13 +104,15 @@ part stands in ``signoff/pending``.
      - high
      - Channel charge is compared only for the pin that supplies it through a source or drain, and a gate pin
        on the charge into that gate.
-     - ``reports/review/case2_select_pin_charge.sp``. salix-check is not built yet.
+     - ``reports/review/case2_select_pin_charge.sp``. salix-check is not built yet. DR-24 changes the rule for
+       gate pins.
    * - DR-14
      - The plan allows a class of model points a bound up to twice the specification's, which eases a gate.
      - high
      - No bound is widened. A class that misses 5% or 2 ps is left out of the model's domain and listed with
        its measured error.
-     - Not covered yet: validation is step 7. The rule stands in the pending row of the waveform model.
+     - Not covered yet: validation is step 7. The rule stands in the pending row of the waveform model. DR-26
+       keeps one row out of this rule.
    * - DR-15
      - Two nMOS pass transistors in series share an inner net that is no port, drives no gate and touches one
        polarity, so the plan's rule calls it a stack node and finds neither switch.
@@ -128,3 +134,43 @@ part stands in ``signoff/pending``.
      - A merge is also refused when the process corner of the operating conditions' name differs, tested with
        those two files.
      - ``reports/review/case6_read_headers.py``. Merge is not built yet.
+   * - DR-23
+     - The plan fitted pfet_01v8, which no kit switch uses. The switches of mux4_2 and xnor3_1 are built with
+       pfet_01v8_hvt, found 260 times across the hd cells against none for pfet_01v8. At tt with W 0.54 um the
+       hvt device carries 58.9 uA against 78.2 uA, and its threshold at I_0 W/L is 0.79 V against 0.64 V.
+     - high
+     - Every device model that the switch finder returns is fitted. Transmission gates are validated as
+       nfet_01v8 with pfet_01v8_hvt.
+     - Not covered yet: the device fit is step 6 and validation is step 7.
+   * - DR-24
+     - salix-check compared a gate pin on its switch gates alone. No hd input sits at a switch's source or drain,
+       and the switch gates are only 48% to 63% of the pin's gate width (mux4_2 S1, xnor3_1 B and C), so every
+       such pin would be a finding whatever the switch does.
+     - high
+     - A gate pin is compared on its whole charge, the model's gate charge of the switches plus the gate charge
+       of the pin's other devices from the held-state run of Release 2. A gate-charge bench checks the sum
+       against a direct run.
+     - Not covered yet: salix-check and the gate-charge bench are step 8.
+   * - DR-25
+     - The feasibility run measured nMOS delays at half of the final level (0.51 V) instead of 50% of VDD. At
+       0.9 V the numerical model misses 4 of 20 unseen points, for example -10.9% at W 1.22 um, 8.5 fF and
+       11 ps, and -7.4% at W 0.99 um, 183 fF and 0.19 ns. With gate coupling it misses 3 of 20.
+     - high
+     - The plan's waveform table states the threshold that it used. The classes of points are drawn again from
+       runs at 50% of VDD.
+     - Not covered yet: validation is step 7.
+   * - DR-26
+     - The d1 fault could pass. With d1 = 0 the nMOS final level is 1.188 V against 1.034 V, so that class
+       misses and is left out of the domain. No remaining class uses d1, because a transmission gate settles at
+       VDD.
+     - high
+     - The final level of the nMOS gate-driven structure is a locked specification row that is never left out
+       of the domain, and the d1 fault is aimed at it.
+     - Not covered yet: the waveform model and the d1 fault are step 7.
+   * - DR-27
+     - Pins outside the model's domain vanished. The switch nodes of xnor3_1 carry under 6 fF, where the
+       transmission-gate model misses, so salix-check would judge no pin of xnor3_1, write nothing and exit 0.
+     - medium
+     - Such a pin is written as not judged, with its class and the class's measured error, and the summary
+       counts these pins. Validation loads include the switch's own diffusion.
+     - Not covered yet: the validation loads are step 7 and salix-check is step 8.
