@@ -1,3 +1,4 @@
+import io
 import shutil
 
 import pytest
@@ -42,7 +43,7 @@ def test_echo_that_differs_from_the_request_fails(tmp_path):
 
 def test_failed_measure_fails(tmp_path):
     failing = ramp_run(100e-12, ["meas tran t_mid when v(a)=5 rise=1"], echo=False)
-    with pytest.raises(SimulationError, match=r"deck .*deck.sp, run 0 .*failed"):
+    with pytest.raises(SimulationError, match=r"deck .*deck.sp, run 0 .*(failed|out of interval)"):
         Runner(tmp_path, cache=False).run(deck(tmp_path, [failing]))
 
 
@@ -85,3 +86,33 @@ def test_missing_included_file_fails(tmp_path):
     circuit = '* missing\n.include "nowhere.spice"\n' + CIRCUIT.replace("RAMP", "ramp")
     with pytest.raises(SimulationError, match="nowhere.spice is missing"):
         Runner(tmp_path).run(deck(tmp_path, [ramp_run(100e-12)], circuit))
+
+
+def test_progress_counts_runs_per_kind(tmp_path):
+    runs = []
+    for number in range(120):
+        run = ramp_run((100 + number) * 1e-12)
+        run.kind = "capacitance" if number < 20 else "tables"
+        runs.append(run)
+    stream = io.StringIO()
+    runner = Runner(tmp_path / "build", progress=stream)
+    runner.run(Deck("test", tmp_path / "run", CIRCUIT.replace("RAMP", "ramp"), runs, label="cell"))
+    assert stream.getvalue().splitlines() == [
+        "cell capacitance: 20 of 20 runs", "cell tables: 50 of 100 runs", "cell tables: 100 of 100 runs"]
+
+    stream.truncate(0)
+    stream.seek(0)
+    runner.run(Deck("test", tmp_path / "run", CIRCUIT.replace("RAMP", "ramp"), runs, label="cell"))
+    assert stream.getvalue().splitlines() == [
+        "cell capacitance: 20 of 20 runs from the cache", "cell tables: 100 of 100 runs from the cache"]
+
+
+def test_every_run_sets_every_parameter(tmp_path):
+    # the second run leaves ramp unset, so it must get the default and not the first run's value
+    first = ramp_run(300e-12)
+    second = Run(params={}, step=1e-12, stop=150e-12, measures=["meas tran t_mid when v(a)=0.5 rise=1"],
+                 results=["t_mid"])
+    stale = Deck("test", tmp_path / "run", CIRCUIT.replace("RAMP", "ramp"), [first, second],
+                 defaults={"ramp": 100e-12})
+    results = Runner(tmp_path, cache=False).run(stale)
+    assert results[1]["t_mid"] == pytest.approx(60e-12, rel=1e-3)

@@ -43,15 +43,14 @@ def arcs(cell):
                         continue
                     if start is None:
                         timing_type, output_edge, start = "three_state_enable", EDGE_OF[end], 1 - end
+                        positive = input_edge == "rise"
                     elif end is None:
                         # liberty's disable rise is the output leaving low
-                        timing_type, output_edge, end = "three_state_disable", EDGE_OF[start], 1 - start
-                        output_edge = "rise" if start == 0 else "fall"
+                        timing_type, output_edge, end = "three_state_disable", EDGE_OF[1 - start], 1 - start
+                        positive = input_edge == "rise"
                     else:
                         timing_type, output_edge = "combinational", EDGE_OF[end]
-                    positive = (input_edge == "rise") == (output_edge == "rise")
-                    if timing_type != "combinational":
-                        positive = input_edge == "rise"
+                        positive = input_edge == output_edge
                     sense = "positive_unate" if positive else "negative_unate"
                     arc = groups.setdefault((timing_type, sense), Arc(pin, output.name, timing_type, sense))
                     arc.cases.append(Case(dict(state), input_edge, output_edge, start, end))

@@ -1,5 +1,6 @@
 import json
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
@@ -12,9 +13,11 @@ from ..liberty.writer import write_file
 from ..netlist import read_subcircuits
 from ..spice.runner import Runner, atomic_write
 from . import capacitance, tables
+from .arcs import arcs as cell_arcs
 from .capacitance import Point
 from .cells import cell_from_liberty
 from .corner import corner_from_header
+from .decks import make_deck
 from .grid import read_grids
 from .library import build_library
 
@@ -27,7 +30,7 @@ class Build:
         self.corner_name = corner_name
         self.cells = list(cells)
         self.build = Path(build)
-        self.runner = Runner(self.build, workers or os.cpu_count() or 1)
+        self.runner = Runner(self.build, workers or os.cpu_count() or 1, progress=sys.stderr)
         self.kit_path = self.kit.liberty(corner_name)
         self.kit_library = parse_file(self.kit_path)
         self.header = read_header(self.kit_library, str(self.kit_path))
@@ -54,27 +57,38 @@ class Build:
     def runs(self, short):
         return self.build / "runs" / self.corner_name / short
 
-    def _jobs(self, kinds):
-        work = [(short, kind) for short in self.cells for kind in kinds]
-        with ThreadPoolExecutor(max_workers=self.runner.workers) as pool:
-            list(pool.map(lambda job: self._measure(*job), work))
-
-    def _measure(self, short, kind):
+    def _measure(self, short, kinds):
+        """Every run of one cell, in one ngspice process and so one model load."""
         cell = self.cell(short)
-        text = self.subcircuits[cell.name].text()
-        if kind == "capacitance":
-            points = capacitance.measure(self.runner, cell, self.corner, self.kit, text, self.setting,
-                                         self.runs(short) / "capacitance")
-            data = [asdict(point) for point in points]
-        else:
+        runs, parts = [], []
+        if "capacitance" in kinds:
+            points, capacitance_runs = capacitance.plan(cell, self.corner, self.setting)
+            parts.append(("capacitance", len(capacitance_runs), points))
+            runs += capacitance_runs
+        if "tables" in kinds:
             if short not in self.grids:
                 raise SalixError(f"no grid for {short} at {self.corner_name}")
-            data = tables.measure(self.runner, cell, self.corner, self.kit, text, self.grids[short],
-                                  self.runs(short) / "tables")
-        atomic_write(self.results(short) / f"{kind}.json", json.dumps(data, indent=1))
+            arcs = cell_arcs(cell)
+            jobs, table_runs = tables.plan(cell, self.corner, self.grids[short], arcs)
+            parts.append(("tables", len(table_runs), (arcs, jobs)))
+            runs += table_runs
+        deck = make_deck("pincap", self.runs(short) / "pincap", cell, self.corner, self.kit,
+                         self.subcircuits[cell.name].text(), runs, label=short)
+        results = self.runner.run(deck)
+        first = 0
+        for kind, count, planned in parts:
+            part_runs, part_results = runs[first:first + count], results[first:first + count]
+            first += count
+            if kind == "capacitance":
+                data = [asdict(point) for point in capacitance.collect(cell, planned, part_runs, part_results)]
+            else:
+                arcs, jobs = planned
+                data = tables.collect(cell, self.grids[short], arcs, jobs, part_runs, part_results, self.corner)
+            atomic_write(self.results(short) / f"{kind}.json", json.dumps(data, indent=1))
 
     def measure(self, kinds=("capacitance", "tables")):
-        self._jobs(kinds)
+        with ThreadPoolExecutor(max_workers=self.runner.workers) as pool:
+            list(pool.map(lambda short: self._measure(short, kinds), self.cells))
 
     def load(self, short, kind):
         path = self.results(short) / f"{kind}.json"

@@ -21,9 +21,17 @@ class Corner:
     def section(self):
         return model_section(self.process)
 
+    def threshold_time(self, slew):
+        """Time between the slew thresholds of a Liberty slew: the slew times slew_derate_from_library."""
+        return slew * self.slew_derate
+
+    def transition(self, threshold_time):
+        """The Liberty slew of an edge whose time between the slew thresholds is threshold_time."""
+        return threshold_time / self.slew_derate
+
     def ramp(self, slew, edge):
-        """Full-swing time of a straight ramp whose threshold-to-threshold time is slew."""
-        return slew / (self.slew_upper[edge] - self.slew_lower[edge]) * self.slew_derate
+        """Full-swing time of the straight ramp of a Liberty slew."""
+        return self.threshold_time(slew) / (self.slew_upper[edge] - self.slew_lower[edge])
 
     def level(self, share):
         return share * self.vdd

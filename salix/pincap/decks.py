@@ -6,10 +6,27 @@ OPEN = 1e12
 CLAMP = 1e-3
 NS = 1e-9
 PF = 1e-12
+TSTART_S = 50e-12
+# without a prior edge the first breakpoints sit before tstart and move nothing
+NO_PRIOR_S = 1e-12
+PRIOR_SETTLE_S = 0.5e-9
 
 
 def kit_preamble(corner, kit):
     return render("kit_preamble.sp", {"models": kit.models(), "section": corner.section, "temp": f"{corner.temp:g}"}).strip()
+
+
+def defaults(cell):
+    """Every parameter of the circuit, at the value a run gets when it does not set it."""
+    values = {"tstart": TSTART_S, "ramp": 10e-12, "tpre": NO_PRIOR_S, "pre": NO_PRIOR_S}
+    for pin in cell.inputs:
+        values.update({f"vp_{pin}": 0.0, f"v0_{pin}": 0.0, f"v1_{pin}": 0.0})
+    for output in cell.outputs:
+        name = output.name
+        values.update({f"cl_{name}": 0.0, f"r_{name}": OPEN, f"vp_{name}": 0.0, f"v0_{name}": 0.0, f"v1_{name}": 0.0})
+        if output.three_state is not None:
+            values[f"ic_{name}"] = 0.0
+    return values
 
 
 def circuit(cell, corner, preamble, purpose):
@@ -19,20 +36,13 @@ def circuit(cell, corner, preamble, purpose):
         outputs.append(render("output_load.sp", {"pin": output.name}).strip())
         if output.three_state is not None:
             outputs.append(f".ic v({output.name})={{ic_{output.name}}}")
-    defaults = []
-    for pin in cell.inputs:
-        defaults += [f"v0_{pin}=0", f"v1_{pin}=0"]
-    for output in cell.outputs:
-        defaults += [f"cl_{output.name}=0", f"r_{output.name}={OPEN:g}", f"v0_{output.name}=0", f"v1_{output.name}=0"]
-        if output.three_state is not None:
-            defaults.append(f"ic_{output.name}=0")
     return render("cell.sp", {
         "purpose": purpose,
         "cell": cell.name,
         "corner": corner.name,
         "preamble": preamble,
         "vdd": f"{corner.vdd:g}",
-        "parameters": ".param " + " ".join(defaults),
+        "parameters": ".param " + " ".join(f"{key}={value:g}" for key, value in defaults(cell).items()),
         "inputs": inputs,
         "ports": " ".join(cell.ports),
         "outputs": "\n".join(outputs),
@@ -59,15 +69,17 @@ def level_echo(pins, tstart):
     return [f"meas tran echo_{pin} find v({pin}) at={tstart / 2:.6g}" for pin in pins]
 
 
-def make_deck(name, folder, cell, corner, kit, subcircuit_text, runs, preamble=None):
+def make_deck(name, folder, cell, corner, kit, subcircuit_text, runs, preamble=None, label=None):
+    files = {}
     if preamble is None:
-        return Deck(name=name, folder=Path(folder), circuit=circuit(cell, corner, kit_preamble(corner, kit), name),
-                    runs=runs, files={"cell.spice": subcircuit_text})
-    return Deck(name=name, folder=Path(folder), circuit=circuit(cell, corner, preamble, name), runs=runs)
+        preamble = kit_preamble(corner, kit)
+        files = {"cell.spice": subcircuit_text}
+    return Deck(name=name, folder=Path(folder), circuit=circuit(cell, corner, preamble, name), runs=runs,
+                files=files, defaults=defaults(cell), label=label)
 
 
-def base_params(cell, corner, levels, moving=None, edge=None, slew=None, tstart=50e-12):
-    params = {"tstart": tstart}
+def base_params(cell, corner, levels, moving=None, edge=None, slew=None, tstart=TSTART_S):
+    params = {"tstart": tstart, "tpre": NO_PRIOR_S, "pre": NO_PRIOR_S}
     if moving is not None:
         params["ramp"] = corner.ramp(slew, edge)
     else:
@@ -77,7 +89,16 @@ def base_params(cell, corner, levels, moving=None, edge=None, slew=None, tstart=
             params[f"v0_{pin}"], params[f"v1_{pin}"] = edge_levels(edge, corner.vdd)
         else:
             params[f"v0_{pin}"] = params[f"v1_{pin}"] = levels[pin] * corner.vdd
+        params[f"vp_{pin}"] = params[f"v0_{pin}"]
     return params
+
+
+def prior_edge(params, source):
+    """Move source from its end level to its start level once before the measured edge."""
+    params[f"vp_{source}"] = params[f"v1_{source}"]
+    params["tpre"] = TSTART_S
+    params["pre"] = params["ramp"]
+    params["tstart"] = TSTART_S + params["ramp"] + PRIOR_SETTLE_S
 
 
 def side_echo(cell, corner, levels, moving):
@@ -87,4 +108,3 @@ def side_echo(cell, corner, levels, moving):
         if pin != moving:
             expected[f"echo_{pin}"] = (levels[pin] * corner.vdd, 1e-6)
     return expected
-

@@ -6,7 +6,7 @@ from ..liberty.lookup import Table
 from ..spice.runner import atomic_write, ngspice_version
 from .arcs import arcs as cell_arcs
 from .decks import make_deck
-from .tables import delay_run, timing_values
+from .tables import delay_run, slowest, timing_values
 
 RELATIVE = 0.05
 ABSOLUTE_S = 2e-12
@@ -48,26 +48,41 @@ def check(build, report_path):
                 runs.append(delay_run(cell, build.corner, arc, case, slew, load))
                 keys.append((case_number, slew, load))
         folder = build.runs(short) / f"midpoints_{number}"
-        deck = make_deck("midpoints", folder, cell, build.corner, build.kit, build.subcircuits[cell.name].text(), runs)
+        deck = make_deck("midpoints", folder, cell, build.corner, build.kit, build.subcircuits[cell.name].text(), runs,
+                         label=f"{cell.name} midpoints {arc.name}")
         return job, keys, runs, build.runner.run(deck)
 
     with ThreadPoolExecutor(max_workers=build.runner.workers) as pool:
         done = list(pool.map(run, jobs))
     for (short, cell, number, arc, table), keys, runs, results in done:
-        slowest = {}
-        for (case_number, slew, load), run_, result in zip(keys, runs, results):
-            key = (arc.cases[case_number].output_edge, slew, load)
-            values = timing_values(run_, result, build.corner)
-            if key not in slowest or values[0] > slowest[key][0]:
-                slowest[key] = values
-        for (edge, slew, load), (delay, transition) in slowest.items():
-            entry = table["edges"][edge]
-            for quantity, value in (("delay", delay), ("transition", transition)):
-                if value is None or entry[quantity] is None:
-                    continue
-                lookup = _table(table, entry[quantity]).lookup(slew, load)
-                rows.append((short, arc.name, edge, share(lookup, value), quantity, slew, load, lookup, value))
+        measured = {}
+        for (case_number, slew, load), run_, result in zip(keys, runs, results, strict=True):
+            edge = arc.cases[case_number].output_edge
+            measured.setdefault(edge, {}).setdefault(case_number, {})[slew, load] = timing_values(run_, result, build.corner)
+        rows += compare(short, arc.name, table, measured)
     return _write(rows, report_path, build)
+
+
+def compare(short, arc_name, table, measured):
+    """Rows of each table against its own slowest case at each midpoint.
+
+    measured: {output edge: {case: {(slew, load): (delay, transition)}}}"""
+    rows = []
+    for edge, cases in measured.items():
+        grid = list(next(iter(cases.values())))
+        delays = [[[values[point][0]] for point in grid] for values in cases.values()]
+        transitions = [[[values[point][1]] for point in grid] for values in cases.values()]
+        has_transition = all(row[0] is not None for case_table in transitions for row in case_table)
+        delay, transition, _ = slowest(delays, transitions if has_transition else None)
+        entry = table["edges"][edge]
+        for quantity, column in (("delay", delay), ("transition", transition)):
+            if column is None or entry[quantity] is None:
+                continue
+            lookup_table = _table(table, entry[quantity])
+            for (slew, load), (value,) in zip(grid, column, strict=True):
+                lookup = lookup_table.lookup(slew, load)
+                rows.append((short, arc_name, edge, share(lookup, value), quantity, slew, load, lookup, value))
+    return rows
 
 
 def _table(table, values):
@@ -90,7 +105,7 @@ def _write(rows, report_path, build):
         f"Made by `salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}` with {ngspice_version()} "
         f"on the grids of salix/pincap/grids/{build.corner.name}.toml. "
         f"Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, "
-        f"and the slowest state was compared with bilinear interpolation of the table. "
+        f"and each table was compared with bilinear interpolation at its own slowest state. "
         f"The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.",
         "",
         "| cell | arc | output edge | table | worst share | at slew ns | at load pF | table ps | ngspice ps | points |",

@@ -2,7 +2,7 @@ import itertools
 
 from ..errors import SalixError
 from .arcs import arcs as cell_arcs
-from .decks import CLAMP, OPEN, Run, base_params, level_echo, make_deck, side_echo, slew_echo, step_for
+from .decks import CLAMP, OPEN, Run, base_params, level_echo, side_echo, slew_echo, step_for
 
 SETTLE_S = 0.5e-9
 SETTLE_S_PER_F = 4e4
@@ -59,10 +59,11 @@ def delay_run(cell, corner, arc, case, slew, load):
                      f"meas tran t_high when v({node})={high:.6g} {direction}=1"]
         results = ["t_out", "t_low", "t_high"]
     measures.append(slew_echo(arc.related, corner, case.input_edge))
-    echo["echo_slew"] = (slew, slew * 1e-3)
+    echo["echo_slew"] = (corner.threshold_time(slew), corner.threshold_time(slew) * 1e-3)
     settle = SETTLE_S if load is None else SETTLE_S + load * SETTLE_S_PER_F
     stop = params["tstart"] + params["ramp"] + settle
-    run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures, results=results, echo=echo)
+    run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures, results=results,
+              echo=echo, kind="tables")
     run.t_in = input_crossing(corner, case.input_edge, params["tstart"], params["ramp"])
     return run
 
@@ -72,7 +73,7 @@ def timing_values(run, result, corner):
     delay = result["t_out"] - run.t_in
     if "t_high" not in result:
         return delay, None
-    return delay, abs(result["t_high"] - result["t_low"]) / corner.slew_derate
+    return delay, corner.transition(abs(result["t_high"] - result["t_low"]))
 
 
 def loads_for(arc, grid):
@@ -89,30 +90,32 @@ def plan(cell, corner, grid, arcs=None):
     return jobs, runs
 
 
-def slowest(delays, transitions):
-    """Per grid point, the case with the greatest delay, and that case's transition."""
-    if not delays:
+def greatest(tables):
+    """Per grid point, the greatest value over the cases, and the case that gave it."""
+    if not tables:
         raise TableError("no case to choose from")
-    rows, columns = len(delays[0]), len(delays[0][0])
-    delay = [[None] * columns for _ in range(rows)]
-    transition = [[None] * columns for _ in range(rows)]
+    rows, columns = len(tables[0]), len(tables[0][0])
+    if any(len(table) != rows or any(len(row) != columns for row in table) for table in tables):
+        raise TableError("the cases' tables differ in shape")
+    value = [[None] * columns for _ in range(rows)]
     chosen = [[None] * columns for _ in range(rows)]
     for row, column in itertools.product(range(rows), range(columns)):
-        best = max(range(len(delays)), key=lambda number: delays[number][row][column])
-        delay[row][column] = delays[best][row][column]
+        best = max(range(len(tables)), key=lambda number: tables[number][row][column])
+        value[row][column] = tables[best][row][column]
         chosen[row][column] = best
-        if transitions is not None:
-            transition[row][column] = transitions[best][row][column]
-    return delay, (transition if transitions is not None else None), chosen
+    return value, chosen
 
 
-def measure(runner, cell, corner, kit, subcircuit_text, grid, folder):
-    arcs = cell_arcs(cell)
-    jobs, runs = plan(cell, corner, grid, arcs)
-    deck = make_deck("tables", folder, cell, corner, kit, subcircuit_text, runs)
-    results = runner.run(deck)
+def slowest(delays, transitions):
+    """Per grid point, the slowest case of the delay, and apart from it the slowest case of the transition."""
+    delay, chosen = greatest(delays)
+    transition = greatest(transitions)[0] if transitions is not None else None
+    return delay, transition, chosen
+
+
+def collect(cell, grid, arcs, jobs, runs, results, corner):
     raw = {}
-    for (arc, number, row, column), run, result in zip(jobs, runs, results):
+    for (arc, number, row, column), run, result in zip(jobs, runs, results, strict=True):
         shape = (len(grid["slew_s"]), len(loads_for(arc, grid)))
         entry = raw.setdefault((id(arc), number), {"delay": _empty(shape), "transition": _empty(shape)})
         delay, transition = timing_values(run, result, corner)

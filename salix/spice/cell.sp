@@ -1,7 +1,7 @@
 * salix {{purpose}} {{cell}} {{corner}}
 {{preamble}}
 .option noinit
-.param vdd={{vdd}} ramp=100p tstart=50p
+.param vdd={{vdd}}
 {{parameters}}
 
 vvpwr VPWR 0 {vdd}

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -17,6 +18,8 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|simulat
                         r"too (few|many) parameters", re.I)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 HUNG_PROCESS_SECONDS = 3600
+PROGRESS_EVERY = 50
+END_LINE = re.compile(r"^@@end (\d+)\s*$")
 TEMPLATES = Path(__file__).parent
 
 
@@ -36,6 +39,7 @@ class Run:
     measures: list
     results: list
     echo: dict = field(default_factory=dict)
+    kind: str = "runs"
 
 
 @dataclass
@@ -45,12 +49,16 @@ class Deck:
     circuit: str
     runs: list
     files: dict = field(default_factory=dict)
+    defaults: dict = field(default_factory=dict)
+    label: str = None
 
     def control(self):
         lines = [".control"]
         for number, run in enumerate(self.runs):
             lines.append(f'echo "@@begin {number}"')
-            lines += [f"alterparam {key}={value:.9g}" for key, value in run.params.items()]
+            # every run sets every parameter, because alterparam keeps the last run's value
+            params = dict(self.defaults, **run.params)
+            lines += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
             lines += ["reset", f"tran {run.step:.4g} {run.stop:.6g}"]
             lines += run.measures
             names = list(run.results) + list(run.echo)
@@ -160,13 +168,36 @@ def _describe(run):
     return " ".join(f"{key}={value:.4g}" for key, value in run.params.items())
 
 
+class Progress:
+    """Counts of finished runs per kind of a deck, printed every few runs and at the end."""
+
+    def __init__(self, deck, stream, every=PROGRESS_EVERY):
+        self.label = deck.label or deck.name
+        self.stream = stream
+        self.every = every
+        self.kinds = [run.kind for run in deck.runs]
+        self.planned = {kind: self.kinds.count(kind) for kind in dict.fromkeys(self.kinds)}
+        self.done = dict.fromkeys(self.planned, 0)
+
+    def finished(self, number):
+        kind = self.kinds[number]
+        self.done[kind] += 1
+        if self.done[kind] % self.every == 0 or self.done[kind] == self.planned[kind]:
+            print(f"{self.label} {kind}: {self.done[kind]} of {self.planned[kind]} runs", file=self.stream, flush=True)
+
+    def cached(self):
+        for kind, count in self.planned.items():
+            print(f"{self.label} {kind}: {count} of {count} runs from the cache", file=self.stream, flush=True)
+
+
 class Runner:
-    def __init__(self, build, workers=1, cache=True):
+    def __init__(self, build, workers=1, cache=True, progress=None):
         self.build = Path(build)
         self.use_cache = cache
         self.workers = max(1, int(workers))
         self.cache = self.build / "cache"
         self.spiceinit = self.build / "spiceinit"
+        self.progress = progress
         self.stats = {"processes": 0, "transients": 0, "cached_runs": 0}
 
     def _environment(self):
@@ -195,6 +226,27 @@ class Runner:
         entry = {"key": key, "content": hashlib.sha256(body.encode()).hexdigest(), "results": results}
         atomic_write(self.cache / f"{key}.json", json.dumps(entry))
 
+    def _simulate(self, deck, progress):
+        """Run ngspice on the deck, counting runs as their end lines arrive."""
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=deck.folder, env=self._environment(),
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        hung = threading.Timer(HUNG_PROCESS_SECONDS, process.kill)
+        hung.start()
+        lines = []
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                finished = END_LINE.match(line)
+                if finished and progress is not None:
+                    progress.finished(int(finished[1]))
+            process.wait()
+        finally:
+            timed_out = not hung.is_alive()
+            hung.cancel()
+        if timed_out:
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice hung and was stopped")
+        return process.returncode, "".join(lines)
+
     def run(self, deck):
         deck.folder.mkdir(parents=True, exist_ok=True)
         for name, text in deck.files.items():
@@ -202,25 +254,21 @@ class Runner:
         text = deck.text()
         atomic_write(deck.folder / "deck.sp", text)
         key = content_key(text, deck.folder)
+        progress = Progress(deck, self.progress) if self.progress is not None else None
         cached = self._cached(key) if self.use_cache else None
         if cached is not None:
             self.stats["cached_runs"] += len(deck.runs)
+            if progress is not None:
+                progress.cached()
             return cached
-        command = ["ngspice", "-b", "deck.sp"]
-        try:
-            done = subprocess.run(command, cwd=deck.folder, env=self._environment(), capture_output=True,
-                                  text=True, timeout=HUNG_PROCESS_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice hung and was stopped") from None
-        log = done.stdout + done.stderr
+        returncode, log = self._simulate(deck, progress)
         atomic_write(deck.folder / "ngspice.log", log)
         self.stats["processes"] += 1
         self.stats["transients"] += len(deck.runs)
-        if done.returncode != 0:
-            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice exited with {done.returncode}: "
+        if returncode != 0:
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice exited with {returncode}: "
                                   f"{log.strip().splitlines()[-1] if log.strip() else 'no output'}")
         results = parse_log(log, deck)
         if self.use_cache:
             self._store(key, results)
         return results
-

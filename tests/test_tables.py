@@ -1,0 +1,40 @@
+import pytest
+
+from salix.pincap.midpoints import compare
+from salix.pincap.tables import TableError, slowest
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_transition_takes_its_own_slowest_case(order):
+    # the case slowest in delay has the faster edge, as at mux2i_1 A0 to Y fall
+    slow_delay = [[50.0, 80.0], [60.0, 95.0]]
+    fast_delay = [[40.0, 70.0], [55.0, 90.0]]
+    fast_edge = [[30.0, 60.0], [35.0, 62.0]]
+    slow_edge = [[33.0, 75.0], [31.0, 77.0]]
+    delays, transitions = [slow_delay, fast_delay], [fast_edge, slow_edge]
+    if order:
+        delays, transitions = delays[::-1], transitions[::-1]
+    delay, transition, chosen = slowest(delays, transitions)
+    assert delay == slow_delay
+    assert transition == [[33.0, 75.0], [35.0, 77.0]]
+    assert chosen == [[order] * 2] * 2
+
+
+def test_cases_of_another_shape_fail():
+    with pytest.raises(TableError, match="differ in shape"):
+        slowest([[[1.0, 2.0]], [[1.0]]], None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_midpoints_compare_each_table_with_its_own_slowest_case(order):
+    table = {"slew_s": [10 * PS, 30 * PS], "load_f": [1e-15, 3e-15],
+             "edges": {"fall": {"delay": [[100 * PS, 140 * PS], [120 * PS, 160 * PS]],
+                                "transition": [[50 * PS, 90 * PS], [70 * PS, 110 * PS]]}}}
+    # at the cell centre the table gives 130 ps and 80 ps
+    cases = [{(20 * PS, 2e-15): (130 * PS, 60 * PS)}, {(20 * PS, 2e-15): (120 * PS, 80 * PS)}]
+    rows = compare("cell", "A_Y_negative", table, {"fall": dict(enumerate(cases[::-1] if order else cases))})
+    shares = {row[4]: row[3] for row in rows}
+    assert shares["delay"] == pytest.approx(0.0, abs=1e-9)
+    assert shares["transition"] == pytest.approx(0.0, abs=1e-9)
