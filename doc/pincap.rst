@@ -9,7 +9,8 @@ file of the corner and are never typed into the code. The library is written to
 
 The command is ``salix pincap --corner tt_025C_1v80`` (``python -m salix`` from the project folder).
 ``--only capacitance``, ``--only tables`` and ``--only write`` measure or write one part, taking the other from
-``build/pincap/CORNER/CELL/``.
+``build/pincap/CORNER/CELL/``. While ngspice runs, the command prints on stderr, per cell and kind of run, the
+runs done of those planned, every 50 runs and at the end, and the runs served from the cache.
 
 States
 ------
@@ -34,12 +35,12 @@ ebufn_4 Z (driver off)    none                      TE_B=1, A either
 Capacitance
 -----------
 
-The pin is driven by an ideal straight ramp whose time between the slew thresholds is the measurement slew. The
-current into the pin is integrated between the times at which the ramp crosses the lower and the upper slew
-threshold of the kit header (20% and 80% of VDD at every shipped corner), and the capacitance is that charge
-divided by the voltage between the thresholds. Each output is loaded with the measurement load. A three-state
-output that floats at the start of a run begins at the rail opposite to the level it will be driven to. The
-output Z of ebufn_4 is measured with the driver off by ramping Z itself through 1 mOhm from an ideal source.
+The pin is driven by an ideal straight ramp of the measurement slew (its time between the slew thresholds is the
+slew times ``slew_derate_from_library``). The current into the pin is integrated between the times at which the
+ramp crosses the lower and the upper slew threshold of the kit header (20% and 80% of VDD at every shipped
+corner), and the capacitance is that charge divided by the voltage between the thresholds. Each output is loaded
+with the measurement load. The output Z of ebufn_4 is measured with the driver off by ramping Z itself through
+1 mOhm from an ideal source.
 
 ==================  ===========  ===========
 Corner              Slew         Load
@@ -47,24 +48,70 @@ Corner              Slew         Load
 tt_025C_1v80        0.1 ns       5 fF
 ==================  ===========  ===========
 
-The written attributes are:
+Histories
+~~~~~~~~~
+
+In a held state, a node inside the cell can be cut off from both supplies and from every driven net. Such a
+node keeps the voltage that the previous edge left on it, and the charge that the pin draws depends on that
+voltage. Every state and edge is therefore measured twice:
+
+``op``
+    From the DC operating point with the pin at its starting level, where the leakage of the off devices sets
+    each floating node.
+
+``prior_edge``
+    The pin first makes the opposite edge, at the same slew, 0.5 ns before the measured edge. Each floating node
+    then holds what the cell left on it with the pin at its other level.
+
+Each run echoes the pin's level before any edge, so a run that missed its history fails. The floating nodes of
+the two cells, found by reading the kit netlists, are:
+
+=========  ============  ================================================  =================
+Cell       Node          Position                                          Floats when
+=========  ============  ================================================  =================
+mux2i_1    a_27_297#     between the S and A0 pMOS of the A0 branch        S=1, A0=1
+mux2i_1    a_27_47#      between the A0 and the inverted-S nMOS            S=1, A0=0
+mux2i_1    a_204_297#    between the inverted-S and A1 pMOS                S=0, A1=1
+mux2i_1    a_193_47#     between the A1 and S nMOS                         S=0, A1=0
+ebufn_4    a_320_309#    between the TE_B pMOS and the data pMOS           TE_B=1, A=0
+ebufn_4    a_393_47#     between the data nMOS and the enable nMOS         TE_B=1, A=1
+=========  ============  ================================================  =================
+
+In the other level of the data input the node is joined to the output through one on device. An nMOS device
+passes a high output only to a threshold below VDD, and a pMOS device a low output only to a threshold above
+ground, so the node's starting voltage depends on the history there too.
+
+Outputs
+~~~~~~~
+
+A driven output starts at the level that the cell drives. From the operating point, a three-state output that is
+off before the edge starts at the rail opposite to the level it will be driven to. After a prior edge, an output
+that the prior edge turned off keeps the level it was driven to, so the enable edge that follows does not move it
+and that run counts as held. An output that is off both before and after the edge (Z of ebufn_4 while A moves
+with TE_B=1) has no level of its own, so each such run is made twice, with the output starting at 0 V and at
+VDD. A state whose output is off throughout with no starting level given is refused.
+
+Written attributes
+~~~~~~~~~~~~~~~~~~
 
 ``rise_capacitance``, ``fall_capacitance``
-    The greatest value over the sensitising states for that edge of the pin, with the output switching. A pin
-    with no sensitising state (Z of ebufn_4) takes the greatest value over its measured states.
+    The greatest value over the sensitising states and both histories for that edge of the pin, with the output
+    switching. A pin with no sensitising state (Z of ebufn_4) takes the greatest value over its measured states.
 
 ``rise_capacitance_range``, ``fall_capacitance_range``
-    The least and greatest value over every measured state of that edge, sensitising and held.
+    The least and greatest value over every measured state of that edge, sensitising and held, both histories
+    and both starting levels of an output that is off.
 
 ``capacitance``
     The mean of ``rise_capacitance`` and ``fall_capacitance``, as the kit writes it.
 
 ``salix_miller_rise_capacitance``, ``salix_miller_fall_capacitance``
-    The Miller part in the state that sets the edge capacitance. It is the capacitance with the output switching
-    less the capacitance in the same state and edge with each output clamped at its starting level, through
-    1 mOhm from an ideal source. The clamp exists in every state, so XOR-type pins have a Miller part too. The
-    attributes are declared with ``define``. They can be slightly negative where the output's move lowers the
-    gate charge (mux2i_1 S, falling).
+    The Miller part in the state and history that set the edge capacitance. It is the capacitance with the
+    output switching less the capacitance in the same state, edge and history with each output clamped at its
+    starting level, through 1 mOhm from an ideal source. In a prior-edge run the clamp source makes the prior
+    edge as the cell would, so both runs start from the same internal levels. The clamp exists in every state,
+    so XOR-type pins have a Miller part too. The attributes are declared with ``define``. They can be slightly
+    negative where the output's move lowers the gate charge (mux2i_1 S, falling).
 
 The capacitance bench of each cell (``[[bench]]`` mux2i_1 and ebufn_4 in ``signoff/pincap.toml``) repeats these
 runs from signoff's own header and netlist, without Salix's netlist reader, recomputes each written figure, and
@@ -76,14 +123,15 @@ Timing tables
 
 Each timing group holds ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` on the grid of
 ``salix/pincap/grids/CORNER.toml``. The input is a straight ramp whose time between the slew thresholds is the
-index value, divided by ``slew_derate_from_library``. Delay runs from the input's crossing of its input threshold
-to the output's crossing of its output threshold, and transition is the output's time between the slew
-thresholds divided by the derate. Arcs follow the kit's form: mux2i_1 S has one negative-unate and one
+index value times ``slew_derate_from_library``, which is the attribute's Liberty meaning. Delay runs from the
+input's crossing of its input threshold to the output's crossing of its output threshold, and transition is the
+output's time between the slew thresholds divided by the derate. Arcs follow the kit's form: mux2i_1 S has one negative-unate and one
 positive-unate group.
 
-A delay table holds, at each grid point, the slowest sensitising side state of its group, and the transition
-table takes the transition of that same state. mux2i_1 has at most two side states per group, so every side state
-is run at every point and no screening pass is needed.
+A delay table holds, at each grid point, the slowest sensitising side state of its group, and each transition
+table holds its own slowest state, which need not be the one of the delay. At mux2i_1 A0 to Y (fall, 0.32 ns,
+1.1 fF) the state slowest in delay has the fastest edge. mux2i_1 has at most two side states per group, so every
+side state is run at every point and no screening pass is needed.
 
 ``three_state_enable`` is measured with the output starting at the rail opposite to the level it is driven to.
 ``three_state_disable`` is measured with the output held at VDD/2 by an ideal source through 1 mOhm, so no load
@@ -98,24 +146,56 @@ Grids
 
 The grids were chosen so that bilinear interpolation between points stays within 5% or 2 ps of ngspice. The
 check runs ``salix midpoints`` outside CI. It runs the midpoint of every interval in each axis and the centre of
-every grid cell, in every sensitising side state, takes the slowest state, and compares it with the table. Its
+every grid cell, in every sensitising side state, and compares each table with its own slowest state there. Its
 last output is committed as ``reports/midpoints_tt_025C_1v80.md``. A grid that missed was refined by adding an
 index point and checked again. A normal build uses the committed grids and runs no midpoints.
 
 Simulation
 ----------
 
-Decks are rendered from the templates in ``salix/spice/``. One ngspice process measures one cell at one corner
-for one kind of measurement (capacitance or tables). Its deck holds one circuit whose sources, loads and clamps
-are parameters, and a ``.control`` loop that sets them with ``alterparam``, runs ``reset`` and ``tran``, and
-prints each run's measures on one tagged line. Each run also echoes what the circuit used: the threshold-to-
-threshold time of the moving input, the level of every held input, the load or clamp value. A run whose echo
-differs from its request is an error, as are a failed measure, an ngspice error line, a missing tagged line, a
-value that does not parse and a non-zero exit. No default replaces a failed run. The print step is 1/50 of the
-ramp, between 0.2 ps and 5 ps.
+Decks are rendered from the templates in ``salix/spice/``. One ngspice process measures one cell at one corner,
+capacitance and tables together, so the model library is loaded once per cell and corner. Its deck holds one
+circuit whose sources, loads and clamps are parameters, and a ``.control`` loop that sets every parameter of
+every run with ``alterparam`` (a parameter that a run does not use gets its default, because ``alterparam``
+keeps the last value), runs ``reset`` and ``tran``, and prints each run's measures on one tagged line. Each run
+also echoes what the circuit used: the threshold-to-threshold time of the moving input, the level of every held
+input, the moving pin's level before any edge, the load or clamp value. A run whose echo differs from its request
+is an error, as are a failed measure, an ngspice error line, a missing tagged line, a value that does not parse
+and a non-zero exit. No default replaces a failed run. The print step is 1/50 of the ramp, between 0.2 ps and
+5 ps.
 
 Every process runs with one thread, in its own folder under ``build/runs/CORNER/CELL/``, and the number of
 parallel processes is ``--jobs``. Results are cached under ``build/cache/`` by the SHA-256 of the ngspice version,
 the deck text and the content of every file that the deck reads through ``.lib`` and ``.include``, the subcircuit
-included. A cached entry whose content does not match its hash is discarded and run again. Result files are
-written to a temporary file and renamed.
+included, so a change to either kind of run measures the whole cell again. A cached entry whose content does not
+match its hash is discarded and run again. Result files are written to a temporary file and renamed.
+Disable arc and the kit's table
+-------------------------------
+
+The table below holds the ``three_state_disable`` group of ebufn_4 (TE_B to Z) at the slew points of the written
+library. The written values are the committed library of ``salix pincap --corner tt_025C_1v80``
+(``libs/salix_pincap_tt_025C_1v80.lib``). The kit values are the kit Liberty file of the same corner
+(``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib``). Both were read with
+``Table.lookup`` of ``salix.liberty.lookup``. The kit table also has a load axis. It is read at its least load
+index (0.0057039 pF), because the written arc drives no load.
+
+=========  ===================  ===================  ================  ================
+Slew (ns)  Written rise (ps)    Written fall (ps)    Kit rise (ps)     Kit fall (ps)
+=========  ===================  ===================  ================  ================
+0.01       32.0                 35.2                 47.6              41.4
+0.025      37.5                 30.7                 53.7              41.0
+0.06       49.6                 27.9                 66.0              40.6
+0.14       63.9                 16.5                 86.5              32.4
+0.32       79.6                 -1.5                 111.3             13.8
+0.7        88.3                 -36.1                136.2             -21.3
+1.5        69.5                 -108.4               152.0             -94.4
+=========  ===================  ===================  ================  ================
+
+The written arc ends when the driver's current into the mid-rail source has fallen to 10% of its value before the
+edge, so no load charge enters it. The kit's time does not come from charging the load either. Over its load axis
+(0.0057 pF to 0.225 pF) its ``cell_rise`` moves by less than 1 ps and its ``cell_fall`` by at most 24 ps (at 1.5
+ns), where a load-charging definition would grow with the load. The kit file does not state its end point. It is
+later than the written one at every slew, by 6 ps to 16 ps on ``cell_fall`` and by 16 ps to 83 ps on ``cell_rise``.
+``cell_fall`` has the same shape in both tables and turns negative at slow slews in both. The written ``cell_rise``
+falls from 88 ps to 69 ps between 0.7 ns and 1.5 ns, while the kit's keeps rising, so the written disable of the
+output leaving low is earlier than the kit's by the widest margin at slow slews.

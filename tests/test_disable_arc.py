@@ -7,17 +7,24 @@ from string import Template
 import pytest
 
 from conftest import CASES
-from salix.kit import kit
+from salix.kit import kit, model_section
+from salix.liberty.header import read_header
 from salix.liberty.lookup import Table
 from salix.liberty.parser import parse_file
 
-pytestmark = [pytest.mark.kit, pytest.mark.ngspice]
 LIBRARY = Path(__file__).parents[1] / "libs" / "salix_pincap_tt_025C_1v80.lib"
 
 
 def simulated(tmp_path, level_a, slew_ns):
+    header = read_header(parse_file(LIBRARY), str(LIBRARY))
+    lower, upper = header.slew_lower_threshold_pct_rise / 100, header.slew_upper_threshold_pct_rise / 100
+    # the table's slew index times the derate is the time between the slew thresholds
+    swing_ns = slew_ns * header.slew_derate_from_library / (upper - lower)
+    crossing_ns = 0.1 + header.input_threshold_pct_rise / 100 * swing_ns
     deck = Template((CASES / "spice" / "disable_check.sp").read_text()).substitute(
-        models=kit().models(), netlist=kit().spice(), ramp_ns=f"{0.1 + slew_ns / 0.6:.6g}", level_a=level_a)
+        models=kit().models(), section=model_section(header.process_corner), netlist=kit().spice(),
+        temp=f"{header.temperature:g}", vdd=f"{header.voltage:g}", half=f"{header.voltage / 2:g}",
+        level_a=f"{level_a * header.voltage:g}", ramp_end=f"{0.1 + swing_ns:.6g}", crossing=f"{crossing_ns:.6g}")
     (tmp_path / "check.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -35,7 +42,9 @@ def written(edge, slew_ns):
     return Table.from_group(timing.group(f"cell_{edge}")).lookup(slew_ns)
 
 
-@pytest.mark.parametrize("edge, level_a", [("rise", "0"), ("fall", "1.8")])
+@pytest.mark.kit
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge, level_a", [("rise", 0), ("fall", 1)])
 def test_disable_delay_against_a_second_simulation(tmp_path, edge, level_a):
     # cell_rise is the output leaving low, so it is simulated with A low
     direct = simulated(tmp_path, level_a, 0.7)

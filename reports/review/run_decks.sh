@@ -11,14 +11,32 @@ printf 'set ngbehavior=hsa\nset num_threads=1\n' > "$run/.spiceinit"
 cp "$review"/*.sp "$run"/
 
 cd "$run"
+failed=""
 for deck in *.sp; do
     log="${deck%.sp}.log"
-    SPICE_USERINIT_DIR="$run" OMP_NUM_THREADS=1 ngspice -b "$deck" -o "$log" > /dev/null 2>&1 || true
     echo "== $deck"
-    if grep -Eiq "error|warning|could not|unknown" "$log"; then
-        grep -Ei "error|warning|could not|unknown" "$log"
+    status=0
+    SPICE_USERINIT_DIR="$run" OMP_NUM_THREADS=1 ngspice -b "$deck" -o "$log" > /dev/null 2>&1 || status=$?
+
+    # ngspice can exit 0 after an error in a .control block, so the log is read as well
+    if [ ! -s "$log" ]; then
+        echo "$deck: ngspice wrote no log" >&2
+        failed="$failed $deck"
+        continue
     fi
-    sed -n '/^No. of Data Rows/,/^Total analysis time/p' "$log" | grep -v "^Total"
+    grep -Ei "error|warning|could not|unknown" "$log" || true
+    if [ "$status" -ne 0 ]; then
+        echo "$deck: ngspice exited with status $status" >&2
+        failed="$failed $deck"
+    elif grep -Eiq "error" "$log"; then
+        echo "$deck: the log holds an error line" >&2
+        failed="$failed $deck"
+    fi
+    sed -n '/^No. of Data Rows/,/^Total analysis time/{/^Total/!p;}' "$log"
 done
 
 echo "run folder $run"
+if [ -n "$failed" ]; then
+    echo "failed:$failed" >&2
+    exit 1
+fi

@@ -31,8 +31,7 @@ def pin_capacitances(points):
         found[f"{edge}_capacitance"] = chosen.value_f
         found[f"{edge}_capacitance_range"] = (min(point.value_f for point in measured),
                                              max(point.value_f for point in measured))
-        clamped = [point for point in points if point.kind == "clamped" and point.edge == edge
-                   and point.state == chosen.state]
+        clamped = [point for point in points if point.kind == "clamped" and point.variant() == chosen.variant()]
         if chosen.kind == "switching":
             if len(clamped) != 1:
                 raise LibraryError(f"pin {chosen.pin} {edge} {chosen.state} has no clamped run")
@@ -60,7 +59,7 @@ def table_group(kind, template, index_1, index_2, values):
     return group
 
 
-def header_group(name, kit_library, header):
+def header_group(name, kit_library, header, cells):
     library = Group("library", [Value(name, quoted=True)])
     library.add(define(MILLER["rise"], "pin", "float"))
     library.add(define(MILLER["fall"], "pin", "float"))
@@ -82,12 +81,19 @@ def header_group(name, kit_library, header):
         if conditions.attribute(key):
             copied.add(Attribute(key, conditions.attribute(key).value))
     library.items.insert(library.items.index(library.attribute("default_operating_conditions")), copied)
+
+    # the least greatest slew over every arc, so no lookup under the limit leaves its table
+    arcs = [arc for entry in cells for arc in entry["tables"]["arcs"]]
+    if not arcs:
+        raise LibraryError(f"{name} has no timing arc to set default_max_transition from")
+    limit = min(max(arc["slew_s"]) for arc in arcs)
+    library.add(Attribute("default_max_transition", number(limit / header.time_unit_s)))
     return library
 
 
 def build_library(name, kit_library, header, cells):
     """cells: list of dicts with short, kit cell group, capacitance points by pin, tables."""
-    library = header_group(name, kit_library, header)
+    library = header_group(name, kit_library, header, cells)
     time_scale, cap_scale = 1.0 / header.time_unit_s, 1.0 / header.capacitance_unit_f
     for entry in cells:
         templates = {}
@@ -137,12 +143,21 @@ def cell_group(entry, time_scale, cap_scale):
             write_capacitance(pin, pin_capacitances(points), cap_scale)
         elif direction == "input" or kit_pin.get("three_state"):
             raise LibraryError(f"{kit_cell.name} {kit_pin.name} has no measured capacitance")
+        if direction == "input":
+            # OpenSTA applies default_max_transition to outputs alone, so an input needs its own limit
+            related = [max(arc["slew_s"]) for arc in entry["tables"]["arcs"] if arc["related"] == kit_pin.name]
+            if related:
+                pin.add(Attribute("max_transition", number(min(related) * time_scale)))
         if direction == "output":
-            loads = [value for arc in entry["tables"]["arcs"] for value in arc["load_f"] if value is not None]
+            arcs = [arc for arc in entry["tables"]["arcs"] if arc["output"] == kit_pin.name]
+            loads = [value for arc in arcs for value in arc["load_f"] if value is not None]
+            slews = [value for arc in arcs for value in arc["slew_s"]]
+            if not loads:
+                raise LibraryError(f"{kit_cell.name} {kit_pin.name} has no timing arc with a load axis")
             pin.add(Attribute("max_capacitance", number(max(loads) * cap_scale)))
-            for arc in entry["tables"]["arcs"]:
-                if arc["output"] == kit_pin.name:
-                    pin.add(timing_group(arc, entry["templates"], time_scale, cap_scale))
+            pin.add(Attribute("max_transition", number(max(slews) * time_scale)))
+            for arc in arcs:
+                pin.add(timing_group(arc, entry["templates"], time_scale, cap_scale))
         cell.add(pin)
     return cell
 
