@@ -1,11 +1,18 @@
+import re
+
 import pytest
 
 from conftest import CASES
 from salix.errors import SalixError
+from salix.liberty.errors import LibertyError
 from salix.liberty.parser import parse_file
+from salix.pincap import bench
 from salix.pincap.bench import compare, error_share, ports_of, written_figures
+from salix.spice.runner import Runner
 
 FF = 1e-15
+GARBLED = CASES / "bench" / "garbled_figures.lib"
+GARBLED_CELLS = [("capcell", "plain_cap.spice", "0.0017S2778"), ("millercell", "miller.spice", "1.75e-3e2")]
 
 
 def direct(value_ff):
@@ -59,3 +66,91 @@ def test_port_order_from_the_signoff_netlist(tmp_path):
     assert ports_of(netlist, "sky130_fd_sc_hd__mux2i_1") == ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"]
     with pytest.raises(SalixError, match="no subcircuit sky130_fd_sc_hd__ebufn_4"):
         ports_of(netlist, "sky130_fd_sc_hd__ebufn_4")
+
+
+def line_of(path, text):
+    return next(number for number, row in enumerate(path.read_text().splitlines(), 1) if text in row)
+
+
+def not_a_number(path, text):
+    return rf"{re.escape(path.name)}:{line_of(path, text)}: A capacitance '{re.escape(text)}' is not a number"
+
+
+class DeckReached(Exception):
+    pass
+
+
+@pytest.fixture
+def signoff(monkeypatch):
+    def setup(netlist, corner="tt_025C_1v80"):
+        monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "bench" / "ideal_header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "spice" / netlist))
+        if corner is None:
+            monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+        else:
+            monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    return setup
+
+
+@pytest.fixture
+def decks(monkeypatch):
+    reached = []
+
+    def stop(runner, deck):
+        reached.append(deck.name)
+        raise DeckReached
+
+    monkeypatch.setattr(Runner, "run", stop)
+    return reached
+
+
+def fixed_copy(folder, garbled):
+    fixed = folder / "fixed.lib"
+    fixed.write_text(GARBLED.read_text().replace(garbled, "0.0100000"))
+    return fixed
+
+
+@pytest.mark.parametrize("cell, netlist, garbled", GARBLED_CELLS)
+def test_garbled_figure_names_file_and_line(cell, netlist, garbled):
+    group = parse_file(GARBLED).group("cell", cell)
+    with pytest.raises(LibertyError, match=not_a_number(GARBLED, garbled)):
+        written_figures(group, 1e-12, str(GARBLED))
+
+
+@pytest.mark.parametrize("cell, netlist, garbled", GARBLED_CELLS)
+def test_bench_fails_on_garbled_figure_before_any_deck(tmp_path, signoff, cell, netlist, garbled):
+    signoff(netlist)
+    with pytest.raises(LibertyError, match=not_a_number(GARBLED, garbled)):
+        bench.run(cell, GARBLED, tmp_path / "bench")
+    assert list(tmp_path.rglob("deck.sp")) == []
+
+
+@pytest.mark.parametrize("cell, netlist, garbled", GARBLED_CELLS)
+def test_bench_with_readable_figures_reaches_its_deck(tmp_path, signoff, decks, cell, netlist, garbled):
+    signoff(netlist)
+    with pytest.raises(DeckReached):
+        bench.run(cell, fixed_copy(tmp_path, garbled), tmp_path / "bench")
+    assert decks == ["bench"]
+
+
+@pytest.mark.parametrize("corner", [None, ""])
+def test_bench_without_signoff_corner_fails(tmp_path, signoff, decks, corner):
+    signoff("plain_cap.spice", corner)
+    with pytest.raises(SalixError, match="SIGNOFF_CORNER must be set"):
+        bench.run("capcell", fixed_copy(tmp_path, "0.0017S2778"), tmp_path / "bench")
+    assert decks == []
+
+
+def test_bench_at_another_corner_fails(tmp_path, signoff, decks):
+    signoff("plain_cap.spice", "ss_100C_1v60")
+    with pytest.raises(SalixError, match="is for tt_025C_1v80, signoff asks for ss_100C_1v60"):
+        bench.run("capcell", fixed_copy(tmp_path, "0.0017S2778"), tmp_path / "bench")
+    assert decks == []
+
+
+def test_bench_main_reports_a_garbled_figure(tmp_path, monkeypatch, signoff, capsys):
+    signoff("plain_cap.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["--cell", "capcell", "--liberty", str(GARBLED)]) == 1
+    assert re.search(not_a_number(GARBLED, "0.0017S2778"), capsys.readouterr().err)
+    assert list(tmp_path.rglob("deck.sp")) == []

@@ -91,6 +91,22 @@ def test_quoted_number_differs_from_unquoted():
     assert library_text('a : "1.0" ;') != library_text("a : 1.0 ;")
 
 
+def test_values_carry_file_and_line_outside_equality():
+    path = CASES / "small.lib"
+    library = parse_file(path)
+    moved = parse_text("\n\n" + path.read_text(), "moved.lib")
+
+    capacitance = library.group("cell").group("pin", "A").attribute("capacitance").value
+    assert capacitance.place() == f"{path}:43"
+    assert moved.group("cell").group("pin", "A").attribute("capacitance").value.place() == "moved.lib:45"
+    rows = moved.group("cell").group("pin", "Y").group("timing").group("cell_rise").complex("values").values
+    assert [row.place() for row in rows] == ["moved.lib:56", "moved.lib:57", "moved.lib:58"]
+
+    assert moved == library
+    assert hash(moved) == hash(library)
+    assert Value("1.0", line=3, source="a.lib") == Value("1.00", line=9, source="b.lib")
+
+
 def test_attribute_order_matters():
     assert library_text("a : 1 ; b : 2 ;") != library_text("b : 2 ; a : 1 ;")
 
@@ -127,6 +143,26 @@ def test_unknown_time_unit():
     path = CASES / "unknown_time_unit.lib"
     with pytest.raises(HeaderError, match=r"time_unit '1xs'"):
         read_header(parse_file(path), str(path))
+
+
+def test_garbled_header_number_names_file_and_line():
+    path = CASES / "garbled_header_number.lib"
+    with pytest.raises(HeaderError, match=r"garbled_header_number\.lib:22: nom_voltage '1\.8\.0' is not a number"):
+        read_header(parse_file(path), str(path))
+
+
+@pytest.mark.parametrize("good, bad, message", [
+    ("capacitive_load_unit(1.0000000000,", "capacitive_load_unit(1.0000O00000,", "capacitive_load_unit multiplier '1.0000O00000'"),
+    ("        voltage : 1.8000000000;", "        voltage : 1.8e;", r"operating_conditions \(tt_025C_1v80\) voltage '1.8e'"),
+    ("nom_process : 1.0000000000;", "nom_process : nan;", "nom_process 'nan'"),
+])
+def test_garbled_header_number_in_text(good, bad, message):
+    text = (CASES / "small.lib").read_text()
+    assert text.count(good) == 1
+    line = text[: text.index(good)].count("\n") + 1
+    library = parse_text(text.replace(good, bad), "edited.lib")
+    with pytest.raises(HeaderError, match=rf"edited\.lib:{line}: {message} is not a number"):
+        read_header(library, "edited.lib")
 
 
 def test_small_file_header():
@@ -187,18 +223,44 @@ def test_lookup_on_grid(table):
 
 
 def test_lookup_off_grid_in_one_axis(table):
-    # x = 3 is halfway from 2 to 4 on the y = 20 column: 5 and 10
-    assert table.lookup(3.0, 20.0) == pytest.approx(0.5 * 5.0 + 0.5 * 10.0)
-    # y = 30 is halfway from 20 to 40 on the x = 2 row: 5 and 11
-    assert table.lookup(2.0, 30.0) == pytest.approx(0.5 * 5.0 + 0.5 * 11.0)
+    # x = 3.5 in the last interval 2..4 on the y = 20 column, 5 and 10
+    dx = (3.5 - 2.0) / (4.0 - 2.0)
+    assert table.lookup(3.5, 20.0) == pytest.approx((1 - dx) * 5.0 + dx * 10.0)
+    assert table.lookup(3.5, 20.0) != pytest.approx(dx * 5.0 + (1 - dx) * 10.0)
+
+    # y = 25 in the last interval 20..40 on the x = 2 row, 5 and 11
+    dy = (25.0 - 20.0) / (40.0 - 20.0)
+    assert table.lookup(2.0, 25.0) == pytest.approx((1 - dy) * 5.0 + dy * 11.0)
+    assert table.lookup(2.0, 25.0) != pytest.approx(dy * 5.0 + (1 - dy) * 11.0)
 
 
 def test_lookup_off_grid_in_both_axes(table):
-    dx = (3.0 - 2.0) / (4.0 - 2.0)
-    dy = (25.0 - 20.0) / (40.0 - 20.0)
+    dx = (2.5 - 2.0) / (4.0 - 2.0)
+    dy = (32.0 - 20.0) / (40.0 - 20.0)
     expected = bilinear(dx, dy, y00=5.0, y10=10.0, y01=11.0, y11=30.0)
-    assert expected == pytest.approx(10.75)
-    assert table.lookup(3.0, 25.0) == pytest.approx(expected)
+    assert expected == pytest.approx(11.95)
+    assert table.lookup(2.5, 32.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("x, x_interval, y, y_interval, corners", [
+    (2.5, (2.0, 4.0), 32.0, (20.0, 40.0), {"y00": 5.0, "y10": 10.0, "y01": 11.0, "y11": 30.0}),
+    (1.75, (1.0, 2.0), 12.0, (10.0, 20.0), {"y00": 1.0, "y10": 2.0, "y01": 3.0, "y11": 5.0}),
+])
+def test_lookup_tells_exchanged_weights_apart(table, x, x_interval, y, y_interval, corners):
+    dx = (x - x_interval[0]) / (x_interval[1] - x_interval[0])
+    dy = (y - y_interval[0]) / (y_interval[1] - y_interval[0])
+    expected = bilinear(dx, dy, **corners)
+    found = table.lookup(x, y)
+    assert found == pytest.approx(expected)
+
+    exchanged = [
+        bilinear(1 - dx, dy, **corners),
+        bilinear(dx, 1 - dy, **corners),
+        bilinear(1 - dx, 1 - dy, **corners),
+        bilinear(dy, dx, **corners),
+    ]
+    for wrong in exchanged:
+        assert wrong != pytest.approx(expected)
 
 
 def test_lookup_extrapolates_below_and_above_each_axis(table):
@@ -230,14 +292,18 @@ def test_lookup_extrapolates_outside_both_axes(table):
 
 def test_lookup_single_point_axis_uses_that_row():
     table = Table([1.0], INDEX_2, [VALUES[0]])
-    assert table.lookup(100.0, 30.0) == pytest.approx(0.5 * 3.0 + 0.5 * 8.0)
+    dy = (35.0 - 20.0) / (40.0 - 20.0)
+    assert table.lookup(100.0, 35.0) == pytest.approx((1 - dy) * 3.0 + dy * 8.0)
 
 
 def test_lookup_one_dimensional():
     table = Table(INDEX_1, None, [10.0, 20.0, 60.0])
 
     assert table.lookup(2.0) == 20.0
-    assert table.lookup(3.0) == pytest.approx(0.5 * 20.0 + 0.5 * 60.0)
+
+    dx = (3.5 - 2.0) / (4.0 - 2.0)
+    assert table.lookup(3.5) == pytest.approx((1 - dx) * 20.0 + dx * 60.0)
+    assert table.lookup(3.5) != pytest.approx(dx * 20.0 + (1 - dx) * 60.0)
 
     dx = (0.5 - 1.0) / (2.0 - 1.0)
     assert table.lookup(0.5) == pytest.approx((1 - dx) * 10.0 + dx * 20.0)
@@ -254,6 +320,22 @@ def test_table_from_group():
     assert table.index_1.tolist() == [0.01, 0.1, 1.5]
     assert table.index_2.tolist() == [0.0005, 0.01, 0.1]
     assert table.lookup(0.1, 0.01) == 0.0925
+
+
+def test_garbled_table_row_names_file_and_line():
+    path = CASES / "garbled_table_row.lib"
+    cell_rise = parse_file(path).group("cell").group("pin", "Y").group("timing").group("cell_rise")
+    message = r"garbled_table_row\.lib:11: cell_rise \(del_1_3_3\) values row 2 '0\.09250O0000' is not a number"
+    with pytest.raises(LibertyError, match=message):
+        Table.from_group(cell_rise)
+
+
+@pytest.mark.parametrize("index_2, bad", [("0.0005, 0.01x, 0.1", "0.01x"), ("0.0005, 0.01, ", ""), ("0.0005, 1_0, 0.1", "1_0")])
+def test_garbled_index_names_line(index_2, bad):
+    library = parse_text(f'library (x) {{\n cell_rise ("del") {{\n index_1 ("1, 2") ;\n'
+                         f' index_2 ("{index_2}") ;\n values ("1, 2, 3", "4, 5, 6") ;\n }}\n}}')
+    with pytest.raises(LibertyError, match=rf"<text>:4: cell_rise \(del\) index_2 '{bad}' is not a number"):
+        Table.from_group(library.group("cell_rise"))
 
 
 def test_scalar_table_from_group():

@@ -101,19 +101,19 @@ def unit_scale(text, base, source, attribute):
     raise HeaderError(f"{source}: {attribute} {text!r} is not a known unit of {base}")
 
 
-def required_text(group, name, source, where=""):
+def required_value(group, name, source, where=""):
     attribute = group.attribute(name)
     if attribute is None:
         raise HeaderError(f"{source}: {where}{name} is missing")
-    return attribute.value.text
+    return attribute.value
+
+
+def required_text(group, name, source, where=""):
+    return required_value(group, name, source, where).text
 
 
 def required_number(group, name, source, where=""):
-    text = required_text(group, name, source, where)
-    try:
-        return float(text)
-    except ValueError:
-        raise HeaderError(f"{source}: {where}{name} {text!r} is not a number") from None
+    return required_value(group, name, source, where).number(f"{where}{name}", source, HeaderError)
 
 
 def read_capacitive_load_unit(library, source):
@@ -123,12 +123,10 @@ def read_capacitive_load_unit(library, source):
     if len(entry.values) != 2:
         raise HeaderError(f"{source}: capacitive_load_unit needs a multiplier and a unit, found {len(entry.values)} values")
 
-    multiplier, symbol = entry.values[0].text, entry.values[1].text
-    try:
-        float(multiplier)
-    except ValueError:
-        raise HeaderError(f"{source}: capacitive_load_unit multiplier {multiplier!r} is not a number") from None
-    return (float(multiplier), symbol), unit_scale(multiplier + symbol, "f", source, "capacitive_load_unit")
+    multiplier, symbol = entry.values
+    number = multiplier.number("capacitive_load_unit multiplier", source, HeaderError)
+    scale = unit_scale(multiplier.text.strip() + symbol.text, "f", multiplier.place(source), "capacitive_load_unit")
+    return (number, symbol.text), scale
 
 
 def read_operating_conditions(library, source):
@@ -155,8 +153,8 @@ def read_header(library, source):
         ("leakage_power_unit", "W"),
         ("pulling_resistance_unit", "ohm"),
     ):
-        text = required_text(library, attribute, source)
-        units[attribute] = (text, unit_scale(text, base, source, attribute))
+        value = required_value(library, attribute, source)
+        units[attribute] = (value.text, unit_scale(value.text, base, value.place(source), attribute))
 
     capacitive_load_unit, capacitance_unit_f = read_capacitive_load_unit(library, source)
 

@@ -8,11 +8,7 @@ from salix.liberty.errors import LibertyError
 def parse_numbers(values, where):
     numbers = []
     for value in values:
-        for piece in value.text.split(","):
-            try:
-                numbers.append(float(piece))
-            except ValueError:
-                raise LibertyError(f"{where}: {piece.strip()!r} is not a number") from None
+        numbers += value.numbers(where)
     return numbers
 
 
@@ -92,7 +88,7 @@ class Table:
         entry = group.complex("values")
         if entry is None:
             raise LibertyError(f"{where}: values are missing")
-        rows = [parse_numbers([row], f"{where} values") for row in entry.values]
+        rows = [row.numbers(f"{where} values row {number}") for number, row in enumerate(entry.values, 1)]
 
         try:
             if index_1 is None:

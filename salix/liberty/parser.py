@@ -1,4 +1,5 @@
 import re
+import threading
 from functools import lru_cache
 from pathlib import Path
 
@@ -29,17 +30,19 @@ STRING_CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
 
 
 class TreeBuilder(Transformer):
+    source = "<text>"
+
     def STRING(self, token):
         text = token.value[1:-1]
         if "\\" in text:
             text = STRING_CONTINUATION.sub("", text)
-        return Value(text, True)
+        return Value(text, True, token.line, self.source)
 
     def WORD(self, token):
-        return Value(token.value.rstrip(), False)
+        return Value(token.value.rstrip(), False, token.line, self.source)
 
     def ARG(self, token):
-        return Value(token.value.rstrip(), False)
+        return Value(token.value.rstrip(), False, token.line, self.source)
 
     def args(self, children):
         return children
@@ -57,22 +60,31 @@ class TreeBuilder(Transformer):
         return children[0]
 
 
+# the transformer runs inside the parse, so one parse at a time sets the file name its values carry
+PARSE_LOCK = threading.Lock()
+
+
 @lru_cache(maxsize=1)
 def build_parser():
-    return Lark(
+    builder = TreeBuilder()
+    parser = Lark(
         GRAMMAR.read_text(),
         parser="lalr",
         lexer="contextual",
-        transformer=TreeBuilder(),
+        transformer=builder,
         maybe_placeholders=False,
     )
+    return parser, builder
 
 
 def parse_text(text, source="<text>"):
-    try:
-        return build_parser().parse(text)
-    except UnexpectedInput as error:
-        raise LibertyError(describe(error, text, source)) from None
+    parser, builder = build_parser()
+    with PARSE_LOCK:
+        builder.source = source
+        try:
+            return parser.parse(text)
+        except UnexpectedInput as error:
+            raise LibertyError(describe(error, text, source)) from None
 
 
 def parse_file(path):

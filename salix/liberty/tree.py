@@ -1,13 +1,40 @@
+import re
 from dataclasses import dataclass, field
 
+from salix.liberty.errors import LibertyError
 
-@dataclass(frozen=True)
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+
+
+def read_number(text, what="value", place=None, error=LibertyError):
+    # float() alone would also take 1_0, nan and inf, which no Liberty writer means as a figure
+    piece = text.strip()
+    if NUMBER.fullmatch(piece):
+        return float(piece)
+    prefix = f"{place}: " if place else ""
+    raise error(f"{prefix}{what} {piece!r} is not a number")
+
+
+@dataclass(frozen=True, slots=True)
 class Value:
     text: str
     quoted: bool = False
+    line: int = field(default=None, compare=False, repr=False)
+    source: str = field(default=None, compare=False, repr=False)
 
-    def number(self):
-        return float(self.text)
+    def place(self, fallback=None):
+        """file:line of a parsed value, else fallback."""
+        if self.line is None:
+            return fallback
+        return f"{self.source}:{self.line}"
+
+    def number(self, what="value", fallback=None, error=LibertyError):
+        return read_number(self.text, what, self.place(fallback), error)
+
+    def numbers(self, what="value", fallback=None, error=LibertyError):
+        """The comma-separated numbers of one quoted row, such as a values row of a table."""
+        place = self.place(fallback)
+        return [read_number(piece, what, place, error) for piece in self.text.split(",")]
 
     def canonical(self):
         # numbers compare by the float they denote, so 1.0000 equals 1.0

@@ -55,19 +55,23 @@ def direct_figures(points):
     return figures
 
 
-def written_figures(cell_group, unit_f):
+def written_figures(cell_group, unit_f, source=None):
     figures = {}
     for pin in cell_group.groups("pin"):
         found = {}
         for name in FIGURES:
+            what = f"{pin.name} {name}"
             if name.endswith("_range"):
                 item = pin.complex(name)
                 if item is not None:
                     if len(item.values) != 2:
-                        raise SalixError(f"{pin.name} {name} has {len(item.values)} values")
-                    found[name] = tuple(float(value.text) * unit_f for value in item.values)
-            elif pin.get(name) is not None:
-                found[name] = float(pin.get(name)) * unit_f
+                        place = item.values[0].place(source) if item.values else source
+                        raise SalixError(f"{place}: {what} has {len(item.values)} values")
+                    found[name] = tuple(value.number(what, source) * unit_f for value in item.values)
+            else:
+                item = pin.attribute(name)
+                if item is not None:
+                    found[name] = item.value.number(what, source) * unit_f
         if found:
             figures[pin.name] = found
     return figures
@@ -90,17 +94,24 @@ def compare(written, direct):
 
 
 def run(cell_name, liberty, folder):
-    header_path, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header_path or not netlist:
-        raise SalixError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    settings = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")}
+    missing = [name for name, setting in settings.items() if not setting]
+    if missing:
+        raise SalixError(f"{', '.join(missing)} must be set for the bench")
+    header_path, netlist, wanted = settings.values()
+
     library = parse_file(liberty)
     header = read_header(library, str(liberty))
     corner = corner_from_header(header)
-    if os.environ.get("SIGNOFF_CORNER") and os.environ["SIGNOFF_CORNER"] != corner.name:
-        raise SalixError(f"{liberty} is for {corner.name}, signoff asks for {os.environ['SIGNOFF_CORNER']}")
+    if corner.name != wanted:
+        raise SalixError(f"{liberty} is for {corner.name}, signoff asks for {wanted}")
     group = library.group("cell", cell_name)
     if group is None:
         raise SalixError(f"{liberty} has no cell {cell_name}")
+
+    # read the written figures before any deck, to fail on a garbled number before ngspice starts
+    written = written_figures(group, header.capacitance_unit_f, str(liberty))
+
     cell = cell_from_liberty(group, ports_of(netlist, cell_name))
     setting, _ = read_grids(corner.name)
     preamble = f'.include "{Path(header_path).resolve()}"\n.include "{Path(netlist).resolve()}"'
@@ -111,8 +122,7 @@ def run(cell_name, liberty, folder):
         point.value_f = -result["charge"] / run_.swing
         if not point.value_f > 0:
             raise SalixError(f"{cell_name} {point.pin} {point.edge} {point.state}: no positive capacitance")
-    rows = compare(written_figures(group, header.capacitance_unit_f), direct_figures(points))
-    return rows
+    return compare(written, direct_figures(points))
 
 
 def report(rows):

@@ -1,0 +1,1 @@
+* signoff header for the ideal test cells, which use no device models
