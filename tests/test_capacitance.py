@@ -7,6 +7,7 @@ from salix.spice.runner import Runner
 
 pytestmark = pytest.mark.ngspice
 SETTING = {"slew_s": 100e-12, "load_f": 5e-15}
+FF = 1e-15
 
 
 def measured(tmp_path, cell, corner, spice_file):
@@ -21,13 +22,13 @@ def measured(tmp_path, cell, corner, spice_file):
 def test_plain_capacitor_within_one_percent(tmp_path, corner, inverter_cell):
     values = measured(tmp_path, inverter_cell("capcell"), corner, "plain_cap.spice")
     for edge in ("rise", "fall"):
-        assert values[edge, "switching"] == pytest.approx(10e-15, rel=0.01)
+        assert values[edge, "switching"] / FF == pytest.approx(10, rel=0.01)
 
 
 def test_miller_part_of_a_known_coupling(tmp_path, corner, inverter_cell):
     # output swings opposite the input, so 1 fF of coupling counts twice while the output moves
     values = measured(tmp_path, inverter_cell("millercell"), corner, "miller.spice")
     for edge in ("rise", "fall"):
-        assert values[edge, "switching"] == pytest.approx(4e-15, rel=0.01)
-        assert values[edge, "clamped"] == pytest.approx(3e-15, rel=0.01)
-        assert values[edge, "switching"] - values[edge, "clamped"] == pytest.approx(1e-15, rel=0.02)
+        assert values[edge, "switching"] / FF == pytest.approx(4, rel=0.01)
+        assert values[edge, "clamped"] / FF == pytest.approx(3, rel=0.01)
+        assert (values[edge, "switching"] - values[edge, "clamped"]) / FF == pytest.approx(1, rel=0.02)

@@ -50,16 +50,16 @@ def derated():
 def test_slew_index_to_ramp(derated):
     # a 1 ns slew is 0.6 ns between 20% and 80%, which a straight ramp covers in 1 ns of full swing
     assert derated.slew_derate == 0.6
-    assert derated.threshold_time(1 * NS) == pytest.approx(0.6 * NS)
-    assert derated.ramp(1 * NS, "rise") == pytest.approx(1.0 * NS)
-    assert derated.ramp(0.5 * NS, "fall") == pytest.approx(0.5 * NS)
+    assert derated.threshold_time(1 * NS) / NS == pytest.approx(0.6)
+    assert derated.ramp(1 * NS, "rise") / NS == pytest.approx(1.0)
+    assert derated.ramp(0.5 * NS, "fall") / NS == pytest.approx(0.5)
 
 
 def test_measured_edge_to_table_transition(derated):
     run = SimpleNamespace(t_in=1 * NS)
     delay, transition = timing_values(run, {"t_out": 1.2 * NS, "t_low": 1.1 * NS, "t_high": 1.4 * NS}, derated)
-    assert delay == pytest.approx(0.2 * NS)
-    assert transition == pytest.approx(0.5 * NS)
+    assert delay / NS == pytest.approx(0.2)
+    assert transition / NS == pytest.approx(0.5)
 
 
 @pytest.mark.ngspice
@@ -67,9 +67,9 @@ def test_derated_ramp_is_echoed_as_run(tmp_path, derated, inverter_cell):
     # the echo reads the applied ramp's 20% to 80% time, which must be 0.6 of the 0.1 ns slew
     cell = inverter_cell("capcell")
     points, runs = capacitance.plan(cell, derated, {"slew_s": 0.1 * NS, "load_f": 5e-15})
-    assert runs[0].params["ramp"] == pytest.approx(0.1 * NS)
-    assert runs[0].echo["echo_slew"][0] == pytest.approx(0.06 * NS)
+    assert runs[0].params["ramp"] / NS == pytest.approx(0.1)
+    assert runs[0].echo["echo_slew"][0] / NS == pytest.approx(0.06)
     deck = make_deck("derate", tmp_path / "run", cell, derated, None, None, runs,
                      preamble=f'.include "{CASES / "spice" / "plain_cap.spice"}"')
     capacitance.collect(cell, points, runs, Runner(tmp_path, cache=False).run(deck))
-    assert all(point.value_f == pytest.approx(10e-15, rel=0.01) for point in points)
+    assert all(point.value_f / 1e-15 == pytest.approx(10, rel=0.01) for point in points)

@@ -23,11 +23,11 @@ def test_floating_node_charge_in_each_history(tmp_path, corner, inverter_cell):
     # from the operating point F sits at 0 V and the diode holds it there while A falls, so A sees c1 alone;
     # after a prior rising edge F starts at 0.9 V, never reaches ground inside the window, and A sees c1 in
     # series with c2
-    assert values["fall", "op"] == pytest.approx(2 * FF, rel=0.02)
-    assert values["fall", "prior_edge"] == pytest.approx(1 * FF, rel=0.02)
+    assert values["fall", "op"] / FF == pytest.approx(2, rel=0.02)
+    assert values["fall", "prior_edge"] / FF == pytest.approx(1, rel=0.02)
     # a rising A lifts F off the diode in both histories
-    assert values["rise", "op"] == pytest.approx(1 * FF, rel=0.02)
-    assert values["rise", "prior_edge"] == pytest.approx(1 * FF, rel=0.02)
+    assert values["rise", "op"] / FF == pytest.approx(1, rel=0.02)
+    assert values["rise", "prior_edge"] / FF == pytest.approx(1, rel=0.02)
 
 
 def three_state_cell():

@@ -59,8 +59,16 @@ def test_tables_in_library_units_and_off_grid():
     pin = written().group("cell", "buf3").group("pin", "Z")
     timing = [group for group in pin.groups("timing") if group.get("timing_type") == "combinational"][0]
     table = Table.from_group(timing.group("cell_rise"))
-    # hand calculation: at slew 0.055 ns and load 0.0055 pF both fractions are one half
-    assert table.lookup(0.055, 0.0055) == pytest.approx((0.010 + 0.020 + 0.030 + 0.050) / 4)
+
+    def bilinear(dx, dy):
+        return (1 - dx) * (1 - dy) * 0.010 + (1 - dx) * dy * 0.020 + dx * (1 - dy) * 0.030 + dx * dy * 0.050
+
+    # slew 0.0325 ns and load 0.0064 pF
+    dx = (0.0325 - 0.010) / (0.100 - 0.010)
+    dy = (0.0064 - 0.001) / (0.010 - 0.001)
+    assert table.lookup(0.0325, 0.0064) == pytest.approx(bilinear(dx, dy))
+    assert bilinear(dy, dx) != pytest.approx(bilinear(dx, dy))
+    assert bilinear(1 - dx, 1 - dy) != pytest.approx(bilinear(dx, dy))
     assert float(pin.get("max_capacitance")) == pytest.approx(0.01)
 
 
@@ -74,3 +82,63 @@ def test_disable_arc_is_one_dimensional_with_no_slew():
 def test_input_without_measurement_fails():
     with pytest.raises(LibraryError, match="EN_B has no measured capacitance"):
         written({"A": points("A", 2.0, 1.5), "Z": points("Z", 4.0, 4.0)})
+
+
+def limited(*tops, output="Z", disable_related="EN_B"):
+    kit = parse_file(CASES / "pincap" / "kit_like.lib")
+    entries = []
+    for number, (combinational_top, disable_top) in enumerate(tops):
+        arcs = tables()["arcs"]
+        for arc, top in zip(arcs, (combinational_top, disable_top)):
+            arc["slew_s"] = [10 * PS, top * PS]
+            arc["output"] = output
+        arcs[1]["related"] = disable_related
+        entries.append({"short": f"buf3_{number}", "kit_cell": kit.group("cell", "buf3"), "tables": {"arcs": arcs},
+                        "capacitance": {"A": points("A", 2.0, 1.5), "EN_B": points("EN_B", 3.0, 3.0),
+                                        "Z": points("Z", 4.0, 4.0)}})
+    return build_library("salix_test", kit, read_header(kit, "kit_like.lib"), entries)
+
+
+def limit(group):
+    return float(group.get("max_transition"))
+
+
+def test_transition_limits_in_library_units():
+    library = written()
+    cell = library.group("cell", "buf3")
+    assert float(library.get("default_max_transition")) == pytest.approx(0.1)
+    assert [limit(cell.group("pin", pin)) for pin in ("A", "EN_B", "Z")] == pytest.approx([0.1, 0.1, 0.1])
+
+
+@pytest.mark.parametrize("tops", [((100, 200),), ((200, 100),)])
+def test_output_limit_is_greatest_and_others_least_over_arcs(tops):
+    library = limited(*tops, disable_related="A")
+    cell = library.group("cell", "buf3")
+    assert limit(cell.group("pin", "Z")) == pytest.approx(0.2)
+    assert limit(cell.group("pin", "A")) == pytest.approx(0.1)
+    assert float(library.get("default_max_transition")) == pytest.approx(0.1)
+
+
+def test_input_without_arc_has_no_limit():
+    cell = limited((100, 200), disable_related="A").group("cell", "buf3")
+    assert cell.group("pin", "EN_B").get("max_transition") is None
+
+
+@pytest.mark.parametrize("tops", [((150, 150), (120, 120)), ((120, 120), (150, 150))])
+def test_library_limit_is_least_over_cells(tops):
+    library = limited(*tops)
+    assert float(library.get("default_max_transition")) == pytest.approx(0.12)
+    assert sorted(limit(cell.group("pin", "Z")) for cell in library.groups("cell")) == pytest.approx([0.12, 0.15])
+
+
+def test_output_without_arc_fails():
+    with pytest.raises(LibraryError, match="buf3 Z has no timing arc"):
+        limited((100, 100), output="Y")
+
+
+def test_library_without_arc_fails():
+    kit = parse_file(CASES / "pincap" / "kit_like.lib")
+    entry = {"short": "buf3", "kit_cell": kit.group("cell", "buf3"), "tables": {"arcs": []},
+             "capacitance": {"A": points("A", 2.0, 1.5), "EN_B": points("EN_B", 3.0, 3.0), "Z": points("Z", 4.0, 4.0)}}
+    with pytest.raises(LibraryError, match="no timing arc to set default_max_transition"):
+        build_library("salix_test", kit, read_header(kit, "kit_like.lib"), [entry])

@@ -8,6 +8,7 @@ from salix.errors import SimulationError
 from salix.spice.runner import Deck, Run, Runner
 
 pytestmark = pytest.mark.ngspice
+PS = 1e-12
 
 CIRCUIT = """* runner test
 .param ramp=100p ramp2=100p
@@ -30,8 +31,8 @@ def deck(tmp_path, runs, circuit=CIRCUIT.replace("RAMP", "ramp")):
 
 def test_runs_take_their_parameters(tmp_path):
     results = Runner(tmp_path, cache=False).run(deck(tmp_path, [ramp_run(100e-12), ramp_run(300e-12)]))
-    assert results[0]["t_mid"] == pytest.approx(60e-12, rel=1e-3)
-    assert results[1]["t_mid"] == pytest.approx(160e-12, rel=1e-3)
+    assert results[0]["t_mid"] / PS == pytest.approx(60, rel=1e-3)
+    assert results[1]["t_mid"] / PS == pytest.approx(160, rel=1e-3)
 
 
 def test_echo_that_differs_from_the_request_fails(tmp_path):
@@ -115,4 +116,4 @@ def test_every_run_sets_every_parameter(tmp_path):
     stale = Deck("test", tmp_path / "run", CIRCUIT.replace("RAMP", "ramp"), [first, second],
                  defaults={"ramp": 100e-12})
     results = Runner(tmp_path, cache=False).run(stale)
-    assert results[1]["t_mid"] == pytest.approx(60e-12, rel=1e-3)
+    assert results[1]["t_mid"] / PS == pytest.approx(60, rel=1e-3)
