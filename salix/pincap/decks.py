@@ -93,6 +93,13 @@ def base_params(cell, corner, levels, moving=None, edge=None, slew=None, tstart=
     return params
 
 
+def without_prior_edge(params):
+    """Sources that a run leaves without a level before the prior edge start at their own starting level."""
+    for key in [key for key in params if key.startswith("v0_")]:
+        params.setdefault(f"vp_{key[3:]}", params[key])
+    return params
+
+
 def prior_edge(params, source):
     """Move source from its end level to its start level once before the measured edge."""
     params[f"vp_{source}"] = params[f"v1_{source}"]
