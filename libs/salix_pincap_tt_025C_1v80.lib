@@ -36,6 +36,7 @@ library ("salix_pincap_tt_025C_1v80") {
         tree_type : "balanced_tree" ;
     }
     default_operating_conditions : "tt_025C_1v80" ;
+    default_max_transition : 1.5 ;
     lu_table_template (salix_mux2i_1_1) {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
@@ -75,25 +76,27 @@ library ("salix_pincap_tt_025C_1v80") {
             direction : input ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
-            capacitance : 0.001752778 ;
+            capacitance : 0.00175306 ;
             rise_capacitance : 0.001845722 ;
-            fall_capacitance : 0.001659833 ;
-            rise_capacitance_range (0.00129462, 0.001845722) ;
-            fall_capacitance_range (0.001349917, 0.001659833) ;
+            fall_capacitance : 0.001660398 ;
+            rise_capacitance_range (0.001247685, 0.001845722) ;
+            fall_capacitance_range (0.001291991, 0.001660398) ;
             salix_miller_rise_capacitance : 0.0001402685 ;
-            salix_miller_fall_capacitance : 2.911111e-05 ;
+            salix_miller_fall_capacitance : 2.87963e-05 ;
+            max_transition : 1.5 ;
         }
         pin ("A1") {
             direction : input ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
-            capacitance : 0.001752685 ;
+            capacitance : 0.001752995 ;
             rise_capacitance : 0.001845417 ;
-            fall_capacitance : 0.001659954 ;
-            rise_capacitance_range (0.00129462, 0.001845417) ;
-            fall_capacitance_range (0.001349944, 0.001659954) ;
+            fall_capacitance : 0.001660574 ;
+            rise_capacitance_range (0.001247602, 0.001845417) ;
+            fall_capacitance_range (0.001292037, 0.001660574) ;
             salix_miller_rise_capacitance : 0.0001402037 ;
-            salix_miller_fall_capacitance : 2.911111e-05 ;
+            salix_miller_fall_capacitance : 2.883333e-05 ;
+            max_transition : 1.5 ;
         }
         pin ("S") {
             direction : input ;
@@ -102,10 +105,11 @@ library ("salix_pincap_tt_025C_1v80") {
             capacitance : 0.003944431 ;
             rise_capacitance : 0.004217731 ;
             fall_capacitance : 0.00367113 ;
-            rise_capacitance_range (0.004062454, 0.004217731) ;
-            fall_capacitance_range (0.003665231, 0.003698824) ;
+            rise_capacitance_range (0.004020148, 0.004217731) ;
+            fall_capacitance_range (0.003605222, 0.003698824) ;
             salix_miller_rise_capacitance : 2.399074e-05 ;
             salix_miller_fall_capacitance : -3.407407e-06 ;
+            max_transition : 1.5 ;
         }
         pin ("Y") {
             direction : output ;
@@ -113,6 +117,7 @@ library ("salix_pincap_tt_025C_1v80") {
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
             max_capacitance : 0.07 ;
+            max_transition : 1.5 ;
             timing () {
                 related_pin : "A0" ;
                 timing_sense : negative_unate ;
@@ -123,7 +128,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.05988767, 0.06987467, 0.09238967, 0.1421997, 0.2536987, 0.5114587, 1.116717", \
                         "0.06346967, 0.07350667, 0.09627567, 0.1466587, 0.2588317, 0.5171197, 1.122677", \
                         "0.075998, 0.08582, 0.108364, 0.158849, 0.271665, 0.530749, 1.13689", \
-                        "0.1089573, 0.1189433, 0.1407873, 0.1905433, 0.3031173, 0.5627793, 1.169733", \
+                        "0.1089573, 0.1189433, 0.1407883, 0.1905433, 0.3031173, 0.5627793, 1.169733", \
                         "0.1661503, 0.1811723, 0.2114903, 0.2671033, 0.3782203, 0.6371503, 1.244503", \
                         "0.2522747, 0.2744717, 0.3193947, 0.4014267, 0.5402867, 0.7987967, 1.404707", \
                         "0.31659, 0.34333, 0.39796, 0.49847, 0.66855, 0.95006, 1.55402", \
@@ -132,14 +137,14 @@ library ("salix_pincap_tt_025C_1v80") {
                 rise_transition (salix_mux2i_1_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
-                    values ("0.0513551, 0.0639813, 0.093313, 0.160099, 0.312046, 0.665397, 1.496274", \
-                        "0.051349, 0.06398, 0.09332, 0.160107, 0.312048, 0.665395, 1.496266", \
-                        "0.051174, 0.063912, 0.09332, 0.160109, 0.312054, 0.665398, 1.496269", \
-                        "0.060425, 0.070671, 0.096315, 0.160022, 0.312059, 0.665406, 1.496271", \
-                        "0.088004, 0.101099, 0.127224, 0.178281, 0.314617, 0.665405, 1.496273", \
-                        "0.131759, 0.150153, 0.185766, 0.249277, 0.364625, 0.67374, 1.49627", \
-                        "0.16339, 0.186, 0.22972, 0.30586, 0.43418, 0.7111, 1.49627", \
-                        "0.19782, 0.22477, 0.27725, 0.36847, 0.51763, 0.78408, 1.51189") ;
+                    values ("0.0628426, 0.0756017, 0.1051232, 0.171927, 0.323561, 0.676452, 1.50687", \
+                        "0.0627546, 0.07557, 0.105123, 0.171942, 0.323573, 0.676459, 1.506867", \
+                        "0.064155, 0.075792, 0.105051, 0.171943, 0.323574, 0.676459, 1.506871", \
+                        "0.08004, 0.088616, 0.111685, 0.172512, 0.323585, 0.676462, 1.506878", \
+                        "0.117163, 0.127218, 0.148868, 0.195836, 0.327725, 0.676466, 1.506878", \
+                        "0.174312, 0.187822, 0.216878, 0.27334, 0.382699, 0.68658, 1.50687", \
+                        "0.21619, 0.23234, 0.26746, 0.33471, 0.45529, 0.72628, 1.50687", \
+                        "0.2624, 0.28096, 0.3224, 0.40254, 0.54227, 0.80174, 1.52408") ;
                 }
                 cell_fall (salix_mux2i_1_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
@@ -147,7 +152,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.02470247, 0.02849597, 0.03682657, 0.05484667, 0.09464867, 0.1861307, 0.4004787", \
                         "0.02973867, 0.03354667, 0.04194067, 0.06007267, 0.09999367, 0.1915557, 0.4059487", \
                         "0.04134, 0.045593, 0.054061, 0.072173, 0.112233, 0.203924, 0.418394", \
-                        "0.05636033, 0.06288933, 0.07579133, 0.09917733, 0.1404073, 0.2321593, 0.4467083", \
+                        "0.05636033, 0.06288933, 0.07582233, 0.09917733, 0.1404073, 0.2321593, 0.4467083", \
                         "0.07089133, 0.08077533, 0.1005783, 0.1364393, 0.1966373, 0.2963573, 0.5106603", \
                         "0.07509967, 0.08989067, 0.1196597, 0.1737617, 0.2645197, 0.4110867, 0.6469567", \
                         "0.066826, 0.08501, 0.12175, 0.18867, 0.30114, 0.48237, 0.76787", \
@@ -156,14 +161,14 @@ library ("salix_pincap_tt_025C_1v80") {
                 fall_transition (salix_mux2i_1_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
-                    values ("0.0179771, 0.0223276, 0.0323972, 0.0553183, 0.107575, 0.229267, 0.515531", \
-                        "0.0177061, 0.0221785, 0.032346, 0.055308, 0.107574, 0.229268, 0.515532", \
-                        "0.022066, 0.025455, 0.034075, 0.055466, 0.10756, 0.229269, 0.515533", \
-                        "0.033578, 0.038667, 0.048621, 0.067353, 0.111446, 0.229276, 0.51554", \
-                        "0.054684, 0.062277, 0.076666, 0.102231, 0.146555, 0.243405, 0.51553", \
-                        "0.089575, 0.101106, 0.122948, 0.160182, 0.220827, 0.323384, 0.54838", \
-                        "0.116548, 0.131007, 0.15828, 0.20444, 0.2781, 0.39807, 0.61389", \
-                        "0.14776, 0.16539, 0.19857, 0.25446, 0.34285, 0.48323, 0.71832") ;
+                    values ("0.0191456, 0.0234799, 0.0335482, 0.0564816, 0.1087312, 0.230338, 0.516446", \
+                        "0.0197383, 0.0236503, 0.0335252, 0.056471, 0.10873, 0.230343, 0.516447", \
+                        "0.027548, 0.030234, 0.037539, 0.057452, 0.108717, 0.230346, 0.51645", \
+                        "0.043334, 0.047161, 0.055475, 0.072399, 0.114221, 0.230335, 0.516455", \
+                        "0.072099, 0.077348, 0.088629, 0.110845, 0.152407, 0.246528, 0.516446", \
+                        "0.11896, 0.126503, 0.142944, 0.174486, 0.230306, 0.329416, 0.55132", \
+                        "0.155215, 0.16433, 0.184335, 0.222939, 0.2903, 0.40571, 0.61835", \
+                        "0.19701, 0.20774, 0.23148, 0.27767, 0.35807, 0.49271, 0.72409") ;
                 }
             }
             timing () {
@@ -185,14 +190,14 @@ library ("salix_pincap_tt_025C_1v80") {
                 rise_transition (salix_mux2i_1_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
-                    values ("0.0514762, 0.064103, 0.09344, 0.160225, 0.312167, 0.665513, 1.496387", \
-                        "0.051457, 0.064095, 0.09344, 0.160226, 0.312168, 0.665513, 1.496392", \
-                        "0.051209, 0.063978, 0.093425, 0.160228, 0.312171, 0.665515, 1.496393", \
-                        "0.060437, 0.070696, 0.096366, 0.160103, 0.312175, 0.665523, 1.496392", \
-                        "0.088035, 0.101124, 0.127246, 0.178327, 0.314703, 0.665523, 1.496391", \
-                        "0.131793, 0.150183, 0.185793, 0.249301, 0.36467, 0.67382, 1.49639", \
-                        "0.16342, 0.18603, 0.22975, 0.30589, 0.43422, 0.71117, 1.49639", \
-                        "0.19785, 0.2248, 0.27727, 0.3685, 0.51765, 0.78414, 1.51198") ;
+                    values ("0.0628655, 0.0756372, 0.1051651, 0.171966, 0.323596, 0.676488, 1.506909", \
+                        "0.0627385, 0.075581, 0.105159, 0.17198, 0.323601, 0.676487, 1.506909", \
+                        "0.064124, 0.075768, 0.105049, 0.171978, 0.323612, 0.676497, 1.506911", \
+                        "0.080015, 0.088599, 0.111674, 0.172517, 0.323624, 0.6765, 1.506915", \
+                        "0.117148, 0.127202, 0.14885, 0.195832, 0.327739, 0.676507, 1.506918", \
+                        "0.174316, 0.187823, 0.216862, 0.273327, 0.382703, 0.68661, 1.50692", \
+                        "0.2162, 0.23235, 0.26745, 0.33471, 0.45528, 0.7263, 1.5069", \
+                        "0.2624, 0.28097, 0.3224, 0.40254, 0.54226, 0.80175, 1.52411") ;
                 }
                 cell_fall (salix_mux2i_1_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
@@ -200,7 +205,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.02485707, 0.02864997, 0.03697677, 0.05498367, 0.09476767, 0.1862347, 0.4005747", \
                         "0.02982667, 0.03364167, 0.04203867, 0.06016267, 0.1000657, 0.1916137, 0.4060027", \
                         "0.041362, 0.045621, 0.054104, 0.072231, 0.112276, 0.203951, 0.418412", \
-                        "0.05636833, 0.06289633, 0.07580033, 0.09919533, 0.1404443, 0.2321773, 0.4467113", \
+                        "0.05636833, 0.06289633, 0.07583033, 0.09919533, 0.1404443, 0.2321773, 0.4467113", \
                         "0.07089233, 0.08077333, 0.1005763, 0.1364383, 0.1966453, 0.2963853, 0.5106633", \
                         "0.07509567, 0.08988567, 0.1196527, 0.1737537, 0.2645147, 0.4110867, 0.6469767", \
                         "0.066821, 0.085, 0.12174, 0.18866, 0.30113, 0.48236, 0.76789", \
@@ -209,14 +214,14 @@ library ("salix_pincap_tt_025C_1v80") {
                 fall_transition (salix_mux2i_1_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.05, 1.5") ;
                     index_2 ("0.0005, 0.0011, 0.0025, 0.0057, 0.013, 0.03, 0.07") ;
-                    values ("0.0180031, 0.0223344, 0.0323686, 0.0552425, 0.107463, 0.229142, 0.515403", \
-                        "0.0177642, 0.0222158, 0.0323378, 0.055242, 0.107463, 0.229142, 0.515403", \
-                        "0.022084, 0.02548, 0.034089, 0.055441, 0.107464, 0.229143, 0.515402", \
-                        "0.033574, 0.038664, 0.048619, 0.067354, 0.111399, 0.229165, 0.515409", \
-                        "0.054674, 0.062265, 0.076655, 0.102224, 0.146545, 0.243346, 0.515403", \
-                        "0.089559, 0.10109, 0.122933, 0.160171, 0.220819, 0.323367, 0.5483", \
-                        "0.116534, 0.130983, 0.158268, 0.204429, 0.27809, 0.39805, 0.61385", \
-                        "0.14774, 0.16538, 0.19856, 0.25445, 0.34284, 0.48323, 0.7183") ;
+                    values ("0.0192192, 0.0235417, 0.0335864, 0.0564781, 0.1086865, 0.230277, 0.516377", \
+                        "0.0198088, 0.0237224, 0.0335872, 0.05648, 0.108687, 0.230279, 0.516379", \
+                        "0.027588, 0.030278, 0.03759, 0.057486, 0.108693, 0.230282, 0.51638", \
+                        "0.043342, 0.047175, 0.055498, 0.072431, 0.114226, 0.230288, 0.516384", \
+                        "0.072095, 0.077349, 0.088636, 0.110859, 0.152425, 0.246511, 0.516393", \
+                        "0.118951, 0.126496, 0.142942, 0.17449, 0.230316, 0.329418, 0.55128", \
+                        "0.155203, 0.164318, 0.184332, 0.222936, 0.29032, 0.40572, 0.61834", \
+                        "0.197, 0.20772, 0.23148, 0.27767, 0.35807, 0.49272, 0.72408") ;
                 }
             }
             timing () {
@@ -241,7 +246,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.051474, 0.064023, 0.093223, 0.159862, 0.311701, 0.664986, 1.495846", \
                         "0.051483, 0.064029, 0.093233, 0.159871, 0.311709, 0.664987, 1.495843", \
                         "0.051563, 0.064099, 0.093295, 0.159936, 0.311777, 0.665049, 1.495875", \
-                        "0.056225, 0.06776, 0.095152, 0.160107, 0.311931, 0.665201, 1.496", \
+                        "0.056225, 0.06776, 0.095148, 0.160107, 0.311931, 0.665201, 1.496", \
                         "0.076292, 0.087918, 0.113705, 0.171471, 0.314281, 0.665314, 1.496131", \
                         "0.117196, 0.13081, 0.159707, 0.219085, 0.346396, 0.67243, 1.4962", \
                         "0.15044, 0.16617, 0.19885, 0.26315, 0.39276, 0.69708, 1.49667", \
@@ -253,7 +258,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.02722017, 0.03087917, 0.03900757, 0.05681167, 0.09643967, 0.1877977, 0.4020437", \
                         "0.03188967, 0.03557067, 0.04373767, 0.06158467, 0.1012457, 0.1926267, 0.4068927", \
                         "0.041645, 0.045656, 0.054143, 0.072084, 0.111861, 0.203325, 0.417651", \
-                        "0.05671933, 0.06215933, 0.07322133, 0.09444633, 0.1357633, 0.2275123, 0.4420013", \
+                        "0.05671933, 0.06215933, 0.07321133, 0.09444633, 0.1357633, 0.2275123, 0.4420013", \
                         "0.07370933, 0.08209333, 0.09885733, 0.1294743, 0.1826653, 0.2812413, 0.4964393", \
                         "0.08239767, 0.09543967, 0.1215367, 0.1687027, 0.2474697, 0.3771967, 0.6099367", \
                         "0.07729, 0.09373, 0.12671, 0.18616, 0.28488, 0.44344, 0.70709", \
@@ -265,7 +270,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.018024, 0.022349, 0.0323684, 0.0552234, 0.107424, 0.229076, 0.515304", \
                         "0.0179558, 0.0223037, 0.0323576, 0.05523, 0.107435, 0.22909, 0.515318", \
                         "0.020546, 0.024354, 0.033618, 0.055578, 0.107458, 0.229126, 0.515365", \
-                        "0.02972, 0.033986, 0.043187, 0.062901, 0.110267, 0.229165, 0.515394", \
+                        "0.02972, 0.033986, 0.043115, 0.062901, 0.110267, 0.229165, 0.515394", \
                         "0.048483, 0.054052, 0.065531, 0.087817, 0.132502, 0.238376, 0.515518", \
                         "0.081094, 0.089229, 0.105437, 0.134988, 0.187527, 0.290334, 0.536496", \
                         "0.107012, 0.11705, 0.136957, 0.17261, 0.23349, 0.34388, 0.57782", \
@@ -282,7 +287,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.08460167, 0.09416067, 0.1159687, 0.1649107, 0.2755947, 0.5327017, 1.137457", \
                         "0.08996767, 0.09956467, 0.1214657, 0.1705567, 0.2813767, 0.5385897, 1.143407", \
                         "0.099948, 0.109569, 0.131567, 0.18088, 0.291993, 0.549468, 1.1545", \
-                        "0.1129343, 0.1226293, 0.1446863, 0.1941073, 0.3054463, 0.5631733, 1.168393", \
+                        "0.1129343, 0.1226293, 0.1446803, 0.1941073, 0.3054463, 0.5631733, 1.168393", \
                         "0.1263433, 0.1359703, 0.1579893, 0.2075333, 0.3191393, 0.5770763, 1.182493", \
                         "0.1317217, 0.1413787, 0.1634127, 0.2128737, 0.3244767, 0.5827567, 1.188367", \
                         "0.12589, 0.13565, 0.15774, 0.20717, 0.31874, 0.577, 1.18283", \
@@ -294,7 +299,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.051254, 0.063841, 0.093115, 0.159825, 0.311703, 0.665022, 1.495918", \
                         "0.051404, 0.064003, 0.093303, 0.160031, 0.311897, 0.665163, 1.495994", \
                         "0.051497, 0.064093, 0.093412, 0.16018, 0.312098, 0.665396, 1.496208", \
-                        "0.051846, 0.064378, 0.093638, 0.160314, 0.312166, 0.665493, 1.496346", \
+                        "0.051846, 0.064378, 0.093636, 0.160314, 0.312166, 0.665493, 1.496346", \
                         "0.052072, 0.064583, 0.093835, 0.160576, 0.312386, 0.665521, 1.49638", \
                         "0.053025, 0.065313, 0.094181, 0.160635, 0.312546, 0.665795, 1.49645", \
                         "0.05462, 0.06662, 0.09491, 0.16091, 0.31261, 0.66592, 1.49659", \
@@ -306,7 +311,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.06262767, 0.06648167, 0.07489167, 0.09295567, 0.1327157, 0.2241297, 0.4384107", \
                         "0.06877967, 0.07263567, 0.08105267, 0.09912467, 0.1388957, 0.2303277, 0.4446447", \
                         "0.084606, 0.088478, 0.096927, 0.115034, 0.154834, 0.246287, 0.460619", \
-                        "0.1176353, 0.1216023, 0.1302143, 0.1484983, 0.1884013, 0.2799083, 0.4942693", \
+                        "0.1176353, 0.1216023, 0.1302163, 0.1484983, 0.1884013, 0.2799083, 0.4942693", \
                         "0.1714733, 0.1756213, 0.1845423, 0.2032883, 0.2436223, 0.3353903, 0.5497943", \
                         "0.2541037, 0.2587587, 0.2684377, 0.2879937, 0.3288867, 0.4208767, 0.6356767", \
                         "0.31581, 0.321, 0.33152, 0.35196, 0.39348, 0.48564, 0.70044", \
@@ -318,7 +323,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.019165, 0.023415, 0.033263, 0.055803, 0.107686, 0.229224, 0.515451", \
                         "0.019184, 0.023432, 0.033275, 0.055819, 0.107712, 0.229265, 0.515511", \
                         "0.019255, 0.023496, 0.033325, 0.055847, 0.107726, 0.229274, 0.515527", \
-                        "0.020035, 0.024247, 0.033923, 0.056196, 0.107805, 0.229297, 0.515533", \
+                        "0.020035, 0.024247, 0.033942, 0.056196, 0.107805, 0.229297, 0.515533", \
                         "0.021832, 0.025985, 0.035347, 0.057325, 0.108601, 0.229584, 0.515545", \
                         "0.026048, 0.029929, 0.038817, 0.059692, 0.109708, 0.230121, 0.51598", \
                         "0.02961, 0.03339, 0.04216, 0.06223, 0.11102, 0.23042, 0.51622", \
@@ -350,25 +355,27 @@ library ("salix_pincap_tt_025C_1v80") {
             direction : input ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
-            capacitance : 0.001874125 ;
-            rise_capacitance : 0.001957241 ;
-            fall_capacitance : 0.001791009 ;
-            rise_capacitance_range (0.001957241, 0.00198937) ;
+            capacitance : 0.001875435 ;
+            rise_capacitance : 0.001958861 ;
+            fall_capacitance : 0.001792009 ;
+            rise_capacitance_range (0.001957241, 0.002026963) ;
             fall_capacitance_range (0.001791009, 0.001813407) ;
-            salix_miller_rise_capacitance : 4.777778e-06 ;
-            salix_miller_fall_capacitance : 4.740741e-06 ;
+            salix_miller_rise_capacitance : 4.444444e-06 ;
+            salix_miller_fall_capacitance : 4.435185e-06 ;
+            max_transition : 1.5 ;
         }
         pin ("TE_B") {
             direction : input ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
-            capacitance : 0.005769056 ;
-            rise_capacitance : 0.005937861 ;
+            capacitance : 0.005770051 ;
+            rise_capacitance : 0.005939852 ;
             fall_capacitance : 0.00560025 ;
-            rise_capacitance_range (0.005767639, 0.005937861) ;
-            fall_capacitance_range (0.005503759, 0.00560025) ;
-            salix_miller_rise_capacitance : -2.040741e-05 ;
+            rise_capacitance_range (0.005767639, 0.005939852) ;
+            fall_capacitance_range (0.005371259, 0.00562237) ;
+            salix_miller_rise_capacitance : -2.034259e-05 ;
             salix_miller_fall_capacitance : 9.259259e-09 ;
+            max_transition : 1.5 ;
         }
         pin ("Z") {
             direction : output ;
@@ -376,12 +383,13 @@ library ("salix_pincap_tt_025C_1v80") {
             three_state : "(TE_B)" ;
             related_power_pin : "VPWR" ;
             related_ground_pin : "VGND" ;
-            capacitance : 0.005564866 ;
-            rise_capacitance : 0.005326037 ;
-            fall_capacitance : 0.005803694 ;
-            rise_capacitance_range (0.004751352, 0.005326037) ;
-            fall_capacitance_range (0.004984648, 0.005803694) ;
+            capacitance : 0.005567449 ;
+            rise_capacitance : 0.005329463 ;
+            fall_capacitance : 0.005805435 ;
+            rise_capacitance_range (0.004356519, 0.005329463) ;
+            fall_capacitance_range (0.004497185, 0.005805435) ;
             max_capacitance : 0.22 ;
+            max_transition : 1.5 ;
             timing () {
                 related_pin : "A" ;
                 timing_sense : positive_unate ;
