@@ -1,6 +1,6 @@
 # Interpolation error at interval midpoints, tt_025C_1v80
 
-Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,ebufn_4` with ngspice-45 on the grids of salix/pincap/grids/tt_025C_1v80.toml. Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, and the slowest state was compared with bilinear interpolation of the table. The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.
+Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,ebufn_4` with ngspice-45 on the grids of salix/pincap/grids/tt_025C_1v80.toml. Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, and each table was compared with bilinear interpolation at its own slowest state. The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.
 
 | cell | arc | output edge | table | worst share | at slew ns | at load pF | table ps | ngspice ps | points |
 |---|---|---|---|---|---|---|---|---|---|
@@ -15,13 +15,13 @@ Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,ebufn_4` with ngs
 | ebufn_4 | TE_B_Z_three_state_enable | rise | delay | 0.761 | 1.1 | 0.01975 | 411.34 | 427.60 | 120 |
 | ebufn_4 | TE_B_Z_three_state_enable | rise | transition | 0.447 | 1.1 | 0.15 | 869.34 | 850.32 | 120 |
 | mux2i_1 | A0_Y_negative | fall | delay | 0.789 | 0.51 | 0.00935 | 192.84 | 200.76 | 139 |
-| mux2i_1 | A0_Y_negative | fall | transition | 0.605 | 0.23 | 0.0215 | 182.67 | 177.30 | 139 |
+| mux2i_1 | A0_Y_negative | fall | transition | 0.616 | 0.23 | 0.0215 | 185.87 | 180.32 | 139 |
 | mux2i_1 | A0_Y_negative | rise | delay | 0.471 | 0.51 | 0.0041 | 299.85 | 307.09 | 139 |
-| mux2i_1 | A0_Y_negative | rise | transition | 0.575 | 0.1 | 0.0005 | 55.80 | 54.24 | 139 |
+| mux2i_1 | A0_Y_negative | rise | transition | 0.470 | 0.23 | 0.0005 | 98.60 | 100.97 | 139 |
 | mux2i_1 | A1_Y_negative | fall | delay | 0.789 | 0.51 | 0.00935 | 192.84 | 200.75 | 139 |
-| mux2i_1 | A1_Y_negative | fall | transition | 0.605 | 0.23 | 0.0215 | 182.61 | 177.25 | 139 |
+| mux2i_1 | A1_Y_negative | fall | transition | 0.616 | 0.23 | 0.0215 | 185.86 | 180.31 | 139 |
 | mux2i_1 | A1_Y_negative | rise | delay | 0.471 | 0.51 | 0.0041 | 299.86 | 307.10 | 139 |
-| mux2i_1 | A1_Y_negative | rise | transition | 0.574 | 0.1 | 0.0005 | 55.82 | 54.27 | 139 |
+| mux2i_1 | A1_Y_negative | rise | transition | 0.470 | 0.23 | 0.0005 | 98.58 | 100.95 | 139 |
 | mux2i_1 | S_Y_negative | fall | delay | 0.721 | 0.51 | 0.0041 | 129.64 | 134.49 | 139 |
 | mux2i_1 | S_Y_negative | fall | transition | 0.399 | 0.51 | 0.05 | 395.18 | 387.45 | 139 |
 | mux2i_1 | S_Y_negative | rise | delay | 0.329 | 0.51 | 0.0041 | 298.25 | 303.24 | 139 |
