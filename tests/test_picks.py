@@ -3,7 +3,6 @@ import pytest
 from salix.pincap.bench import direct_figures
 from salix.pincap.capacitance import Point
 from salix.pincap.library import LibraryError, pin_capacitances
-from salix.pincap.tables import TableError, slowest
 
 FF = 1e-15
 FALL_SHIFT = 0.1
@@ -126,21 +125,3 @@ def test_bench_picks_over_both_starts(greater, lesser, order):
         assert figures[f"{edge}_capacitance_range"] == femtofarads(1.8, 3.2)
         assert figures[f"{edge}_capacitance"] == values[f"{edge}_capacitance"]
         assert figures[f"{edge}_capacitance_range"] == values[f"{edge}_capacitance_range"]
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_slowest_side_state_per_point(order):
-    slow = [[5.0, 1.0], [2.0, 9.0]]
-    fast = [[4.0, 3.0], [2.5, 1.0]]
-    slow_slew = [[50.0, 10.0], [20.0, 90.0]]
-    fast_slew = [[40.0, 30.0], [25.0, 10.0]]
-    delays, slews = ([slow, fast], [slow_slew, fast_slew]) if order == 0 else ([fast, slow], [fast_slew, slow_slew])
-    delay, transition, chosen = slowest(delays, slews)
-    assert delay == [[5.0, 3.0], [2.5, 9.0]]
-    assert transition == [[50.0, 30.0], [25.0, 90.0]]
-    assert chosen[0][0] == (0 if order == 0 else 1)
-
-
-def test_slowest_of_nothing_fails():
-    with pytest.raises(TableError):
-        slowest([], None)

@@ -11,19 +11,23 @@ SETTING = {"slew_s": 100e-12, "load_f": 5e-15}
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_transition_takes_its_own_slowest_case(order):
-    # the case slowest in delay has the faster edge, as at mux2i_1 A0 to Y fall
-    slow_delay = [[50.0, 80.0], [60.0, 95.0]]
-    fast_delay = [[40.0, 70.0], [55.0, 90.0]]
-    fast_edge = [[30.0, 60.0], [35.0, 62.0]]
-    slow_edge = [[33.0, 75.0], [31.0, 77.0]]
-    delays, transitions = [slow_delay, fast_delay], [fast_edge, slow_edge]
-    if order:
-        delays, transitions = delays[::-1], transitions[::-1]
+def test_each_table_takes_its_own_slowest_case_per_point(order):
+    # case one is slowest in delay at two points, and there its edge is the faster, as at mux2i_1 A0 to Y fall
+    one = [[5.0, 1.0], [2.0, 9.0]]
+    two = [[4.0, 3.0], [2.5, 1.0]]
+    one_edge = [[50.0, 10.0], [20.0, 70.0]]
+    two_edge = [[60.0, 30.0], [25.0, 80.0]]
+    delays, transitions = ([one, two], [one_edge, two_edge]) if order == 0 else ([two, one], [two_edge, one_edge])
     delay, transition, chosen = slowest(delays, transitions)
-    assert delay == slow_delay
-    assert transition == [[33.0, 75.0], [35.0, 77.0]]
-    assert chosen == [[order] * 2] * 2
+    assert delay == [[5.0, 3.0], [2.5, 9.0]]
+    assert transition == [[60.0, 30.0], [25.0, 80.0]]
+    first, second = (0, 1) if order == 0 else (1, 0)
+    assert chosen == [[first, second], [second, first]]
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(TableError, match="no case"):
+        slowest([], None)
 
 
 def test_cases_of_another_shape_fail():
