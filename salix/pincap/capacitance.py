@@ -78,17 +78,10 @@ def _first(*levels):
     return next(level for level in levels if level is not None)
 
 
-def floating_outputs(cell, levels, pin):
-    """Outputs that are off whichever level pin takes."""
-    names = []
-    for output in cell.outputs:
-        if all(output.level(dict(levels, **{pin: value})) is None for value in (0, 1)):
-            names.append(output.name)
-    return names
-
-
 def floating_choices(cell, levels, pin):
-    names = floating_outputs(cell, levels, pin)
+    """Starting levels to measure for the outputs that are off whichever level pin takes."""
+    low, high = output_states(cell, levels, pin, 0), output_states(cell, levels, pin, 1)
+    names = [name for name in low if low[name] is None and high[name] is None]
     return [dict(zip(names, values)) for values in itertools.product((0, 1), repeat=len(names))]
 
 
