@@ -125,8 +125,15 @@ Each timing group holds ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``
 ``salix/pincap/grids/CORNER.toml``. The input is a straight ramp whose time between the slew thresholds is the
 index value times ``slew_derate_from_library``, which is the attribute's Liberty meaning. Delay runs from the
 input's crossing of its input threshold to the output's crossing of its output threshold, and transition is the
-output's time between the slew thresholds divided by the derate. Arcs follow the kit's form: mux2i_1 S has one negative-unate and one
-positive-unate group.
+output's time between the slew thresholds divided by the derate. Arcs follow the kit's form: mux2i_1 S has one
+negative-unate and one positive-unate group.
+
+The tables set the design limits, so that no lookup under a limit leaves its table. Each output pin carries
+``max_capacitance``, the greatest load index of its arcs, and ``max_transition``, the greatest slew index. Each
+input pin carries ``max_transition``, the least over the arcs that it starts of their greatest slew index,
+because OpenSTA applies ``default_max_transition`` to output pins only. The library's
+``default_max_transition`` is the least greatest slew index over every arc. At tt_025C_1v80 every limit is
+1.5 ns, and OpenSTA reports a 2.0 ns slew at mux2i_1 A0 as a violation and 1.49 ns at A1 as met.
 
 A delay table holds, at each grid point, the slowest sensitising side state of its group, and each transition
 table holds its own slowest state, which need not be the one of the delay. At mux2i_1 A0 to Y (fall, 0.32 ns,
