@@ -133,7 +133,8 @@ The tables set the design limits, so that no lookup under a limit leaves its tab
 input pin carries ``max_transition``, the least over the arcs that it starts of their greatest slew index,
 because OpenSTA applies ``default_max_transition`` to output pins only. The library's
 ``default_max_transition`` is the least greatest slew index over every arc. At tt_025C_1v80 every limit is
-1.5 ns, and OpenSTA reports a 2.0 ns slew at mux2i_1 A0 as a violation and 1.49 ns at A1 as met.
+1.5 ns. Given the committed library, ``report_check_types -max_slew`` of OpenSTA 3.1.0 reports a 2.0 ns input
+slew at mux2i_1 A0 as a violation and 1.49 ns at A1 as met.
 
 A delay table holds, at each grid point, the slowest sensitising side state of its group, and each transition
 table holds its own slowest state, which need not be the one of the delay. At mux2i_1 A0 to Y (fall, 0.32 ns,
