@@ -20,3 +20,9 @@ def inverter_cell():
     def make(name):
         return Cell(name, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], [Output("Y", Function("!A"))])
     return make
+
+
+@pytest.fixture
+def three_state_cell():
+    return Cell("tri", ["A", "EN_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ["A", "EN_B"],
+                [Output("Z", Function("A"), Function("EN_B"))])

@@ -2,9 +2,7 @@ import pytest
 
 from conftest import CASES
 from salix.pincap import capacitance
-from salix.pincap.cells import Cell, Output
 from salix.pincap.decks import make_deck
-from salix.pincap.logic import Function
 from salix.spice.runner import Runner
 
 SETTING = {"slew_s": 100e-12, "load_f": 5e-15}
@@ -30,13 +28,8 @@ def test_floating_node_charge_in_each_history(tmp_path, corner, inverter_cell):
     assert values["rise", "prior_edge"] / FF == pytest.approx(1, rel=0.02)
 
 
-def three_state_cell():
-    return Cell("tri", ["A", "EN_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ["A", "EN_B"],
-                [Output("Z", Function("A"), Function("EN_B"))])
-
-
-def test_output_levels_in_each_history():
-    cell = three_state_cell()
+def test_output_levels_in_each_history(three_state_cell):
+    cell = three_state_cell
     # A rises while the driver is on: Z follows from 0
     assert capacitance.output_levels(cell, {"EN_B": 0}, "A", "rise") == {"Z": (0, 0)}
     assert capacitance.output_levels(cell, {"EN_B": 0}, "A", "rise", "prior_edge") == {"Z": (1, 0)}
@@ -52,20 +45,20 @@ def test_output_levels_in_each_history():
     assert capacitance.moves(cell, {"A": 1}, "EN_B", "rise", capacitance.output_levels(cell, {"A": 1}, "EN_B", "rise"))
 
 
-def test_output_off_throughout_is_measured_at_both_rails():
-    cell = three_state_cell()
+def test_output_off_throughout_is_measured_at_both_rails(three_state_cell):
+    cell = three_state_cell
     assert capacitance.floating_choices(cell, {"EN_B": 1}, "A") == [{"Z": 0}, {"Z": 1}]
     assert capacitance.floating_choices(cell, {"EN_B": 0}, "A") == [{}]
     assert capacitance.output_levels(cell, {"EN_B": 1}, "A", "fall", "prior_edge", {"Z": 1}) == {"Z": (1, 1)}
 
 
-def test_output_off_throughout_without_a_level_fails():
+def test_output_off_throughout_without_a_level_fails(three_state_cell):
     with pytest.raises(capacitance.CapacitanceError, match="Z is off before and after the rise of A"):
-        capacitance.output_levels(three_state_cell(), {"EN_B": 1}, "A", "rise")
+        capacitance.output_levels(three_state_cell, {"EN_B": 1}, "A", "rise")
 
 
-def test_plan_counts_both_histories_and_rails(corner):
-    points, runs = capacitance.plan(three_state_cell(), corner, SETTING)
+def test_plan_counts_both_histories_and_rails(corner, three_state_cell):
+    points, runs = capacitance.plan(three_state_cell, corner, SETTING)
     assert len(points) == len(runs)
     held = [point for point in points if point.pin == "A" and point.kind == "held"]
     # EN_B=1: two edges, two histories, Z at either rail

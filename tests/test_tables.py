@@ -1,8 +1,7 @@
 import pytest
 
 from salix.pincap import capacitance
-from salix.pincap.cells import Cell, Output
-from salix.pincap.logic import Function
+from salix.pincap.decks import make_deck
 from salix.pincap.midpoints import compare
 from salix.pincap.tables import TableError, plan, slowest
 
@@ -48,19 +47,14 @@ def test_midpoints_compare_each_table_with_its_own_slowest_case(order):
     assert shares["transition"] == pytest.approx(0.0, abs=1e-9)
 
 
-def three_state_cell():
-    return Cell("tri", ["A", "EN_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ["A", "EN_B"],
-                [Output("Z", Function("A"), Function("EN_B"))])
-
-
-def test_every_source_starts_at_its_own_level(corner):
+def test_every_source_starts_at_its_own_level(tmp_path, corner, three_state_cell):
     # a source whose level before the prior edge is left at the default would step from 0 V at time zero
     grid = {"slew_s": [10 * PS, 100 * PS], "load_f": [1e-15, 4e-15]}
-    cell = three_state_cell()
-    runs = plan(cell, corner, grid)[1] + [run for point, run in zip(*capacitance.plan(cell, corner, SETTING))
-                                         if point.history == "op"]
-    assert runs
-    for run in runs:
+    runs = plan(three_state_cell, corner, grid)[1] + [
+        run for point, run in zip(*capacitance.plan(three_state_cell, corner, SETTING)) if point.history == "op"]
+    deck = make_deck("levels", tmp_path, three_state_cell, corner, None, None, runs, preamble="* none")
+    assert deck.runs
+    for run in deck.runs:
         levels = {key[3:]: value for key, value in run.params.items() if key.startswith("v0_")}
         assert {key[3:]: value for key, value in run.params.items() if key.startswith("vp_")} == levels
         assert run.params["tpre"] < run.params["tstart"]

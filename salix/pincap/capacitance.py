@@ -2,8 +2,8 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..errors import SalixError
-from .decks import (CLAMP, OPEN, Run, base_params, level_echo, prior_edge, side_echo, slew_echo, step_for,
-                    without_prior_edge)
+from ..spice.runner import Run
+from .decks import CLAMP, OPEN, base_params, level_echo, prior_edge, side_echo, slew_echo, step_for
 
 EDGES = ("rise", "fall")
 HISTORIES = ("op", "prior_edge")
@@ -143,7 +143,7 @@ def _finish(corner, params, node, edge, setting, measures, echo, source):
     measures.append(slew_echo(node, corner, edge))
     echo["echo_slew"] = (corner.threshold_time(setting["slew_s"]), corner.threshold_time(setting["slew_s"]) * 1e-3)
     measures.append(f"meas tran charge integ i({source.lower()}) from={start:.9g} to={end:.9g}")
-    run = Run(params=without_prior_edge(params), step=step_for(params["ramp"], stop), stop=stop, measures=measures,
+    run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures,
               results=["charge"], echo=echo, kind="capacitance")
     run.swing = swing
     return run

@@ -1,11 +1,9 @@
 from pathlib import Path
 
-from ..spice.runner import Deck, Run, render
+from ..spice.runner import Deck, render
 
 OPEN = 1e12
 CLAMP = 1e-3
-NS = 1e-9
-PF = 1e-12
 TSTART_S = 50e-12
 # without a prior edge the first breakpoints sit before tstart and move nothing
 NO_PRIOR_S = 1e-12
@@ -70,6 +68,8 @@ def level_echo(pins, tstart):
 
 
 def make_deck(name, folder, cell, corner, kit, subcircuit_text, runs, preamble=None, label=None):
+    for run in runs:
+        without_prior_edge(run.params)
     files = {}
     if preamble is None:
         preamble = kit_preamble(corner, kit)

@@ -1,9 +1,9 @@
 import itertools
 
 from ..errors import SalixError
+from ..spice.runner import Run
 from .arcs import arcs as cell_arcs
-from .decks import (CLAMP, OPEN, Run, base_params, level_echo, side_echo, slew_echo, step_for,
-                    without_prior_edge)
+from .decks import CLAMP, OPEN, base_params, level_echo, side_echo, slew_echo, step_for
 
 SETTLE_S = 0.5e-9
 SETTLE_S_PER_F = 4e4
@@ -63,7 +63,7 @@ def delay_run(cell, corner, arc, case, slew, load):
     echo["echo_slew"] = (corner.threshold_time(slew), corner.threshold_time(slew) * 1e-3)
     settle = SETTLE_S if load is None else SETTLE_S + load * SETTLE_S_PER_F
     stop = params["tstart"] + params["ramp"] + settle
-    run = Run(params=without_prior_edge(params), step=step_for(params["ramp"], stop), stop=stop, measures=measures,
+    run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures,
               results=results, echo=echo, kind="tables")
     run.t_in = input_crossing(corner, case.input_edge, params["tstart"], params["ramp"])
     return run
