@@ -32,13 +32,35 @@ def tables():
     return {"arcs": [combinational, disable]}
 
 
-def written(capacitance=None):
+def written(capacitance=None, left_out=()):
     kit = parse_file(CASES / "pincap" / "kit_like.lib")
     header = read_header(kit, "kit_like.lib")
-    entry = {"short": "buf3", "kit_cell": kit.group("cell", "buf3"), "tables": tables(),
+    entry = {"short": "buf3", "kit_cell": kit.group("cell", "buf3"), "tables": tables(), "left_out": list(left_out),
              "capacitance": capacitance or {"A": points("A", 2.0, 1.5), "EN_B": points("EN_B", 3.0, 3.0),
                                             "Z": points("Z", 4.0, 4.0)}}
     return build_library("salix_test", kit, header, [entry])
+
+
+def timing_tables(library):
+    pin = library.group("cell", "buf3").group("pin", "Z")
+    return {(group.get("related_pin"), group.get("timing_type")): [table.kind for table in group.groups()]
+            for group in pin.groups("timing")}
+
+
+def test_a_table_left_out_is_not_written():
+    found = timing_tables(written(left_out=["A_Z_positive rise delay"]))
+    assert found[("A", "combinational")] == ["rise_transition", "cell_fall", "fall_transition"]
+    assert found[("EN_B", "three_state_disable")] == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+def test_an_arc_with_every_table_left_out_is_not_written():
+    names = [f"A_Z_positive {edge} {quantity}" for edge in ("rise", "fall") for quantity in ("delay", "transition")]
+    assert ("A", "combinational") not in timing_tables(written(left_out=names))
+
+
+def test_leaving_out_a_table_that_does_not_exist_fails():
+    with pytest.raises(LibraryError, match="A_Z_negative rise delay to leave out does not exist"):
+        written(left_out=["A_Z_negative rise delay"])
 
 
 def test_written_library_reads_back_equal():

@@ -1,5 +1,6 @@
 import io
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -108,6 +109,17 @@ def test_progress_counts_runs_per_kind(tmp_path):
         "cell capacitance: 20 of 20 runs from the cache", "cell tables: 100 of 100 runs from the cache"]
 
 
+def test_counts_per_label(tmp_path):
+    runner = Runner(tmp_path / "build")
+    circuit = CIRCUIT.replace("RAMP", "ramp")
+    runner.run(Deck("test", tmp_path / "one", circuit, [ramp_run(100e-12), ramp_run(120e-12)], label="one"))
+    runner.run(Deck("test", tmp_path / "two", circuit, [ramp_run(140e-12)], label="two"))
+    runner.run(Deck("test", tmp_path / "again", circuit, [ramp_run(100e-12), ramp_run(120e-12)], label="one"))
+    assert runner.by_label == {"one": {"processes": 1, "transients": 2, "cached_runs": 2},
+                               "two": {"processes": 1, "transients": 1, "cached_runs": 0}}
+    assert runner.stats == {"processes": 2, "transients": 3, "cached_runs": 2}
+
+
 def test_every_run_sets_every_parameter(tmp_path):
     # the second run leaves ramp unset, so it must get the default and not the first run's value
     first = ramp_run(300e-12)
@@ -117,3 +129,11 @@ def test_every_run_sets_every_parameter(tmp_path):
                  defaults={"ramp": 100e-12})
     results = Runner(tmp_path, cache=False).run(stale)
     assert results[1]["t_mid"] / PS == pytest.approx(60, rel=1e-3)
+
+
+def test_largest_step_is_written_only_when_given():
+    plain, limited = ramp_run(100e-12), ramp_run(100e-12)
+    limited.max_step = 2e-12
+    text = Deck("test", Path("run"), CIRCUIT.replace("RAMP", "ramp"), [plain, limited]).control()
+    assert "tran 1e-12 1.5e-10\n" in text
+    assert "tran 1e-12 1.5e-10 0 2e-12\n" in text

@@ -58,3 +58,33 @@ def test_every_source_starts_at_its_own_level(tmp_path, corner, three_state_cell
         levels = {key[3:]: value for key, value in run.params.items() if key.startswith("v0_")}
         assert {key[3:]: value for key, value in run.params.items() if key.startswith("vp_")} == levels
         assert run.params["tpre"] < run.params["tstart"]
+
+
+def test_runs_last_longer_with_the_load_share(corner, three_state_cell):
+    from salix.pincap.arcs import arcs as cell_arcs
+    from salix.pincap.tables import delay_run
+    arc = [arc for arc in cell_arcs(three_state_cell) if arc.timing_type == "combinational"][0]
+    case = arc.cases[0]
+    small, large = (delay_run(three_state_cell, corner, arc, case, 10 * PS, load, 100e-15) for load in (1e-15, 100e-15))
+    assert (large.stop - small.stop) / PS == pytest.approx(4000 * 0.99)
+    with pytest.raises(TableError, match="greatest load"):
+        delay_run(three_state_cell, corner, arc, case, 10 * PS, 1e-15)
+    with pytest.raises(TableError, match="greatest load"):
+        delay_run(three_state_cell, corner, arc, case, 10 * PS, 2e-15, 1e-15)
+
+
+def test_table_runs_limit_the_largest_step(corner, three_state_cell):
+    from salix.pincap.arcs import arcs as cell_arcs
+    from salix.pincap.tables import MAX_STEP_S, delay_run
+    arc = [arc for arc in cell_arcs(three_state_cell) if arc.timing_type == "combinational"][0]
+
+    def run(slew, load):
+        return delay_run(three_state_cell, corner, arc, arc.cases[0], slew, load, 100e-15)
+
+    # a fast ramp prints finely but may step up to 2 ps, however long the load makes the run
+    for load in (1e-15, 100e-15):
+        fast = run(10 * PS, load)
+        assert fast.step < MAX_STEP_S == fast.max_step
+    # a slow ramp keeps its print step
+    slow = run(1000 * PS, 1e-15)
+    assert slow.max_step == slow.step > MAX_STEP_S

@@ -26,8 +26,12 @@ class Arc:
 
     @property
     def name(self):
-        suffix = {"combinational": self.sense.split("_")[0]}.get(self.timing_type, self.timing_type)
-        return f"{self.related}_{self.output}_{suffix}"
+        return arc_name(self.related, self.output, self.timing_type, self.sense)
+
+
+def arc_name(related, output, timing_type, sense):
+    suffix = {"combinational": sense.split("_")[0]}.get(timing_type, timing_type)
+    return f"{related}_{output}_{suffix}"
 
 
 def arcs(cell):

@@ -113,7 +113,7 @@ def run(cell_name, liberty, folder):
     written = written_figures(group, header.capacitance_unit_f, str(liberty))
 
     cell = cell_from_liberty(group, ports_of(netlist, cell_name))
-    setting, _ = read_grids(corner.name)
+    setting, _, _ = read_grids(corner.name)
     preamble = f'.include "{Path(header_path).resolve()}"\n.include "{Path(netlist).resolve()}"'
     points, runs = capacitance.plan(cell, corner, setting)
     deck = make_deck("bench", folder, cell, corner, None, None, runs, preamble=preamble)

@@ -21,12 +21,15 @@ from .decks import make_deck
 from .grid import read_grids
 from .library import build_library
 
-DEFAULT_CELLS = ("mux2i_1", "ebufn_4")
+DEFAULT_CELLS = ("mux2i_1", "mux4_2", "xnor3_1", "fa_2", "a311oi_1", "ebufn_4")
+DEFAULT_LIBRARY = "salix_pincap_lib"
 
 
 class Build:
-    def __init__(self, corner_name, cells=DEFAULT_CELLS, build="build", workers=None, kit_name="sky130_fd_sc_hd"):
+    def __init__(self, corner_name, cells=DEFAULT_CELLS, build="build", workers=None, kit_name="sky130_fd_sc_hd",
+                 library=DEFAULT_LIBRARY):
         self.kit = find_kit(kit_name)
+        self.library = library
         self.corner_name = corner_name
         self.cells = list(cells)
         self.build = Path(build)
@@ -37,7 +40,7 @@ class Build:
         self.corner = corner_from_header(self.header)
         if self.corner.name != corner_name:
             raise SalixError(f"{self.kit_path} describes {self.corner.name}, not {corner_name}")
-        self.setting, self.grids = read_grids(corner_name)
+        self.setting, self.grids, self.left_out = read_grids(corner_name)
         names = [self.kit.cell(short) for short in self.cells]
         self.subcircuits = read_subcircuits(self.kit.spice(), names)
         self.kit_cells = {}
@@ -58,37 +61,38 @@ class Build:
         return self.build / "runs" / self.corner_name / short
 
     def _measure(self, short, kinds):
-        """Every run of one cell, in one ngspice process and so one model load."""
+        """Every run of one cell: capacitance, the screening pass, then the tables, each in one ngspice process."""
         cell = self.cell(short)
-        runs, parts = [], []
         if "capacitance" in kinds:
-            points, capacitance_runs = capacitance.plan(cell, self.corner, self.setting)
-            parts.append(("capacitance", len(capacitance_runs), points))
-            runs += capacitance_runs
+            points, runs = capacitance.plan(cell, self.corner, self.setting)
+            measured = capacitance.collect(cell, points, runs, self._run("capacitance", cell, short, runs))
+            atomic_write(self.results(short) / "capacitance.json", json.dumps([asdict(point) for point in measured], indent=1))
         if "tables" in kinds:
-            if short not in self.grids:
-                raise SalixError(f"no grid for {short} at {self.corner_name}")
+            grid = self.grid(short)
             arcs = cell_arcs(cell)
-            jobs, table_runs = tables.plan(cell, self.corner, self.grids[short], arcs)
-            parts.append(("tables", len(table_runs), (arcs, jobs)))
-            runs += table_runs
-        deck = make_deck("pincap", self.runs(short) / "pincap", cell, self.corner, self.kit,
-                         self.subcircuits[cell.name].text(), runs, label=short)
-        results = self.runner.run(deck)
-        first = 0
-        for kind, count, planned in parts:
-            part_runs, part_results = runs[first:first + count], results[first:first + count]
-            first += count
-            if kind == "capacitance":
-                data = [asdict(point) for point in capacitance.collect(cell, planned, part_runs, part_results)]
-            else:
-                arcs, jobs = planned
-                data = tables.collect(cell, self.grids[short], arcs, jobs, part_runs, part_results, self.corner)
-            atomic_write(self.results(short) / f"{kind}.json", json.dumps(data, indent=1))
+            first, first_runs = tables.first_plan(cell, self.corner, grid, arcs)
+            results = self._run("screening", cell, short, first_runs)
+            kept, screened = tables.choose(arcs, first, first_runs, results, self.corner)
+            second, second_runs = tables.second_plan(cell, self.corner, grid, arcs, kept, first)
+            if second_runs:
+                results = results + self._run("tables", cell, short, second_runs)
+            data = tables.collect(cell, grid, arcs, first + second, first_runs + second_runs, results, self.corner, kept,
+                                  screened)
+            atomic_write(self.results(short) / "tables.json", json.dumps(data, indent=1))
 
-    def measure(self, kinds=("capacitance", "tables")):
+    def _run(self, name, cell, short, runs):
+        deck = make_deck(name, self.runs(short) / name, cell, self.corner, self.kit, self.subcircuits[cell.name].text(),
+                         runs, label=short)
+        return self.runner.run(deck)
+
+    def grid(self, short):
+        if short not in self.grids:
+            raise SalixError(f"no grid for {short} at {self.corner_name}")
+        return self.grids[short]
+
+    def measure(self, kinds=("capacitance", "tables"), cells=None):
         with ThreadPoolExecutor(max_workers=self.runner.workers) as pool:
-            list(pool.map(lambda short: self._measure(short, kinds), self.cells))
+            list(pool.map(lambda short: self._measure(short, kinds), cells if cells is not None else self.cells))
 
     def load(self, short, kind):
         path = self.results(short) / f"{kind}.json"
@@ -104,11 +108,12 @@ class Build:
         return data
 
     def library_name(self):
-        return f"salix_pincap_{self.corner_name}"
+        return f"{self.library}_{self.corner_name}"
 
     def write(self, target=None):
         entries = [{"short": short, "kit_cell": self.kit_cells[short], "capacitance": self.load(short, "capacitance"),
-                    "tables": self.load(short, "tables")} for short in self.cells]
+                    "tables": self.load(short, "tables"), "left_out": self.left_out.get(short, [])}
+                   for short in self.cells]
         library = build_library(self.library_name(), self.kit_library, self.header, entries)
         target = Path(target or self.build / "lib" / f"{self.library_name()}.lib")
         target.parent.mkdir(parents=True, exist_ok=True)

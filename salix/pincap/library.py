@@ -1,5 +1,6 @@
 from ..errors import SalixError
 from ..liberty.tree import Attribute, Complex, Group, Value, define
+from .arcs import arc_name
 
 EDGES = ("rise", "fall")
 HEADER_ATTRIBUTES = (
@@ -96,6 +97,12 @@ def build_library(name, kit_library, header, cells):
     library = header_group(name, kit_library, header, cells)
     time_scale, cap_scale = 1.0 / header.time_unit_s, 1.0 / header.capacitance_unit_f
     for entry in cells:
+        tables = {f"{arc_name(arc['related'], arc['output'], arc['timing_type'], arc['sense'])} {edge} {quantity}"
+                  for arc in entry["tables"]["arcs"] for edge in arc["edges"] for quantity in ("delay", "transition")}
+        unknown = [table for table in entry.get("left_out", ()) if table not in tables]
+        if unknown:
+            raise LibraryError(f"{entry['short']}: the table {unknown[0]} to leave out does not exist")
+    for entry in cells:
         templates = {}
         for arc in entry["tables"]["arcs"]:
             key = (tuple(arc["slew_s"]), tuple(arc["load_f"]) if arc["load_f"] != [None] else None)
@@ -157,7 +164,9 @@ def cell_group(entry, time_scale, cap_scale):
             pin.add(Attribute("max_capacitance", number(max(loads) * cap_scale)))
             pin.add(Attribute("max_transition", number(max(slews) * time_scale)))
             for arc in arcs:
-                pin.add(timing_group(arc, entry["templates"], time_scale, cap_scale))
+                timing = timing_group(arc, entry["templates"], time_scale, cap_scale, entry.get("left_out", ()))
+                if timing is not None:
+                    pin.add(timing)
         cell.add(pin)
     return cell
 
@@ -178,7 +187,9 @@ TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transitio
           ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition"))
 
 
-def timing_group(arc, templates, time_scale, cap_scale):
+def timing_group(arc, templates, time_scale, cap_scale, left_out=()):
+    """The arc's timing group without the tables that left_out names ("ARC EDGE QUANTITY"), or None without any."""
+    name = arc_name(arc["related"], arc["output"], arc["timing_type"], arc["sense"])
     timing = Group("timing", [])
     timing.add(Attribute("related_pin", Value(arc["related"], quoted=True)))
     timing.add(Attribute("timing_sense", Value(arc["sense"])))
@@ -186,9 +197,13 @@ def timing_group(arc, templates, time_scale, cap_scale):
     loads = None if arc["load_f"] == [None] else [value * cap_scale for value in arc["load_f"]]
     template = templates[(tuple(arc["slew_s"]), tuple(arc["load_f"]) if loads else None)]
     slews = [value * time_scale for value in arc["slew_s"]]
+    written = 0
     for kind, edge, quantity in TABLES:
         if edge not in arc["edges"] or arc["edges"][edge][quantity] is None:
             continue
+        if f"{name} {edge} {quantity}" in left_out:
+            continue
+        written += 1
         values = [[value * time_scale for value in row] for row in arc["edges"][edge][quantity]]
         timing.add(table_group(kind, template, slews, loads, values))
     if arc["timing_type"] == "three_state_disable":
@@ -198,4 +213,4 @@ def timing_group(arc, templates, time_scale, cap_scale):
                 scalar = Group(f"{edge}_transition", [Value("scalar")])
                 scalar.add(Complex("values", [Value("0", quoted=True)]))
                 timing.add(scalar)
-    return timing
+    return timing if written else None

@@ -32,8 +32,13 @@ def share(interpolated, direct):
 
 
 def check(build, report_path):
+    return write(measure(build), report_path, build)
+
+
+def measure(build, cells=None):
+    """Midpoint rows of every table of the cells, each against its own slowest side state."""
     rows, jobs = [], []
-    for short in build.cells:
+    for short in cells if cells is not None else build.cells:
         cell = build.cell(short)
         built = {(arc["related"], arc["timing_type"], arc["sense"]): arc for arc in build.load(short, "tables")["arcs"]}
         for number, arc in enumerate(cell_arcs(cell)):
@@ -43,9 +48,10 @@ def check(build, report_path):
         short, cell, number, arc, table = job
         grid = points(table["slew_s"], table["load_f"])
         runs, keys = [], []
+        greatest = max((load for load in table["load_f"] if load is not None), default=None)
         for case_number, case in enumerate(arc.cases):
             for slew, load in grid:
-                runs.append(delay_run(cell, build.corner, arc, case, slew, load))
+                runs.append(delay_run(cell, build.corner, arc, case, slew, load, greatest))
                 keys.append((case_number, slew, load))
         folder = build.runs(short) / f"midpoints_{number}"
         deck = make_deck("midpoints", folder, cell, build.corner, build.kit, build.subcircuits[cell.name].text(), runs,
@@ -60,7 +66,9 @@ def check(build, report_path):
             edge = arc.cases[case_number].output_edge
             measured.setdefault(edge, {}).setdefault(case_number, {})[slew, load] = timing_values(run_, result, build.corner)
         rows += compare(short, arc.name, table, measured)
-    return _write(rows, report_path, build)
+    if not rows:
+        raise SalixError("the midpoint check compared nothing")
+    return rows
 
 
 def compare(short, arc_name, table, measured):
@@ -91,9 +99,10 @@ def _table(table, values):
     return Table(table["slew_s"], table["load_f"], values)
 
 
-def _write(rows, report_path, build):
+def write(rows, report_path, build, command=None, notes=()):
     if not rows:
         raise SalixError("the midpoint check compared nothing")
+    command = command or f"salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}"
     worst = {}
     for row in rows:
         key = row[:3] + (row[4],)
@@ -102,7 +111,7 @@ def _write(rows, report_path, build):
     lines = [
         f"# Interpolation error at interval midpoints, {build.corner.name}",
         "",
-        f"Made by `salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}` with {ngspice_version()} "
+        f"Made by `{command}` with {ngspice_version()} "
         f"on the grids of salix/pincap/grids/{build.corner.name}.toml. "
         f"Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, "
         f"and each table was compared with bilinear interpolation at its own slowest state. "
@@ -123,5 +132,6 @@ def _write(rows, report_path, build):
     largest = max(row[3] for row in rows)
     missed = sum(1 for row in rows if row[3] > 1)
     lines += ["", f"{len(rows)} comparisons; {missed} miss the allowance; worst share {largest:.3f}.", ""]
+    lines += list(notes)
     atomic_write(Path(report_path), "\n".join(lines))
     return largest

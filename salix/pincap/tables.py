@@ -6,8 +6,14 @@ from .arcs import arcs as cell_arcs
 from .decks import CLAMP, OPEN, base_params, level_echo, side_echo, slew_echo, step_for
 
 SETTLE_S = 0.5e-9
-SETTLE_S_PER_F = 4e4
+# ngspice's largest step defaults to the print step, which a fast ramp makes tiny for the whole run; a limit of
+# 2 ps moved delays by 0.02 and transitions by 0.07 of their allowance at most (reports/study/table_step.md)
+MAX_STEP_S = 2e-12
+# a grid's greatest load is near the kit's max_capacitance of the cell, where an output edge takes about 1.5 ns;
+# at tt_025C_1v80 its 80% crossing came at most 2.3 ns after the end of the input ramp
+SETTLE_AT_GREATEST_LOAD_S = 4e-9
 DISABLE_CURRENT_SHARE = 0.1
+SCREEN_TOLERANCE = 0.01
 
 
 class TableError(SalixError):
@@ -19,7 +25,8 @@ def input_crossing(corner, edge, tstart, ramp):
     return tstart + ramp * (share if edge == "rise" else 1 - share)
 
 
-def delay_run(cell, corner, arc, case, slew, load):
+def delay_run(cell, corner, arc, case, slew, load, greatest_load=None):
+    """One run of a table; the time left after the ramp grows with the load's share of the grid's greatest load."""
     params = base_params(cell, corner, case.state, moving=arc.related, edge=case.input_edge, slew=slew)
     echo = side_echo(cell, corner, case.state, arc.related)
     measures = level_echo([pin for pin in cell.inputs if pin != arc.related], params["tstart"])
@@ -61,10 +68,13 @@ def delay_run(cell, corner, arc, case, slew, load):
         results = ["t_out", "t_low", "t_high"]
     measures.append(slew_echo(arc.related, corner, case.input_edge))
     echo["echo_slew"] = (corner.threshold_time(slew), corner.threshold_time(slew) * 1e-3)
-    settle = SETTLE_S if load is None else SETTLE_S + load * SETTLE_S_PER_F
+    if load is not None and not (greatest_load and greatest_load >= load):
+        raise TableError(f"a run at {load:.4g} F needs the grid's greatest load, got {greatest_load}")
+    settle = SETTLE_S if load is None else SETTLE_S + SETTLE_AT_GREATEST_LOAD_S * load / greatest_load
     stop = params["tstart"] + params["ramp"] + settle
-    run = Run(params=params, step=step_for(params["ramp"], stop), stop=stop, measures=measures,
-              results=results, echo=echo, kind="tables")
+    step = step_for(params["ramp"], stop)
+    run = Run(params=params, step=step, stop=stop, measures=measures, results=results, echo=echo, kind="tables",
+              max_step=max(step, MAX_STEP_S))
     run.t_in = input_crossing(corner, case.input_edge, params["tstart"], params["ramp"])
     return run
 
@@ -82,12 +92,106 @@ def loads_for(arc, grid):
 
 
 def plan(cell, corner, grid, arcs=None):
+    """Every case of every arc at every grid point, with no screening."""
     jobs, runs = [], []
     for arc in arcs if arcs is not None else cell_arcs(cell):
         for number, case in enumerate(arc.cases):
             for (row, slew), (column, load) in itertools.product(enumerate(grid["slew_s"]), enumerate(loads_for(arc, grid))):
                 jobs.append((arc, number, row, column))
-                runs.append(delay_run(cell, corner, arc, case, slew, load))
+                runs.append(delay_run(cell, corner, arc, case, slew, load, max(grid["load_f"])))
+    return jobs, runs
+
+
+def screening_points(rows, columns):
+    """Grid points of the screening pass: the four corners and the centre."""
+    found = [(0, 0), (0, columns - 1), (rows - 1, 0), (rows - 1, columns - 1), (rows // 2, columns // 2)]
+    return list(dict.fromkeys(found))
+
+
+def edge_cases(arc):
+    """Case numbers of each output edge of an arc."""
+    found = {}
+    for number, case in enumerate(arc.cases):
+        found.setdefault(case.output_edge, []).append(number)
+    return found
+
+
+def first_plan(cell, corner, grid, arcs):
+    """Whole tables where an output edge has one case, and the screening points where it has more."""
+    jobs, runs = [], []
+    for arc in arcs:
+        slews, loads = grid["slew_s"], loads_for(arc, grid)
+        whole = list(itertools.product(range(len(slews)), range(len(loads))))
+        for numbers in edge_cases(arc).values():
+            points = whole if len(numbers) == 1 else screening_points(len(slews), len(loads))
+            for number, (row, column) in itertools.product(numbers, points):
+                jobs.append((arc, number, row, column))
+                runs.append(delay_run(cell, corner, arc, arc.cases[number], slews[row], loads[column],
+                                      max(grid["load_f"])))
+    return jobs, runs
+
+
+def agree(first, second, tolerance=SCREEN_TOLERANCE):
+    return all(abs(one - other) <= tolerance * max(abs(one), abs(other)) for one, other in zip(first, second, strict=True))
+
+
+def screen(figures):
+    """Cases to build, from each case's figures at the screening points (delays, then transitions).
+
+    The slowest case at each figure is a candidate. Candidates that agree within 1% at every figure count as
+    one, and the one that is slowest at more figures stands for them."""
+    if not figures or not figures[0]:
+        raise TableError("no screening figures to choose from")
+    if any(len(case) != len(figures[0]) for case in figures):
+        raise TableError("the cases' screening figures differ in count")
+    winners = [max(range(len(figures)), key=lambda case: figures[case][index]) for index in range(len(figures[0]))]
+    ranked = sorted(set(winners), key=lambda case: (-winners.count(case), case))
+    kept = []
+    for case in ranked:
+        if not any(agree(figures[case], figures[other]) for other in kept):
+            kept.append(case)
+    return sorted(kept)
+
+
+def choose(arcs, jobs, runs, results, corner):
+    """Cases kept by the screening pass, by arc and output edge, with each case's screening figures."""
+    figures = {}
+    for (arc, number, row, column), run, result in zip(jobs, runs, results, strict=True):
+        delay, transition = timing_values(run, result, corner)
+        entry = figures.setdefault((id(arc), number), {})
+        entry[row, column] = (delay, transition)
+    kept, screened = {}, {}
+    for arc in arcs:
+        for edge, numbers in edge_cases(arc).items():
+            if len(numbers) == 1:
+                kept[id(arc), edge] = numbers
+                continue
+            rows = []
+            for number in numbers:
+                points = sorted(figures[id(arc), number])
+                values = [figures[id(arc), number][point] for point in points]
+                rows.append([delay for delay, _ in values] + [slew for _, slew in values if slew is not None])
+            chosen = screen(rows)
+            kept[id(arc), edge] = [numbers[index] for index in chosen]
+            screened[arc.name, edge] = {"built": [_case_text(arc.cases[numbers[index]]) for index in chosen],
+                                        "cases": {_case_text(arc.cases[number]): row for number, row in zip(numbers, rows)}}
+    return kept, screened
+
+
+def second_plan(cell, corner, grid, arcs, kept, first_jobs):
+    """The rest of the table of every case that the screening pass kept."""
+    done = {(id(arc), number, row, column) for arc, number, row, column in first_jobs}
+    jobs, runs = [], []
+    for arc in arcs:
+        slews, loads = grid["slew_s"], loads_for(arc, grid)
+        for edge in edge_cases(arc):
+            for number in kept[id(arc), edge]:
+                for row, column in itertools.product(range(len(slews)), range(len(loads))):
+                    if (id(arc), number, row, column) in done:
+                        continue
+                    jobs.append((arc, number, row, column))
+                    runs.append(delay_run(cell, corner, arc, arc.cases[number], slews[row], loads[column],
+                                      max(grid["load_f"])))
     return jobs, runs
 
 
@@ -114,7 +218,8 @@ def slowest(delays, transitions):
     return delay, transition, chosen
 
 
-def collect(cell, grid, arcs, jobs, runs, results, corner):
+def collect(cell, grid, arcs, jobs, runs, results, corner, kept=None, screened=None):
+    """Tables of every arc, each from the cases that were built for it (every case, without kept)."""
     raw = {}
     for (arc, number, row, column), run, result in zip(jobs, runs, results, strict=True):
         shape = (len(grid["slew_s"]), len(loads_for(arc, grid)))
@@ -132,6 +237,12 @@ def collect(cell, grid, arcs, jobs, runs, results, corner):
             numbers = [number for number, case in enumerate(arc.cases) if case.output_edge == edge]
             if not numbers:
                 continue
+            if kept is not None:
+                numbers = kept[id(arc), edge]
+            incomplete = [number for number in numbers if _missing(raw.get((id(arc), number)))]
+            if incomplete:
+                raise TableError(f"{cell.name} {arc.name} {edge}: case {_case_text(arc.cases[incomplete[0]])} "
+                                 f"has no run at some grid point")
             delays = [raw[id(arc), number]["delay"] for number in numbers]
             transitions = [raw[id(arc), number]["transition"] for number in numbers]
             has_transition = all(table is not None for table in transitions)
@@ -142,10 +253,18 @@ def collect(cell, grid, arcs, jobs, runs, results, corner):
                 "cases": [_case_text(arc.cases[number]) for number in numbers],
                 "chosen": chosen,
                 "per_case": {_case_text(arc.cases[number]): raw[id(arc), number]["delay"] for number in numbers},
+                "screening": (screened or {}).get((arc.name, edge)),
             }
         built.append({"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
                       "sense": arc.sense, "slew_s": list(grid["slew_s"]), "load_f": loads_for(arc, grid), "edges": edges})
     return {"arcs": built}
+
+
+def _missing(entry):
+    if entry is None:
+        return True
+    tables = [entry["delay"]] + ([entry["transition"]] if entry["transition"] is not None else [])
+    return any(value is None for table in tables for row in table for value in row)
 
 
 def _empty(shape):

@@ -21,6 +21,9 @@ HUNG_PROCESS_SECONDS = 3600
 PROGRESS_EVERY = 50
 END_LINE = re.compile(r"^@@end (\d+)\s*$")
 TEMPLATES = Path(__file__).parent
+# read once, because os.umask sets as it reads and the runner writes from threads
+UMASK = os.umask(0o022)
+os.umask(UMASK)
 
 
 def render(template, fields):
@@ -40,6 +43,7 @@ class Run:
     results: list
     echo: dict = field(default_factory=dict)
     kind: str = "runs"
+    max_step: float = None
 
 
 @dataclass
@@ -59,7 +63,8 @@ class Deck:
             # every run sets every parameter, because alterparam keeps the last run's value
             params = dict(self.defaults, **run.params)
             lines += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
-            lines += ["reset", f"tran {run.step:.4g} {run.stop:.6g}"]
+            largest = f" 0 {run.max_step:.4g}" if run.max_step is not None else ""
+            lines += ["reset", f"tran {run.step:.4g} {run.stop:.6g}{largest}"]
             lines += run.measures
             names = list(run.results) + list(run.echo)
             lines.append(f'echo "@@result {number} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
@@ -121,10 +126,13 @@ def content_key(deck_text, folder):
 
 
 def atomic_write(path, text):
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     with os.fdopen(handle, "w") as stream:
         stream.write(text)
+    # mkstemp makes the file private; give it the mode that open() would
+    os.chmod(temporary, 0o666 & ~UMASK)
     os.replace(temporary, path)
 
 
@@ -199,6 +207,10 @@ class Runner:
         self.spiceinit = self.build / "spiceinit"
         self.progress = progress
         self.stats = {"processes": 0, "transients": 0, "cached_runs": 0}
+        self.by_label = {}
+        self._lock = threading.Lock()
+        # callers may run decks from more threads than workers; no more than workers ngspice processes run at once
+        self._slots = threading.BoundedSemaphore(self.workers)
 
     def _environment(self):
         atomic_write(self.spiceinit / ".spiceinit", SPICEINIT)
@@ -256,15 +268,21 @@ class Runner:
         key = content_key(text, deck.folder)
         progress = Progress(deck, self.progress) if self.progress is not None else None
         cached = self._cached(key) if self.use_cache else None
+        label = self.by_label.setdefault(deck.label or deck.name, {"processes": 0, "transients": 0, "cached_runs": 0})
         if cached is not None:
-            self.stats["cached_runs"] += len(deck.runs)
+            with self._lock:
+                self.stats["cached_runs"] += len(deck.runs)
+                label["cached_runs"] += len(deck.runs)
             if progress is not None:
                 progress.cached()
             return cached
-        returncode, log = self._simulate(deck, progress)
+        with self._slots:
+            returncode, log = self._simulate(deck, progress)
         atomic_write(deck.folder / "ngspice.log", log)
-        self.stats["processes"] += 1
-        self.stats["transients"] += len(deck.runs)
+        with self._lock:
+            for counts in (self.stats, label):
+                counts["processes"] += 1
+                counts["transients"] += len(deck.runs)
         if returncode != 0:
             raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice exited with {returncode}: "
                                   f"{log.strip().splitlines()[-1] if log.strip() else 'no output'}")
