@@ -91,8 +91,17 @@ class Build:
         return self.grids[short]
 
     def measure(self, kinds=("capacitance", "tables"), cells=None):
+        # the largest cells start first, so that the last to finish is a small one
+        cells = sorted(cells if cells is not None else self.cells, key=self.size, reverse=True)
         with ThreadPoolExecutor(max_workers=self.runner.workers) as pool:
-            list(pool.map(lambda short: self._measure(short, kinds), cells if cells is not None else self.cells))
+            list(pool.map(lambda short: self._measure(short, kinds), cells))
+
+    def size(self, short):
+        """Runs of a cell before screening, to order the cells."""
+        cell = self.cell(short)
+        grid = self.grids.get(short, {"slew_s": [], "load_f": []})
+        cases = sum(len(arc.cases) for arc in cell_arcs(cell))
+        return len(capacitance.plan(cell, self.corner, self.setting)[1]) + cases * len(grid["slew_s"]) * len(grid["load_f"])
 
     def load(self, short, kind):
         path = self.results(short) / f"{kind}.json"
