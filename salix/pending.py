@@ -54,6 +54,26 @@ def spec_rows(paths):
     return names
 
 
+def unincluded(limits_paths):
+    """Each limits file that no configuration beside it (signoff/NAME.toml for NAME.limits.toml) includes."""
+    found = []
+    for path in map(Path, limits_paths):
+        if not path.name.endswith(".limits.toml"):
+            raise PendingError(f"{path} is not a NAME.limits.toml file")
+        config = path.with_name(path.name[:-len(".limits.toml")] + ".toml")
+        if not config.is_file():
+            found.append(f"{path} has no configuration {config} to include it")
+            continue
+        try:
+            include = tomllib.loads(config.read_text()).get("include", [])
+        except tomllib.TOMLDecodeError as error:
+            raise PendingError(f"{config}: {error}") from None
+        included = [include] if isinstance(include, str) else include
+        if not any(Path(entry) == path for entry in included):
+            found.append(f"{config} does not include {path}")
+    return found
+
+
 def main(argv=None):
     arguments = argv if argv is not None else sys.argv[1:]
     if not arguments:
@@ -62,6 +82,7 @@ def main(argv=None):
     try:
         rows = read_rows(arguments[0])
         limits = spec_rows(arguments[1:])
+        lone = unincluded(arguments[1:])
     except (PendingError, OSError) as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
@@ -72,7 +93,10 @@ def main(argv=None):
     for number, key, reason in bad:
         print(f"pending: line {number} names an accuracy check ({key}); leave the part out and list it instead",
               file=sys.stderr)
-    return 1 if bad else 0
+    for text in lone:
+        # signoff lock passes a limits file that no configuration includes, so its rows would go unjudged
+        print(f"pending: {text}", file=sys.stderr)
+    return 1 if bad or lone else 0
 
 
 if __name__ == "__main__":
