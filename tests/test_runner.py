@@ -1,11 +1,13 @@
 import io
 import shutil
+import time
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES
 from salix.errors import SimulationError
+from salix.spice import runner as runner_module
 from salix.spice.runner import Deck, Run, Runner
 
 pytestmark = pytest.mark.ngspice
@@ -137,3 +139,41 @@ def test_largest_step_is_written_only_when_given():
     text = Deck("test", Path("run"), CIRCUIT.replace("RAMP", "ramp"), [plain, limited]).control()
     assert "tran 1e-12 1.5e-10\n" in text
     assert "tran 1e-12 1.5e-10 0 2e-12\n" in text
+
+
+def test_runs_are_shared_among_processes_in_order(tmp_path):
+    runner = Runner(tmp_path / "build", workers=2)
+    runs = [ramp_run((100 + 10 * number) * 1e-12) for number in range(5)]
+    made = []
+
+    def make(part, chunk):
+        made.append((part, len(chunk)))
+        return Deck("test", tmp_path / f"run_{part}", CIRCUIT.replace("RAMP", "ramp"), chunk)
+
+    results = runner.run_parts(make, runs, limit=2)
+    assert sorted(made) == [(1, 2), (2, 2), (3, 1)]
+    # the mid point of each ramp comes 10 ps plus half the ramp after zero
+    assert [result["t_mid"] / PS for result in results] == pytest.approx([10 + 50 + 5 * number for number in range(5)], abs=0.1)
+    made.clear()
+    runner.run_parts(make, runs[:2], limit=2)
+    assert made == [(None, 2)]
+
+
+def test_a_process_whose_runs_keep_finishing_is_not_hung(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner_module, "HUNG_RUN_SECONDS", 2.0)
+    runs = []
+    for number in range(30):
+        run = ramp_run((100 + number) * 1e-12)
+        run.step = 4e-15
+        runs.append(run)
+    started = time.monotonic()
+    assert len(Runner(tmp_path / "build", cache=False).run(deck(tmp_path, runs))) == 30
+    # the whole process outlasted the limit, while each of its runs kept within it
+    assert time.monotonic() - started > 2.0
+
+
+def test_a_run_that_never_finishes_stops_its_process(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner_module, "HUNG_RUN_SECONDS", 2.0)
+    slow = Run(params={"ramp": 100e-12}, step=1e-16, stop=2e-8, measures=[], results=[])
+    with pytest.raises(SimulationError, match="no run finished in 2.0 s"):
+        Runner(tmp_path / "build", cache=False).run(deck(tmp_path, [slow]))

@@ -81,9 +81,11 @@ class Build:
             atomic_write(self.results(short) / "tables.json", json.dumps(data, indent=1))
 
     def _run(self, name, cell, short, runs):
-        deck = make_deck(name, self.runs(short) / name, cell, self.corner, self.kit, self.subcircuits[cell.name].text(),
-                         runs, label=short)
-        return self.runner.run(deck)
+        def make(part, chunk):
+            folder = name if part is None else f"{name}_{part}"
+            return make_deck(name, self.runs(short) / folder, cell, self.corner, self.kit,
+                             self.subcircuits[cell.name].text(), chunk, label=short)
+        return self.runner.run_parts(make, runs)
 
     def grid(self, short):
         if short not in self.grids:

@@ -5,6 +5,7 @@ import re
 import subprocess
 import tempfile
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -17,7 +18,10 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|simulat
                         r"no such (vector|variable|command)|unable to open|undefined parameter|"
                         r"too (few|many) parameters", re.I)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-HUNG_PROCESS_SECONDS = 3600
+# a process is hung when no run of it finishes for this long; a long deck that keeps finishing runs is not
+HUNG_RUN_SECONDS = 900
+# runs per ngspice process, so that a long deck is shared among workers
+RUNS_PER_PROCESS = 800
 PROGRESS_EVERY = 50
 END_LINE = re.compile(r"^@@end (\d+)\s*$")
 TEMPLATES = Path(__file__).parent
@@ -242,22 +246,43 @@ class Runner:
         """Run ngspice on the deck, counting runs as their end lines arrive."""
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=deck.folder, env=self._environment(),
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-        hung = threading.Timer(HUNG_PROCESS_SECONDS, process.kill)
+        stopped = threading.Event()
+
+        def stop():
+            stopped.set()
+            process.kill()
+
+        hung = threading.Timer(HUNG_RUN_SECONDS, stop)
         hung.start()
         lines = []
         try:
             for line in process.stdout:
                 lines.append(line)
                 finished = END_LINE.match(line)
-                if finished and progress is not None:
-                    progress.finished(int(finished[1]))
+                if finished:
+                    hung.cancel()
+                    hung = threading.Timer(HUNG_RUN_SECONDS, stop)
+                    hung.start()
+                    if progress is not None:
+                        progress.finished(int(finished[1]))
             process.wait()
         finally:
-            timed_out = not hung.is_alive()
             hung.cancel()
-        if timed_out:
-            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice hung and was stopped")
+        if stopped.is_set():
+            atomic_write(deck.folder / "ngspice.log", "".join(lines))
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: no run finished in {HUNG_RUN_SECONDS} s, "
+                                  f"so ngspice was stopped")
         return process.returncode, "".join(lines)
+
+    def run_parts(self, make, runs, limit=RUNS_PER_PROCESS):
+        """Runs split into even parts of at most limit, each a deck from make(part, runs), run side by side."""
+        count = max(1, -(-len(runs) // limit))
+        size = -(-len(runs) // count)
+        chunks = [runs[first:first + size] for first in range(0, len(runs), size)]
+        decks = [make(None if count == 1 else number + 1, chunk) for number, chunk in enumerate(chunks)]
+        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            found = list(pool.map(self.run, decks))
+        return [result for part in found for result in part]
 
     def run(self, deck):
         deck.folder.mkdir(parents=True, exist_ok=True)
