@@ -4,7 +4,9 @@ Design review
 Design review of the Salix architecture records a round on the first plan, in which three readers each looked
 for one kind of failure: ordinary operation, limits and errors, and budgets. DR-11 came from a planning run after
 that round. DR-12 to DR-17 are the cases of a second reading of the plan, each run as the shortest simulation or
-header read that shows it (``reports/review/second_review_cases.md``). The table also holds DR-23 to DR-27 from
+header read that shows it (``reports/review/second_review_cases.md``). DR-18 to DR-22 come from the round
+"Review of the change that builds all six cells in CI", in which one reader read the changed plan, ran one
+ngspice case and one lock case, and recomputed the budget. The table also holds DR-23 to DR-27 from
 the round "Review of the pass-transistor model after its feasibility run" in the same document, in which one
 reader re-ran the feasibility data and one ngspice case and applied the switch rule to all 437 hd cells. The
 table gives each finding, its fix, and the test or run that covers it. A row whose part belongs to a later step
@@ -23,10 +25,10 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
      - Grid refinement inside CI needs about 9,800 transients for the six cells at one corner, 41 minutes on
        two cores, before extraction or other corners.
      - high
-     - CI builds mux2i_1 and ebufn_4 on committed grids. The midpoint check runs outside CI in every sensitising
-       side state and its report is committed.
-     - ``salix midpoints`` and ``reports/midpoints_tt_025C_1v80.md`` (worst share 0.911 after one slew point was
-       added to mux2i_1). The automatic ``--refine`` is not built yet.
+     - CI builds on committed grids (mux2i_1 and ebufn_4 in step 1, the six cells from step 2). The midpoint check
+       runs outside CI in every sensitising side state and its report is committed.
+     - ``salix pincap --refine`` (``make refine``) and ``reports/midpoints_tt_025C_1v80.md`` for the six cells,
+       with ``tests/test_refine.py``.
    * - DR-2
      - One bench for all cells, run again for each of three capacitance faults, takes about 14 minutes.
      - high
@@ -134,6 +136,52 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
      - A merge is also refused when the process corner of the operating conditions' name differs, tested with
        those two files.
      - ``reports/review/case6_read_headers.py``. Merge is not built yet.
+   * - DR-18
+     - A 5% near-tie rule in the screening pass builds every side state of mux4_2: the eight side states of A0
+       to X agree within 0.06% at all five screening points, so all eight tables are built, 5,300 to 6,900
+       transients in one serial process.
+     - high
+     - States that agree within 1% at every screening point, in delay and in transition, count as one. A table
+       is built in each state that is slowest at one or more screening points. The midpoint check runs every
+       state.
+     - ``tests/test_screening.py`` (slowest state in both orders, a merge just inside 1%, both built just past
+       it, every state that is slowest somewhere built). In the build at tt_025C_1v80 each of A0 to A3 of mux4_2
+       was built in one of its eight side states per edge, S1 in one, and S0 in two or three.
+   * - DR-19
+     - The CI budget through step 5 was never added up; from counts and step 1's rates it came to 40 to 58
+       minutes of core time on two cores.
+     - high
+     - Each step measures its part on two cores, and step 5 shrinks its sample at the two new corners if the
+       total would pass 40 minutes.
+     - Not met yet, and not measured for the final grids. A fresh clone held to two cores with ``taskset``
+       was started on commit f68b190 while a refinement used the other six cores. After 37 minutes it had
+       built mux4_2 (2,588 runs) and was two thirds through the tables of fa_2 (2,639 runs after its grid
+       grew to 12 slews and 8 loads), so it was stopped. The pending row ``salix:ci_time_two_cores`` holds
+       the measurement.
+   * - DR-20
+     - "Left out and listed" cannot apply to a capacitance miss: dropping mux4_2 for a written 5.0 fF against a
+       direct 5.4 fF makes its bench fail on a missing cell, and the locked row fails.
+     - medium
+     - A capacitance bench repeats the build's method, so its miss is a fault in the build and fails CI. Only
+       tables and arcs are left out and listed. A kit median that misses at a corner that CI builds fails CI.
+     - ``tests/test_capacitance_miss.py``: 5.0 fF against 5.4 fF gives a share of 1.48, a pending row that
+       names the row of mux4_2 in the locked specification fails CI, and a library without the cell stops its
+       bench.
+   * - DR-21
+     - ``signoff lock`` passes a copied limits file that no configuration includes, so six locked rows could go
+       unjudged.
+     - medium
+     - ``.ci/run`` checks that each ``signoff/NAME.limits.toml`` is included by ``signoff/NAME.toml``, and
+       ``make test`` runs every ``signoff/NAME.toml``. The pending row ``salix:limits_included`` records the gap
+       in the tool.
+     - ``tests/test_pending.py``: a limits file with no configuration fails, as does a configuration that
+       includes another file or cannot be read.
+   * - DR-22
+     - The second configuration's decks cannot come from the cache, because signoff builds nothing and its
+       benches run uncached in a folder that every run empties.
+     - low
+     - The demand was dropped. The benches of mux2i_1 and ebufn_4 run in both configurations.
+     - Nothing to cover. The measured CI time of DR-19 includes both configurations.
    * - DR-23
      - The plan fitted pfet_01v8, which no kit switch uses. The switches of mux4_2 and xnor3_1 are built with
        pfet_01v8_hvt, found 260 times across the hd cells against none for pfet_01v8. At tt with W 0.54 um the

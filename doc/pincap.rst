@@ -4,10 +4,13 @@ Measured pin capacitance and timing tables
 Salix measures each cell at one corner from the kit's SPICE netlist, read by ``salix/netlist.py`` and written
 into the run folder, with the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, the section
 of the corner's process). Supply, temperature, units, thresholds and slew derate are read from the kit Liberty
-file of the corner and are never typed into the code. The library is written to
-``build/lib/salix_pincap_CORNER.lib`` and a copy is committed under ``libs/``.
+file of the corner and are never typed into the code. The cells are mux2i_1, mux4_2, xnor3_1, fa_2, a311oi_1 and
+ebufn_4 of sky130_fd_sc_hd. Their library is written to ``build/lib/salix_pincap_lib_CORNER.lib`` by ``make
+lib``, and a copy is committed under ``libs/``. The CI sample of ``signoff/pincap.toml`` (mux2i_1 and ebufn_4) is
+written from the same runs to ``build/lib/salix_pincap_CORNER.lib`` by ``make sample``.
 
-The command is ``salix pincap --corner tt_025C_1v80`` (``python -m salix`` from the project folder).
+The command is ``salix pincap --corner tt_025C_1v80`` (``python -m salix`` from the project folder), with
+``--cells`` and ``--library`` to write another set of cells under another name.
 ``--only capacitance``, ``--only tables`` and ``--only write`` measure or write one part, taking the other from
 ``build/pincap/CORNER/CELL/``. While ngspice runs, the command prints on stderr, per cell and kind of run, the
 runs done of those planned, every 50 runs and at the end, and the runs served from the cache.
@@ -21,16 +24,29 @@ between a driven level and the high-impedance state. Every other state is held. 
 measured on both edges, so the held states set the low end of the ranges. A three-state output is measured in
 every state that disables it.
 
-========================  ========================  ==========================
-Pin                       Sensitising states        Held states
-========================  ========================  ==========================
-mux2i_1 A0                S=0, A1 either            S=1, A1 either
-mux2i_1 A1                S=1, A0 either            S=0, A0 either
-mux2i_1 S                 A0 differs from A1        A0 equals A1
-ebufn_4 A                 TE_B=0                    TE_B=1
-ebufn_4 TE_B              A either                  none
-ebufn_4 Z (driver off)    none                      TE_B=1, A either
-========================  ========================  ==========================
+======================  ===================================  ===================
+Pin                     Sensitising states                   Held states
+======================  ===================================  ===================
+mux2i_1 A0              2: S=0, A1 either                    2: S=1, A1 either
+mux2i_1 A1              2: S=1, A0 either                    2: S=0, A0 either
+mux2i_1 S               2: A0 differs from A1                2: A0 equals A1
+mux4_2 A0 to A3         8: S0 and S1 select the pin          24
+mux4_2 S0, S1           16: the two data inputs between      16
+                        which the pin chooses differ
+xnor3_1 A, B, C         4: every state                       none
+fa_2 A, B, CIN          4: every state moves SUM, and the    none
+                        two where the other inputs differ
+                        move COUT too
+a311oi_1 A1, A2, A3     1: the other A inputs at 1, B1=0,    15
+                        C1=0
+a311oi_1 B1, C1         7: the other of B1 and C1 at 0, and  9
+                        not every A input at 1
+ebufn_4 A               1: TE_B=0                            1: TE_B=1
+ebufn_4 TE_B            2: A either                          none
+ebufn_4 Z (driver off)  none                                 2: TE_B=1, A either
+======================  ===================================  ===================
+
+A state of fa_2 is sensitising when the pin moves either output, and its clamped run holds both COUT and SUM.
 
 Capacitance
 -----------
@@ -63,8 +79,9 @@ voltage. Every state and edge is therefore measured twice:
     The pin first makes the opposite edge, at the same slew, 0.5 ns before the measured edge. Each floating node
     then holds what the cell left on it with the pin at its other level.
 
-Each run echoes the pin's level before any edge, so a run that missed its history fails. The floating nodes of
-the two cells, found by reading the kit netlists, are:
+Each run echoes the pin's level before any edge, so a run that missed its history fails. Both histories are run
+for every cell. The floating nodes of mux2i_1 and ebufn_4, found by reading their kit netlists, are listed below;
+the netlists of the other four cells were not read for floating nodes.
 
 =========  ============  ================================================  =================
 Cell       Node          Position                                          Floats when
@@ -113,7 +130,8 @@ Written attributes
     so XOR-type pins have a Miller part too. The attributes are declared with ``define``. They can be slightly
     negative where the output's move lowers the gate charge (mux2i_1 S, falling).
 
-The capacitance bench of each cell (``[[bench]]`` mux2i_1 and ebufn_4 in ``signoff/pincap.toml``) repeats these
+The capacitance bench of each cell (the ``[[bench]]`` entries of ``signoff/pincap_lib.toml``, one per cell, and
+mux2i_1 and ebufn_4 in ``signoff/pincap.toml``) repeats these
 runs from signoff's own header and netlist, without Salix's netlist reader, recomputes each written figure, and
 prints ``cap_error_share``: the largest difference as a share of 5% of the direct value or 0.05 fF, whichever is
 larger. The locked specification holds it at 1 or less.
@@ -125,8 +143,9 @@ Each timing group holds ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``
 ``salix/pincap/grids/CORNER.toml``. The input is a straight ramp whose time between the slew thresholds is the
 index value times ``slew_derate_from_library``, which is the attribute's Liberty meaning. Delay runs from the
 input's crossing of its input threshold to the output's crossing of its output threshold, and transition is the
-output's time between the slew thresholds divided by the derate. Arcs follow the kit's form: mux2i_1 S has one
-negative-unate and one positive-unate group.
+output's time between the slew thresholds divided by the derate. Arcs follow the kit's form. Where the function
+makes a pin non-unate, the pin has one negative-unate and one positive-unate group (mux2i_1 S, mux4_2 S0 and S1,
+every pin of xnor3_1, and A, B and CIN of fa_2 to SUM).
 
 The tables set the design limits, so that no lookup under a limit leaves its table. Each output pin carries
 ``max_capacitance``, the greatest load index of its arcs, and ``max_transition``, the greatest slew index. Each
@@ -138,8 +157,17 @@ slew at mux2i_1 A0 as a violation and 1.49 ns at A1 as met.
 
 A delay table holds, at each grid point, the slowest sensitising side state of its group, and each transition
 table holds its own slowest state, which need not be the one of the delay. At mux2i_1 A0 to Y (fall, 0.32 ns,
-1.1 fF) the state slowest in delay has the fastest edge. mux2i_1 has at most two side states per group, so every
-side state is run at every point and no screening pass is needed.
+1.1 fF) the state slowest in delay has the fastest edge.
+
+A group and output edge with more than one sensitising side state (up to eight in mux4_2) is screened first.
+Every side state is run at the four corners and the centre of the grid (the middle index point of each axis, the
+upper one of an even count). At each of these points and for delay and transition apart, the slowest state is a
+candidate. Candidates that agree within 1% at every screening point, in delay and in transition, count as one,
+and the candidate that is slowest at more screening figures stands for them. The table is then run at every grid
+point in each remaining candidate and keeps the greatest value point by point, and the screening runs at grid
+points are reused. A state that is never the slowest at a screening point is not built. The midpoint check
+(below) runs every side state, so a slower state that the screen missed shows there. The screening figures and
+the states built are kept with the tables in ``build/pincap/CORNER/CELL/tables.json``.
 
 ``three_state_enable`` is measured with the output starting at the rail opposite to the level it is driven to.
 ``three_state_disable`` is measured with the output held at VDD/2 by an ideal source through 1 mOhm, so no load
@@ -152,17 +180,27 @@ transitions of the disable group are the scalar 0, because a disabled output dri
 Grids
 -----
 
-The grids were chosen so that bilinear interpolation between points stays within 5% or 2 ps of ngspice. The
-check runs ``salix midpoints`` outside CI. It runs the midpoint of every interval in each axis and the centre of
-every grid cell, in every sensitising side state, and compares each table with its own slowest state there. Its
-last output is committed as ``reports/midpoints_tt_025C_1v80.md``. A grid that missed was refined by adding an
-index point and checked again. A normal build uses the committed grids and runs no midpoints.
+The index values of each cell are in ``salix/pincap/grids/CORNER.toml``. The starting grids have seven slews from
+10 ps to 1.5 ns and seven loads from 0.5 fF up to about the kit's ``max_capacitance`` of the cell, spaced
+evenly on a log scale and rounded to two digits. ``salix pincap --refine`` (``make refine``, outside CI) builds
+the tables and runs the midpoint check. The check runs the midpoint of every interval in each axis and the
+centre of every grid cell, in every sensitising side state, and compares each table with its own slowest state
+there, at a bound of 5% or 2 ps, whichever is larger. Where a table misses, the coordinates of its worst midpoint
+that lie between index points are added to the cell's grid, and the check runs again. A table adds at most three
+points per axis. A table that still misses after that is named in the grid file's ``left_out`` list, left out of
+the written library, and listed in the report with its worst share. The command rewrites the grid file and the
+report ``reports/midpoints_CORNER.md``, which names the command and ngspice version. ``salix midpoints`` runs the
+check alone. A normal build uses the committed grids and runs no midpoints.
 
 Simulation
 ----------
 
-Decks are rendered from the templates in ``salix/spice/``. One ngspice process measures one cell at one corner,
-capacitance and tables together, so the model library is loaded once per cell and corner. Its deck holds one
+Decks are rendered from the templates in ``salix/spice/``. Each cell at each corner has three decks: the
+capacitance, then the whole tables of every group and edge with one side state together with the screening runs,
+then the rest of the tables in the states that the screen kept. A deck of more than 800 runs is split into even
+parts, each run by its own ngspice process, and every process loads the model library once. The cells run in
+parallel, the largest first, and no more ngspice processes run at once than there are workers (``--jobs``). A
+process in which no run finishes for 900 s is stopped, and that is an error. Each deck holds one
 circuit whose sources, loads and clamps are parameters, and a ``.control`` loop that sets every parameter of
 every run with ``alterparam`` (a parameter that a run does not use gets its default, because ``alterparam``
 keeps the last value), runs ``reset`` and ``tran``, and prints each run's measures on one tagged line. Each run
@@ -170,7 +208,12 @@ also echoes what the circuit used: the threshold-to-threshold time of the moving
 input, the moving pin's level before any edge, the load or clamp value. A run whose echo differs from its request
 is an error, as are a failed measure, an ngspice error line, a missing tagged line, a value that does not parse
 and a non-zero exit. No default replaces a failed run. The print step is 1/50 of the ramp, between 0.2 ps and
-5 ps.
+5 ps. ngspice limits its own step to the print step unless told otherwise, which after a fast ramp wastes most of
+a table run, so table runs allow steps up to 2 ps, or up to the print step where that is larger. A table run
+lasts 0.5 ns after the input ramp, plus 4 ns times the load's share of the grid's greatest load. The greatest load
+of each grid is near the kit's ``max_capacitance`` of the cell, where an output edge takes about 1.5 ns.
+``reports/study/table_step.md`` compares both choices with runs limited to the print step, and gives the latest
+80% crossing of the output after the ramp.
 
 Every process runs with one thread, in its own folder under ``build/runs/CORNER/CELL/``, and the number of
 parallel processes is ``--jobs``. Results are cached under ``build/cache/`` by the SHA-256 of the ngspice version,
@@ -207,3 +250,28 @@ later than the written one at every slew, by 6 ps to 16 ps on ``cell_fall`` and 
 ``cell_fall`` has the same shape in both tables and turns negative at slow slews in both. The written ``cell_rise``
 falls from 88 ps to 69 ps between 0.7 ns and 1.5 ns, while the kit's keeps rising, so the written disable of the
 output leaving low is earlier than the kit's by the widest margin at slow slews.
+
+Comparison with the kit
+-----------------------
+
+``salix classes --corner CORNER`` (``make classes``) compares the six-cell library with the kit Liberty file of
+the same corner. For every input pin and every three-state output pin, the measured value is divided by the
+shipped value for ``rise_capacitance``, ``fall_capacitance`` and ``capacitance``, each converted through the
+``capacitive_load_unit`` of its own file. The kit gives ebufn_4 Z ``capacitance`` alone, which Liberty applies
+to both edges, so its edge ratios use that value. A fixed table places each pin in one of five classes.
+
+==================  ==================================================================
+Class               Pins
+==================  ==================================================================
+data                mux2i_1 A0, A1; mux4_2 A0 to A3; xnor3_1 A, B, C; fa_2 A, B;
+                    a311oi_1 A1, A2, A3, B1, C1; ebufn_4 A
+select              mux2i_1 S; mux4_2 S0, S1
+enable              ebufn_4 TE_B
+carry               fa_2 CIN
+three-state output  ebufn_4 Z
+==================  ==================================================================
+
+The count, median, least and greatest ratio of each class and attribute, and the ratios of every pin, are
+written to ``reports/capacitance_classes_CORNER.md``, and one histogram per class is placed under
+``build/reports/``. A pin without a class, a cell or attribute missing from either file, an unparsed number or a
+shipped value that is not positive stops the command, and nothing is written.
