@@ -1,34 +1,94 @@
 # Interpolation error at interval midpoints, tt_025C_1v80
 
-Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,ebufn_4` with ngspice-45 on the grids of salix/pincap/grids/tt_025C_1v80.toml. Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, and each table was compared with bilinear interpolation at its own slowest state. The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.
+Made by `salix midpoints --corner tt_025C_1v80 --cells mux2i_1,xnor3_1,fa_2,ebufn_4` with ngspice-45 on the grids of salix/pincap/grids/tt_025C_1v80.toml. Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, and each table was compared with bilinear interpolation at its own slowest state. The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.
 
 | cell | arc | output edge | table | worst share | at slew ns | at load pF | table ps | ngspice ps | points |
 |---|---|---|---|---|---|---|---|---|---|
 | ebufn_4 | A_Z_positive | fall | delay | 0.395 | 1.1 | 0.01975 | 506.64 | 516.84 | 120 |
-| ebufn_4 | A_Z_positive | fall | transition | 0.659 | 0.23 | 0.0038 | 27.85 | 26.53 | 120 |
+| ebufn_4 | A_Z_positive | fall | transition | 0.652 | 0.23 | 0.0038 | 27.84 | 26.53 | 120 |
 | ebufn_4 | A_Z_positive | rise | delay | 0.602 | 1.1 | 0.0026 | 205.45 | 211.82 | 120 |
 | ebufn_4 | A_Z_positive | rise | transition | 0.340 | 1.5 | 0.01975 | 137.77 | 135.46 | 120 |
-| ebufn_4 | TE_B_Z_three_state_disable | fall | delay | 0.677 | 0.0175 | - | 32.99 | 34.34 | 6 |
+| ebufn_4 | TE_B_Z_three_state_disable | fall | delay | 0.559 | 0.0175 | - | 33.03 | 34.15 | 6 |
 | ebufn_4 | TE_B_Z_three_state_disable | rise | delay | 0.911 | 1.1 | - | 78.86 | 82.62 | 6 |
-| ebufn_4 | TE_B_Z_three_state_enable | fall | delay | 0.372 | 0.23 | 0.00715 | 160.12 | 163.15 | 120 |
+| ebufn_4 | TE_B_Z_three_state_enable | fall | delay | 0.371 | 0.23 | 0.00715 | 160.12 | 163.15 | 120 |
 | ebufn_4 | TE_B_Z_three_state_enable | fall | transition | 0.352 | 1.1 | 0.00715 | 42.70 | 43.47 | 120 |
 | ebufn_4 | TE_B_Z_three_state_enable | rise | delay | 0.761 | 1.1 | 0.01975 | 411.34 | 427.60 | 120 |
 | ebufn_4 | TE_B_Z_three_state_enable | rise | transition | 0.447 | 1.1 | 0.15 | 869.34 | 850.32 | 120 |
+| fa_2 | A_COUT_positive | fall | delay | 7.019 | 0.01375 | 0.0005 | 290.88 | 215.32 | 249 |
+| fa_2 | A_COUT_positive | fall | transition | 4.348 | 0.275 | 0.0014 | 46.45 | 37.75 | 249 |
+| fa_2 | A_COUT_positive | rise | delay | 4.485 | 0.01 | 0.000725 | 128.48 | 104.95 | 249 |
+| fa_2 | A_COUT_positive | rise | transition | 2.346 | 0.05125 | 0.0042 | 45.31 | 40.55 | 249 |
+| fa_2 | A_SUM_negative | fall | delay | 0.174 | 0.9 | 0.0235 | 521.40 | 525.99 | 249 |
+| fa_2 | A_SUM_negative | fall | transition | 0.367 | 0.51 | 0.0081 | 55.48 | 56.52 | 249 |
+| fa_2 | A_SUM_negative | rise | delay | 0.088 | 0.9 | 0.0081 | 716.81 | 719.96 | 249 |
+| fa_2 | A_SUM_negative | rise | transition | 0.148 | 1.5 | 0.0235 | 138.84 | 137.82 | 249 |
+| fa_2 | A_SUM_positive | fall | delay | 0.181 | 0.1 | 0.0675 | 518.72 | 523.45 | 249 |
+| fa_2 | A_SUM_positive | fall | transition | 0.229 | 0.23 | 0.0081 | 68.12 | 68.91 | 249 |
+| fa_2 | A_SUM_positive | rise | delay | 0.231 | 0.9 | 0.0081 | 308.83 | 312.44 | 249 |
+| fa_2 | A_SUM_positive | rise | transition | 0.209 | 1.3 | 0.0028 | 52.13 | 52.68 | 249 |
+| fa_2 | B_COUT_positive | fall | delay | 6.064 | 0.01375 | 0.0005 | 285.78 | 219.29 | 249 |
+| fa_2 | B_COUT_positive | fall | transition | 4.613 | 0.415 | 0.0014 | 47.15 | 37.92 | 249 |
+| fa_2 | B_COUT_positive | rise | delay | 3.271 | 0.01 | 0.000725 | 125.54 | 107.89 | 249 |
+| fa_2 | B_COUT_positive | rise | transition | 1.593 | 0.1 | 0.0042 | 45.44 | 42.09 | 249 |
+| fa_2 | B_SUM_negative | fall | delay | 0.203 | 0.9 | 0.0235 | 538.33 | 543.84 | 249 |
+| fa_2 | B_SUM_negative | fall | transition | 0.350 | 0.605 | 0.0081 | 54.91 | 55.89 | 249 |
+| fa_2 | B_SUM_negative | rise | delay | 0.119 | 0.9 | 0.0081 | 751.81 | 756.30 | 249 |
+| fa_2 | B_SUM_negative | rise | transition | 0.161 | 0.275 | 0.0235 | 138.24 | 137.14 | 249 |
+| fa_2 | B_SUM_positive | fall | delay | 0.182 | 0.9 | 0.0675 | 789.20 | 796.45 | 249 |
+| fa_2 | B_SUM_positive | fall | transition | 0.267 | 0.605 | 0.0028 | 54.88 | 55.62 | 249 |
+| fa_2 | B_SUM_positive | rise | delay | 0.236 | 0.9 | 0.0081 | 341.52 | 345.61 | 249 |
+| fa_2 | B_SUM_positive | rise | transition | 0.263 | 1.3 | 0.0028 | 55.73 | 56.47 | 249 |
+| fa_2 | CIN_COUT_positive | fall | delay | 7.034 | 0.01 | 0.000725 | 276.65 | 204.67 | 249 |
+| fa_2 | CIN_COUT_positive | fall | transition | 4.647 | 0.01375 | 0.0014 | 46.43 | 37.14 | 249 |
+| fa_2 | CIN_COUT_positive | rise | delay | 5.057 | 0.01 | 0.000725 | 127.67 | 101.90 | 249 |
+| fa_2 | CIN_COUT_positive | rise | transition | 1.980 | 1.3 | 0.0028 | 58.73 | 65.19 | 249 |
+| fa_2 | CIN_SUM_negative | fall | delay | 0.178 | 0.415 | 0.0235 | 469.73 | 473.96 | 249 |
+| fa_2 | CIN_SUM_negative | fall | transition | 0.324 | 0.415 | 0.0028 | 38.33 | 38.97 | 249 |
+| fa_2 | CIN_SUM_negative | rise | delay | 0.113 | 0.9 | 0.0081 | 741.57 | 745.78 | 249 |
+| fa_2 | CIN_SUM_negative | rise | transition | 0.172 | 0.415 | 0.000725 | 25.17 | 24.83 | 249 |
+| fa_2 | CIN_SUM_positive | fall | delay | 0.202 | 0.9 | 0.0675 | 792.67 | 800.76 | 249 |
+| fa_2 | CIN_SUM_positive | fall | transition | 0.291 | 1.3 | 0.0081 | 87.50 | 88.79 | 249 |
+| fa_2 | CIN_SUM_positive | rise | delay | 0.234 | 0.9 | 0.0081 | 355.63 | 359.84 | 249 |
+| fa_2 | CIN_SUM_positive | rise | transition | 0.293 | 1.5 | 0.0235 | 154.01 | 151.79 | 249 |
 | mux2i_1 | A0_Y_negative | fall | delay | 0.789 | 0.51 | 0.00935 | 192.84 | 200.76 | 139 |
 | mux2i_1 | A0_Y_negative | fall | transition | 0.616 | 0.23 | 0.0215 | 185.87 | 180.32 | 139 |
 | mux2i_1 | A0_Y_negative | rise | delay | 0.471 | 0.51 | 0.0041 | 299.85 | 307.09 | 139 |
-| mux2i_1 | A0_Y_negative | rise | transition | 0.470 | 0.23 | 0.0005 | 98.60 | 100.97 | 139 |
+| mux2i_1 | A0_Y_negative | rise | transition | 0.465 | 0.23 | 0.0005 | 98.60 | 100.94 | 139 |
 | mux2i_1 | A1_Y_negative | fall | delay | 0.789 | 0.51 | 0.00935 | 192.84 | 200.75 | 139 |
 | mux2i_1 | A1_Y_negative | fall | transition | 0.616 | 0.23 | 0.0215 | 185.86 | 180.31 | 139 |
 | mux2i_1 | A1_Y_negative | rise | delay | 0.471 | 0.51 | 0.0041 | 299.86 | 307.10 | 139 |
-| mux2i_1 | A1_Y_negative | rise | transition | 0.470 | 0.23 | 0.0005 | 98.58 | 100.95 | 139 |
+| mux2i_1 | A1_Y_negative | rise | transition | 0.465 | 0.23 | 0.0005 | 98.58 | 100.92 | 139 |
 | mux2i_1 | S_Y_negative | fall | delay | 0.721 | 0.51 | 0.0041 | 129.64 | 134.49 | 139 |
 | mux2i_1 | S_Y_negative | fall | transition | 0.399 | 0.51 | 0.05 | 395.18 | 387.45 | 139 |
 | mux2i_1 | S_Y_negative | rise | delay | 0.329 | 0.51 | 0.0041 | 298.25 | 303.24 | 139 |
-| mux2i_1 | S_Y_negative | rise | transition | 0.390 | 0.1 | 0.0005 | 53.89 | 52.86 | 139 |
+| mux2i_1 | S_Y_negative | rise | transition | 0.397 | 0.1 | 0.0005 | 53.91 | 52.86 | 139 |
 | mux2i_1 | S_Y_positive | fall | delay | 0.296 | 0.23 | 0.0008 | 146.58 | 148.79 | 139 |
 | mux2i_1 | S_Y_positive | fall | transition | 0.114 | 1.275 | 0.00935 | 88.02 | 87.52 | 139 |
 | mux2i_1 | S_Y_positive | rise | delay | 0.347 | 0.51 | 0.0005 | 129.03 | 131.31 | 139 |
 | mux2i_1 | S_Y_positive | rise | transition | 0.049 | 0.51 | 0.0005 | 52.55 | 52.42 | 139 |
+| xnor3_1 | A_X_negative | fall | delay | 0.380 | 1.1 | 0.0061 | 343.81 | 350.46 | 120 |
+| xnor3_1 | A_X_negative | fall | transition | 0.105 | 1.5 | 0.0009 | 34.99 | 35.20 | 120 |
+| xnor3_1 | A_X_negative | rise | delay | 0.260 | 1.1 | 0.00235 | 514.26 | 521.03 | 120 |
+| xnor3_1 | A_X_negative | rise | transition | 0.150 | 0.7 | 0.0009 | 25.24 | 25.54 | 120 |
+| xnor3_1 | A_X_positive | fall | delay | 0.355 | 1.1 | 0.00235 | 561.53 | 571.69 | 120 |
+| xnor3_1 | A_X_positive | fall | transition | 0.381 | 1.5 | 0.0061 | 86.22 | 84.61 | 120 |
+| xnor3_1 | A_X_positive | rise | delay | 0.532 | 1.1 | 0.00235 | 280.92 | 288.60 | 120 |
+| xnor3_1 | A_X_positive | rise | transition | 0.216 | 1.5 | 0.0009 | 41.14 | 41.59 | 120 |
+| xnor3_1 | B_X_negative | fall | delay | 0.438 | 0.23 | 0.0009 | 188.30 | 192.51 | 120 |
+| xnor3_1 | B_X_negative | fall | transition | 0.269 | 0.23 | 0.0005 | 30.30 | 29.77 | 120 |
+| xnor3_1 | B_X_negative | rise | delay | 0.273 | 0.23 | 0.00235 | 225.01 | 228.13 | 120 |
+| xnor3_1 | B_X_negative | rise | transition | 0.169 | 0.23 | 0.0009 | 24.81 | 25.15 | 120 |
+| xnor3_1 | B_X_positive | fall | delay | 0.357 | 1.1 | 0.0061 | 549.74 | 559.73 | 120 |
+| xnor3_1 | B_X_positive | fall | transition | 0.592 | 1.1 | 0.0009 | 58.89 | 60.69 | 120 |
+| xnor3_1 | B_X_positive | rise | delay | 0.659 | 1.1 | 0.00235 | 211.13 | 218.32 | 120 |
+| xnor3_1 | B_X_positive | rise | transition | 0.327 | 1.1 | 0.0009 | 39.22 | 39.87 | 120 |
+| xnor3_1 | C_X_negative | fall | delay | 0.591 | 0.23 | 0.0005 | 156.83 | 161.61 | 120 |
+| xnor3_1 | C_X_negative | fall | transition | 0.636 | 0.23 | 0.0013 | 29.99 | 28.72 | 120 |
+| xnor3_1 | C_X_negative | rise | delay | 0.299 | 0.51 | 0.00235 | 280.61 | 284.87 | 120 |
+| xnor3_1 | C_X_negative | rise | transition | 0.148 | 0.32 | 0.0009 | 24.48 | 24.77 | 120 |
+| xnor3_1 | C_X_positive | fall | delay | 0.388 | 0.51 | 0.00235 | 276.39 | 281.85 | 120 |
+| xnor3_1 | C_X_positive | fall | transition | 0.729 | 1.1 | 0.00235 | 58.16 | 60.36 | 120 |
+| xnor3_1 | C_X_positive | rise | delay | 0.806 | 1.1 | 0.00235 | 139.84 | 145.71 | 120 |
+| xnor3_1 | C_X_positive | rise | transition | 0.506 | 1.1 | 0.0009 | 41.28 | 42.35 | 120 |
 
-3196 comparisons; 0 miss the allowance; worst share 0.911.
+15040 comparisons; 1853 miss the allowance; worst share 7.034.
