@@ -47,9 +47,9 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
      - medium
      - The locked CI specification names tt_025C_1v80 only. The other corners of the whole library are to be
        signed off outside CI by the pincap_lib configuration.
-     - ``signoff/pincap.limits.toml``. The locked specification of pincap_lib is copied into ``signoff/`` as
-       ``pincap_lib.limits.toml``, and no configuration includes it yet. ``signoff/pincap_lib.toml`` comes with
-       the six-cell step.
+     - ``signoff/pincap.limits.toml`` and ``signoff/pincap_lib.limits.toml``, both locked and naming
+       tt_025C_1v80, included by ``signoff/pincap.toml`` and ``signoff/pincap_lib.toml``. The other corners are
+       not built yet and stand in the pending row ``salix:other_corners``.
    * - DR-5
      - XOR-type pins have no held state, so a Miller split against a held state does not exist for them.
      - medium
@@ -145,8 +145,10 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
        is built in each state that is slowest at one or more screening points. The midpoint check runs every
        state.
      - ``tests/test_screening.py`` (slowest state in both orders, a merge just inside 1%, both built just past
-       it, every state that is slowest somewhere built). In the build at tt_025C_1v80 each of A0 to A3 of mux4_2
-       was built in one of its eight side states per edge, S1 in one, and S0 in two or three.
+       it, every state that is slowest somewhere built). In the build of ``make refine`` of 20 December 2026 at
+       tt_025C_1v80, each of A0 to A3 of mux4_2 was built in one of its eight side states per edge, S1 in one,
+       and S0 in two or three. The midpoint check of that run ran every side state of mux4_2 at 120 points per
+       table and found none outside 5% or 2 ps (``reports/midpoints_tt_025C_1v80.md``).
    * - DR-19
      - The CI budget through step 5 was never added up; from counts and step 1's rates it came to 40 to 58
        minutes of core time on two cores.

@@ -80,19 +80,42 @@ voltage. Every state and edge is therefore measured twice:
     then holds what the cell left on it with the pin at its other level.
 
 Each run echoes the pin's level before any edge, so a run that missed its history fails. Both histories are run
-for every cell. The floating nodes of mux2i_1 and ebufn_4, found by reading their kit netlists, are listed below;
-the netlists of the other four cells were not read for floating nodes.
+for every cell. The floating nodes of the six cells are listed below. Those of mux2i_1 and ebufn_4 were found by
+reading their kit netlists. Those of the other four were found by a switch-level pass over every static input
+state of each kit netlist, with each device taken as an ideal switch, and each node was then confirmed by reading
+its devices' records. xnor3_1 has none, because one device of each of its transmission-gate pairs is on in every
+state. The pass does not give the voltage that a node holds.
 
-=========  ============  ================================================  =================
+=========  ============  ================================================  ============================
 Cell       Node          Position                                          Floats when
-=========  ============  ================================================  =================
+=========  ============  ================================================  ============================
 mux2i_1    a_27_297#     between the S and A0 pMOS of the A0 branch        S=1, A0=1
 mux2i_1    a_27_47#      between the A0 and the inverted-S nMOS            S=1, A0=0
 mux2i_1    a_204_297#    between the inverted-S and A1 pMOS                S=0, A1=1
 mux2i_1    a_193_47#     between the A1 and S nMOS                         S=0, A1=0
 ebufn_4    a_320_309#    between the TE_B pMOS and the data pMOS           TE_B=1, A=0
 ebufn_4    a_393_47#     between the data nMOS and the enable nMOS         TE_B=1, A=1
-=========  ============  ================================================  =================
+mux4_2     a_1279_413#   between the A0 and S0 pMOS of the A0 branch       S0=1, A0=1
+mux4_2     a_1281_47#    between the A0 and the inverted-S0 nMOS           S0=1, A0=0
+mux4_2     a_1060_369#   between the A1 and inverted-S0 pMOS               S0=0, A1=1
+mux4_2     a_1064_47#    between the A1 and S0 nMOS                        S0=0, A1=0
+mux4_2     a_193_369#    between the A2 and S0 pMOS                        S0=1, A2=1
+mux4_2     a_193_47#     between the A2 and inverted-S0 nMOS               S0=1, A2=0
+mux4_2     a_372_413#    between the A3 and inverted-S0 pMOS               S0=0, A3=1
+mux4_2     a_397_47#     between the A3 and S0 nMOS                        S0=0, A3=0
+fa_2       a_289_371#    between the series A and B pMOS of the carry      A=1, B=1
+fa_2       a_294_47#     between the series A and B nMOS of the carry      A=0, B=0
+fa_2       a_473_371#    between the parallel A, B pMOS and the CIN pMOS   A=1, B=1, CIN=1
+fa_2       a_473_47#     between the parallel A, B nMOS and the CIN nMOS   A=0, B=0, CIN=0
+fa_2       a_1266_371#   between the series A and B pMOS of the sum        A=1 with B=1 or CIN=1
+fa_2       a_1171_369#   between the series B and CIN pMOS of the sum      CIN=1 with A=1 or B=1
+fa_2       a_1266_47#    between the series A and B nMOS of the sum        A=0 with B=0 or CIN=0
+fa_2       a_1194_47#    between the series B and CIN nMOS of the sum      CIN=0 with A=0 or B=0
+a311oi_1   a_109_297#    between the parallel A pMOS and the B1 pMOS       A1=A2=A3=1 with B1=1 or C1=1
+a311oi_1   a_376_297#    between the B1 and C1 pMOS                        C1=1 with B1=1 or A1=A2=A3=1
+a311oi_1   a_109_47#     between the A3 and A2 nMOS                        A3=0 with A1=0 or A2=0
+a311oi_1   a_194_47#     between the A2 and A1 nMOS                        A1=0 with A2=0 or A3=0
+=========  ============  ================================================  ============================
 
 In the other level of the data input the node is joined to the output through one on device. An nMOS device
 passes a high output only to a threshold below VDD, and a pMOS device a low output only to a threshold above
@@ -190,7 +213,25 @@ that lie between index points are added to the cell's grid, and the check runs a
 points per axis. A table that still misses after that is named in the grid file's ``left_out`` list, left out of
 the written library, and listed in the report with its worst share. The command rewrites the grid file and the
 report ``reports/midpoints_CORNER.md``, which names the command and ngspice version. ``salix midpoints`` runs the
-check alone. A normal build uses the committed grids and runs no midpoints.
+check alone. A normal build uses the committed grids and runs no midpoints. The check compares each arc with the
+table of its own output. fa_2 has two arcs from each input that share related pin, type and sense (to COUT and to
+SUM), and an earlier version keyed the tables without the output, so the COUT midpoints were compared with the SUM
+tables and seemed to miss.
+
+Refinement has added these points to the starting grids at tt_025C_1v80. The committed report names the last run,
+which started from the other cells' grids as listed and added the fa_2 point.
+
+========  =======================================  ========================================================
+Cell      Added                                    Run
+========  =======================================  ========================================================
+mux2i_1   slew 1.05 ns                             refinement of step 1, commit a8c616e
+a311oi_1  slews 0.51 ns and 1.1 ns, loads 0.8 fF   ``make refine`` runs stopped before their end, commits
+          and 1.65 fF                              f68b190 and 72bdadc
+fa_2      slew 0.51 ns                             ``make refine`` of 20 December 2026, the committed report
+========  =======================================  ========================================================
+
+The last run made 19,080 comparisons over the six cells, none outside the bound, with a worst share of 0.916
+(a311oi_1 C1 to Y, fall delay at 1.3 ns and 3.45 fF).
 
 Simulation
 ----------
@@ -203,7 +244,11 @@ parallel, the largest first, and no more ngspice processes run at once than ther
 process in which no run finishes for 900 s is stopped, and that is an error. Each deck holds one
 circuit whose sources, loads and clamps are parameters, and a ``.control`` loop that sets every parameter of
 every run with ``alterparam`` (a parameter that a run does not use gets its default, because ``alterparam``
-keeps the last value), runs ``reset`` and ``tran``, and prints each run's measures on one tagged line. Each run
+keeps the last value), runs ``reset`` and ``tran``, prints each run's measures on one tagged line, and then
+deletes every plot with ``destroy all``. ngspice keeps each ``tran`` plot until it is deleted, and a process that
+keeps them slows with every run. The 1,024-run capacitance bench deck of mux4_2, run on this machine on 20 December
+2026, finished its first 81 runs in 10 s and 34 runs in its sixth 10 s while keeping its plots. It ran about 80
+runs every 10 s throughout with ``destroy all``, and the first 573 results of the two runs were identical. Each run
 also echoes what the circuit used: the threshold-to-threshold time of the moving input, the level of every held
 input, the moving pin's level before any edge, the load or clamp value. A run whose echo differs from its request
 is an error, as are a failed measure, an ngspice error line, a missing tagged line, a value that does not parse

@@ -2,7 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from salix.pincap.midpoints import points, share, write
+from salix.errors import SalixError
+from salix.pincap.midpoints import built_arcs, points, share, write
 
 PS = 1e-12
 
@@ -31,3 +32,28 @@ def test_report_keeps_the_worst_point(tmp_path, order):
     worst = write(rows if order == 0 else rows[::-1], report, SimpleNamespace(corner=SimpleNamespace(name="tt"), cells=["mux2i_1"]))
     assert worst == 0.9
     assert "| mux2i_1 | A0_Y_negative | fall | delay | 0.900 | 0.5 | 0.002 | 200.00 | 209.00 | 2 |" in report.read_text()
+
+
+def built(output, related="A", sense="positive_unate"):
+    return {"related": related, "output": output, "timing_type": "combinational", "sense": sense, "tag": output}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_each_output_keeps_its_own_table(order):
+    # fa_2's A to COUT and A to SUM are both positive_unate; keyed without the output, the SUM table stood for
+    # COUT and the COUT tables seemed to miss by shares up to 7
+    arcs = [built("COUT"), built("SUM"), built("SUM", sense="negative_unate")]
+    found = built_arcs("fa_2", {"arcs": arcs if order == 0 else arcs[::-1]})
+    assert found["A_COUT_positive"]["tag"] == "COUT"
+    assert found["A_SUM_positive"]["tag"] == "SUM"
+    assert sorted(found) == ["A_COUT_positive", "A_SUM_negative", "A_SUM_positive"]
+
+
+def test_an_arc_built_twice_fails():
+    with pytest.raises(SalixError, match="A_COUT_positive twice"):
+        built_arcs("fa_2", {"arcs": [built("COUT"), built("COUT")]})
+
+
+def test_garbled_built_tables_fail():
+    with pytest.raises(KeyError):
+        built_arcs("fa_2", {"arcs": [{"related": "A", "timing_type": "combinational", "sense": "positive_unate"}]})

@@ -98,7 +98,7 @@ def test_refine_adds_nothing_when_every_midpoint_passes(tmp_path, monkeypatch):
     assert build.grids["cell"]["slew_s"] == SLEWS
     assert build.grids["cell"]["load_f"] == LOADS
     assert len(build.measured) == 1
-    assert "every midpoint passed on the starting grid" in report
+    assert "every midpoint passed on the grid that this run started from" in report
 
 
 def test_refine_stops_at_its_count_and_lists_the_table(tmp_path, monkeypatch):

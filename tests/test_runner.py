@@ -1,4 +1,5 @@
 import io
+import re
 import shutil
 import time
 from pathlib import Path
@@ -177,3 +178,32 @@ def test_a_run_that_never_finishes_stops_its_process(tmp_path, monkeypatch):
     slow = Run(params={"ramp": 100e-12}, step=1e-16, stop=2e-8, measures=[], results=[])
     with pytest.raises(SimulationError, match="no run finished in 2.0 s"):
         Runner(tmp_path / "build", cache=False).run(deck(tmp_path, [slow]))
+
+
+def test_atomic_write_takes_text_and_bytes_and_leaves_no_temporary(tmp_path):
+    text_path, byte_path = tmp_path / "a" / "text.txt", tmp_path / "b" / "image.png"
+    runner_module.atomic_write(text_path, "line\n")
+    runner_module.atomic_write(byte_path, b"\x89PNG\x00\xff")
+    assert text_path.read_text() == "line\n"
+    assert byte_path.read_bytes() == b"\x89PNG\x00\xff"
+    assert (byte_path.stat().st_mode & 0o777) == 0o666 & ~runner_module.UMASK
+    assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["image.png", "text.txt"]
+
+
+def test_atomic_write_of_neither_text_nor_bytes_fails_and_keeps_the_old_file(tmp_path):
+    path = tmp_path / "kept.txt"
+    path.write_text("old\n")
+    with pytest.raises(TypeError):
+        runner_module.atomic_write(path, 12)
+    assert path.read_text() == "old\n"
+    assert [found.name for found in tmp_path.iterdir()] == ["kept.txt"]
+
+
+def test_each_run_starts_with_no_plot_of_the_runs_before(tmp_path):
+    # a process that keeps every run's plot slows with each run; a 1,024-run bench deck fell from 8 to 2 runs a second
+    runs = [ramp_run(100e-12, ["meas tran t_mid when v(a)=0.5 rise=1", 'echo "@@plot $curplot"'], echo=False)
+            for _ in range(3)]
+    built = deck(tmp_path, runs)
+    Runner(tmp_path / "build", cache=False).run(built)
+    log = (built.folder / "ngspice.log").read_text()
+    assert re.findall(r"(?m)^@@plot (\S+)", log) == ["tran1", "tran1", "tran1"]

@@ -1,9 +1,7 @@
 import io
 import math
-import os
 import shlex
 import statistics
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +9,7 @@ from ..errors import SalixError
 from ..kit import kit as find_kit
 from ..liberty.header import read_header
 from ..liberty.parser import parse_file
-from ..spice.runner import UMASK, atomic_write, ngspice_version
+from ..spice.runner import atomic_write, ngspice_version
 
 BIN_WIDTH = 0.02
 
@@ -226,21 +224,11 @@ def image_path(folder, corner, kind):
     return Path(folder) / "reports" / f"capacitance_classes_{corner}_{kind.replace(' ', '_').replace('-', '_')}.png"
 
 
-def write_bytes(path, data):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(handle, "wb") as stream:
-        stream.write(data)
-
-    os.chmod(temporary, 0o666 & ~UMASK)
-    os.replace(temporary, path)
-
-
 def write_histograms(pins, corner, folder, caption):
     drawn = {image_path(folder, corner, kind): histogram(kind, members, corner, caption)
              for kind, members in by_kind(pins).items()}
     for path, data in drawn.items():
-        write_bytes(path, data)
+        atomic_write(path, data)
     return list(drawn)
 
 

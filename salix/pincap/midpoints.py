@@ -4,7 +4,7 @@ from pathlib import Path
 from ..errors import SalixError
 from ..liberty.lookup import Table
 from ..spice.runner import atomic_write, ngspice_version
-from .arcs import arcs as cell_arcs
+from .arcs import arc_name, arcs as cell_arcs
 from .decks import make_deck
 from .tables import delay_run, slowest, timing_values
 
@@ -35,14 +35,28 @@ def check(build, report_path):
     return write(measure(build), report_path, build)
 
 
+def built_arcs(short, data):
+    """The built tables of a cell by arc name, which names the output too: fa_2's A to COUT and A to SUM are both
+    positive_unate, and only the output tells them apart."""
+    found = {}
+    for arc in data["arcs"]:
+        name = arc_name(arc["related"], arc["output"], arc["timing_type"], arc["sense"])
+        if name in found:
+            raise SalixError(f"{short}: the built tables hold {name} twice")
+        found[name] = arc
+    return found
+
+
 def measure(build, cells=None):
     """Midpoint rows of every table of the cells, each against its own slowest side state."""
     rows, jobs = [], []
     for short in cells if cells is not None else build.cells:
         cell = build.cell(short)
-        built = {(arc["related"], arc["timing_type"], arc["sense"]): arc for arc in build.load(short, "tables")["arcs"]}
+        built = built_arcs(short, build.load(short, "tables"))
         for number, arc in enumerate(cell_arcs(cell)):
-            jobs.append((short, cell, number, arc, built[arc.related, arc.timing_type, arc.sense]))
+            if arc.name not in built:
+                raise SalixError(f"{short}: no built table for {arc.name}")
+            jobs.append((short, cell, number, arc, built[arc.name]))
 
     def run(job):
         short, cell, number, arc, table = job
@@ -53,10 +67,11 @@ def measure(build, cells=None):
             for slew, load in grid:
                 runs.append(delay_run(cell, build.corner, arc, case, slew, load, greatest))
                 keys.append((case_number, slew, load))
-        folder = build.runs(short) / f"midpoints_{number}"
-        deck = make_deck("midpoints", folder, cell, build.corner, build.kit, build.subcircuits[cell.name].text(), runs,
-                         label=f"{cell.name} midpoints {arc.name}")
-        return job, keys, runs, build.runner.run(deck)
+        def make(part, chunk):
+            folder = build.runs(short) / (f"midpoints_{number}" if part is None else f"midpoints_{number}_{part}")
+            return make_deck("midpoints", folder, cell, build.corner, build.kit, build.subcircuits[cell.name].text(),
+                             chunk, label=f"{cell.name} midpoints {arc.name}")
+        return job, keys, runs, build.runner.run_parts(make, runs)
 
     with ThreadPoolExecutor(max_workers=build.runner.workers) as pool:
         done = list(pool.map(run, jobs))

@@ -89,7 +89,7 @@ def _notes(log, left_out, limit):
     lines = ["## Points added", ""]
     for short, rounds in log.items():
         if not rounds:
-            lines.append(f"- {short}: none; every midpoint passed on the starting grid.")
+            lines.append(f"- {short}: none; every midpoint passed on the grid that this run started from.")
             continue
         parts = []
         for slews, loads in rounds:

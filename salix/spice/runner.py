@@ -73,6 +73,8 @@ class Deck:
             names = list(run.results) + list(run.echo)
             lines.append(f'echo "@@result {number} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
             lines.append(f'echo "@@end {number}"')
+            # every tran keeps its plot, and a process slows with each plot that it holds
+            lines.append("destroy all")
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -130,14 +132,20 @@ def content_key(deck_text, folder):
 
 
 def atomic_write(path, text):
+    """Write text, or bytes, to a temporary file beside path and rename it to path."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    # mkstemp makes the file private; give it the mode that open() would
-    os.chmod(temporary, 0o666 & ~UMASK)
-    os.replace(temporary, path)
+    try:
+        with os.fdopen(handle, "wb" if isinstance(text, bytes) else "w") as stream:
+            stream.write(text)
+        # mkstemp makes the file private; give it the mode that open() would
+        os.chmod(temporary, 0o666 & ~UMASK)
+        os.replace(temporary, path)
+    except BaseException:
+        # a write that fails leaves neither a partial file nor its temporary
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 def parse_log(log, deck):
