@@ -155,11 +155,12 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
      - high
      - Each step measures its part on two cores, and step 5 shrinks its sample at the two new corners if the
        total would pass 40 minutes.
-     - Not met yet, and not measured for the final grids. A fresh clone held to two cores with ``taskset``
-       was started on commit f68b190 while a refinement used the other six cores. After 37 minutes it had
-       built mux4_2 (2,588 runs) and was two thirds through the tables of fa_2 (2,639 runs after its grid
-       grew to 12 slews and 8 loads), so it was stopped. The pending row ``salix:ci_time_two_cores`` holds
-       the measurement.
+     - Measured for step 2. A fresh clone of commit 968cd21, held to two cores with ``taskset -c 0,1`` on an
+       otherwise idle machine, ran ``.ci/run`` green in 835 s on 20 December 2026. The six-cell build took 600 s
+       for 7,877 transients in 20 ngspice processes, and the rest is the tests and both signoff runs. Before
+       each run's plot was deleted (``destroy all``), a process slowed with every run it held, and a run on
+       commit f68b190 was stopped after 37 minutes with fa_2 unfinished. Step 5 still has to size its sample for
+       two more corners.
    * - DR-20
      - "Left out and listed" cannot apply to a capacitance miss: dropping mux4_2 for a written 5.0 fF against a
        direct 5.4 fF makes its bench fail on a missing cell, and the locked row fails.

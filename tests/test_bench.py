@@ -130,8 +130,7 @@ def test_bench_with_readable_figures_reaches_its_deck(tmp_path, signoff, decks, 
     signoff(netlist)
     with pytest.raises(DeckReached):
         bench.run(cell, fixed_copy(tmp_path, garbled), tmp_path / "bench")
-    # one deck per part, each named bench
-    assert decks and set(decks) == {"bench"}
+    assert decks == ["bench"]
 
 
 @pytest.mark.parametrize("corner", [None, ""])

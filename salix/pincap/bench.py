@@ -116,16 +116,9 @@ def run(cell_name, liberty, folder):
     setting, _, _ = read_grids(corner.name)
     preamble = f'.include "{Path(header_path).resolve()}"\n.include "{Path(netlist).resolve()}"'
     points, runs = capacitance.plan(cell, corner, setting)
-    # signoff runs one bench at a time, so a bench shares its runs among the cores that it may use
-    workers = len(os.sched_getaffinity(0))
-    runner = Runner(folder, workers=workers, cache=False)
-
-    def make(part, chunk):
-        return make_deck("bench", folder if part is None else folder / f"part_{part}", cell, corner, None, None, chunk,
-                         preamble=preamble)
-
-    results = runner.run_parts(make, runs, limit=max(1, -(-len(runs) // workers)))
-    for point, run_, result in zip(points, runs, results, strict=True):
+    deck = make_deck("bench", folder, cell, corner, None, None, runs, preamble=preamble)
+    runner = Runner(folder, workers=1, cache=False)
+    for point, run_, result in zip(points, runs, runner.run(deck)):
         point.value_f = -result["charge"] / run_.swing
         if not point.value_f > 0:
             raise SalixError(f"{cell_name} {point.pin} {point.edge} {point.state}: no positive capacitance")
