@@ -155,9 +155,10 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
      - high
      - Each step measures its part on two cores, and step 5 shrinks its sample at the two new corners if the
        total would pass 40 minutes.
-     - Measured for step 2. A fresh clone of commit 968cd21, held to two cores with ``taskset -c 0,1`` on an
-       otherwise idle machine, ran ``.ci/run`` green in 835 s on 20 December 2026. The six-cell build took 600 s
-       for 7,877 transients in 20 ngspice processes, and the rest is the tests and both signoff runs. Before
+     - Measured for step 2. A fresh clone of commit b5f2610, held to two cores with ``taskset -c 0,1`` on an
+       otherwise idle machine, ran ``.ci/run`` green in 936 s on 20 December 2026. The six-cell build took 707 s
+       for 7,877 transients in 20 ngspice processes, and the rest is the tests and both signoff runs. An earlier
+       run of the same kind on commit 968cd21, whose benches were split among the cores, took 835 s. Before
        each run's plot was deleted (``destroy all``), a process slowed with every run it held, and a run on
        commit f68b190 was stopped after 37 minutes with fa_2 unfinished. Step 5 still has to size its sample for
        two more corners.

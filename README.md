@@ -43,8 +43,8 @@ Each cell at each corner has three decks (capacitance, whole tables with the scr
 the states that the screen kept), and a deck of more than 800 runs is split among several processes. Each ngspice
 process has one thread, and no more run at once than `--jobs`. `salix pincap` reports its progress on stderr and
 prints its process and transient counts per cell when it finishes. On 2 cores (`taskset -c 0,1`), a fresh clone's
-`.ci/run` built the six-cell library from 7,877 transients in 600 s and took 835 s in all, tests and both signoff
-runs included (run of 20 December 2026 on commit 968cd21).
+`.ci/run` built the six-cell library from 7,877 transients in 707 s and took 936 s in all, tests and both signoff
+runs included (run of 20 December 2026 on commit b5f2610).
 
 ## Sign-off
 
