@@ -6,12 +6,21 @@ JOBS ?= $(shell nproc)
 SAMPLE := mux2i_1,ebufn_4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lib sample test unit signoff midpoints refine classes clean
+.PHONY: lib sample test unit signoff midpoints refine histories classes clean
 
-# the project runs from its own folder, not from the venv, so a copy of it runs its own code
-$(VENV)/installed: requirements.txt
+# The checkout goes on the venv's path and each console script of pyproject.toml into its bin, as an editable
+# install would place them. pip's editable install needs the wheel package, which the project does not import,
+# so it is not fetched. A copy of the project still runs its own code, because python -m puts the folder first.
+$(VENV)/installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	echo "$(CURDIR)" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')/salix.pth"
+	$(PY) -c 'import tomllib, sys; scripts = tomllib.load(open("pyproject.toml", "rb"))["project"]["scripts"]; \
+	[print(name, *target.split(":")) for name, target in scripts.items()]' | \
+	while read name module function; do \
+	    printf '#!%s\nimport sys\nfrom %s import %s\nsys.exit(%s())\n' "$(abspath $(PY))" "$$module" "$$function" "$$function" > $(VENV)/bin/$$name; \
+	    chmod +x $(VENV)/bin/$$name; \
+	done
 	touch $@
 
 lib: $(VENV)/installed
@@ -35,6 +44,9 @@ midpoints: lib
 
 refine: $(VENV)/installed
 	$(PY) -m salix pincap --refine --corner $(CORNER) --jobs $(JOBS)
+
+histories: lib
+	$(PY) -m salix histories --corner $(CORNER) --jobs $(JOBS)
 
 classes: lib
 	$(PY) -m salix classes --corner $(CORNER)

@@ -9,8 +9,11 @@ ebufn_4 of sky130_fd_sc_hd. Their library is written to ``build/lib/salix_pincap
 lib``, and a copy is committed under ``libs/``. The CI sample of ``signoff/pincap.toml`` (mux2i_1 and ebufn_4) is
 written from the same runs to ``build/lib/salix_pincap_CORNER.lib`` by ``make sample``.
 
-The command is ``salix pincap --corner tt_025C_1v80`` (``python -m salix`` from the project folder), with
-``--cells`` and ``--library`` to write another set of cells under another name.
+The command is ``salix pincap --corner tt_025C_1v80`` (``build/venv/bin/salix``, or ``python -m salix`` from the
+project folder), with ``--cells`` and ``--library`` to write another set of cells under another name. A set other
+than the six must be given a library name, and a library that holds other cells is written over only with
+``--replace``. Every cell's subcircuit and grid are looked up before the kit Liberty file is read, so an unknown
+cell is refused at once.
 ``--only capacitance``, ``--only tables`` and ``--only write`` measure or write one part, taking the other from
 ``build/pincap/CORNER/CELL/``. While ngspice runs, the command prints on stderr, per cell and kind of run, the
 runs done of those planned, every 50 runs and at the end, and the runs served from the cache.
@@ -214,9 +217,8 @@ points per axis. A table that still misses after that is named in the grid file'
 the written library, and listed in the report with its worst share. The command rewrites the grid file and the
 report ``reports/midpoints_CORNER.md``, which names the command and ngspice version. ``salix midpoints`` runs the
 check alone. A normal build uses the committed grids and runs no midpoints. The check compares each arc with the
-table of its own output. fa_2 has two arcs from each input that share related pin, type and sense (to COUT and to
-SUM), and an earlier version keyed the tables without the output, so the COUT midpoints were compared with the SUM
-tables and seemed to miss.
+table of the same related pin, output, timing type and sense. The output must be part of that key, because fa_2
+has two arcs from each input that share related pin, type and sense (to COUT and to SUM).
 
 Refinement has added these points to the starting grids at tt_025C_1v80. The committed report names the last run,
 which started from the other cells' grids as listed and added the fa_2 point.

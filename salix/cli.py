@@ -4,6 +4,8 @@ import time
 
 from .errors import SalixError
 from .liberty.errors import LibertyError
+from .pincap.build import DEFAULT_CELLS, DEFAULT_LIBRARY
+from .spice.runner import Stopped, restore_signals, stop_on_signals
 
 
 def pincap(arguments):
@@ -11,6 +13,7 @@ def pincap(arguments):
     started = time.time()
     build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs,
                   library=arguments.library)
+    build.check_target(arguments.replace)
     if arguments.refine:
         from .pincap.refine import refine
         command = " ".join(["salix"] + arguments.argv)
@@ -37,6 +40,15 @@ def midpoints(arguments):
     print(f"wrote {arguments.report}; worst midpoint error share {worst:.3f}")
 
 
+def histories(arguments):
+    from .pincap.build import Build
+    from .pincap.histories import check
+    build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs)
+    command = " ".join(["salix"] + arguments.argv)
+    worst = check(build, arguments.report, command)
+    print(f"wrote {arguments.report}; worst share between the histories {worst:.3f}")
+
+
 def classes(arguments):
     from .pincap.classes import ATTRIBUTES, by_kind, run, summary
     report, images, pins = run(arguments.corner, arguments.library, arguments.report, arguments.build)
@@ -53,36 +65,96 @@ def classes(arguments):
     print(f"wrote {report} and {len(images)} histograms under {images[0].parent}")
 
 
+def jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a count") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} ngspice processes; give at least 1")
+    return value
+
+
+def cell_options(command):
+    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
+    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
+                         help="short cell names, comma-separated (default: the six cells of the library)")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--jobs", type=jobs, default=None,
+                         help="ngspice processes at once, at least 1 (default: one per core)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="salix")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("pincap", pincap), ("midpoints", midpoints)):
-        command = commands.add_parser(name)
-        command.set_defaults(function=function)
-        command.add_argument("--corner", default="tt_025C_1v80")
-        command.add_argument("--cells", default="mux2i_1,mux4_2,xnor3_1,fa_2,a311oi_1,ebufn_4")
-        command.add_argument("--build", default="build")
-        command.add_argument("--jobs", type=int, default=None)
-        if name == "pincap":
-            command.add_argument("--only", choices=("all", "capacitance", "tables", "write"), default="all")
-            command.add_argument("--library", default="salix_pincap_lib")
-            command.add_argument("--refine", action="store_true")
-        command.add_argument("--report", default=None, help="default: reports/midpoints_CORNER.md")
-    command = commands.add_parser("classes")
+
+    command = pincap_parser = commands.add_parser("pincap", help="measure the cells and write their library")
+    command.set_defaults(function=pincap)
+    cell_options(command)
+    command.add_argument("--only", choices=("all", "capacitance", "tables", "write"), default="all",
+                         help="measure one part and take the other from the build folder, or only write the library "
+                              "(default: %(default)s)")
+    command.add_argument("--library", default=None,
+                         help=f"library name, written to BUILD/lib/LIBRARY_CORNER.lib (default: {DEFAULT_LIBRARY}); "
+                              f"required with --cells other than the six")
+    command.add_argument("--replace", action="store_true",
+                         help="write over a library that holds other cells")
+    command.add_argument("--refine", action="store_true",
+                         help="check every interval midpoint against ngspice first, add index points where one "
+                              "misses, and rewrite the grid file and the midpoint report")
+    command.add_argument("--report", default=None, help="midpoint report of --refine (default: reports/midpoints_CORNER.md)")
+
+    command = commands.add_parser("midpoints", help="check the built tables at every interval midpoint")
+    command.set_defaults(function=midpoints)
+    cell_options(command)
+    command.add_argument("--report", default=None, help="default: reports/midpoints_CORNER.md")
+
+    command = commands.add_parser("histories", help="compare the tables' runs from the operating point and after "
+                                                    "a prior opposite edge, at the screening points")
+    command.set_defaults(function=histories)
+    cell_options(command)
+    command.add_argument("--report", default=None, help="default: reports/table_histories_CORNER.md")
+
+    command = commands.add_parser("classes", help="compare measured and shipped capacitance per pin class")
     command.set_defaults(function=classes)
-    command.add_argument("--corner", default="tt_025C_1v80")
+    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner (default: %(default)s)")
     command.add_argument("--library", default=None, help="default: build/lib/salix_pincap_lib_CORNER.lib")
     command.add_argument("--report", default=None, help="default: reports/capacitance_classes_CORNER.md")
-    command.add_argument("--build", default="build")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+
     arguments = parser.parse_args(argv)
     arguments.argv = list(argv if argv is not None else sys.argv[1:])
-    report = "capacitance_classes" if arguments.command == "classes" else "midpoints"
+    if arguments.command == "pincap":
+        if arguments.library is None and sorted(arguments.cells.split(",")) != sorted(DEFAULT_CELLS):
+            pincap_parser.error("--cells other than the six cells of the library needs --library, "
+                                "so that the six-cell library is not written over")
+        arguments.library = arguments.library or DEFAULT_LIBRARY
+    report = {"classes": "capacitance_classes", "histories": "table_histories"}.get(arguments.command, "midpoints")
     arguments.report = arguments.report or f"reports/{report}_{arguments.corner}.md"
+
+    return guarded(arguments.function, arguments)
+
+
+def guarded(function, *arguments):
+    """Run a command with one line for an error or a stop, and its exit status."""
+    previous = stop_on_signals()
     try:
-        arguments.function(arguments)
+        function(*arguments)
     except (SalixError, LibertyError) as error:
         print(f"salix: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"salix: {where}{error.strerror or error}", file=sys.stderr)
+        return 1
+    except Stopped as stopped:
+        print(f"salix: stopped by {stopped}; finished runs stay in the cache", file=sys.stderr)
+        return stopped.status
+    except KeyboardInterrupt:
+        print("salix: interrupted; finished runs stay in the cache", file=sys.stderr)
+        return 130
+    finally:
+        restore_signals(previous)
     return 0
 
 

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import pytest
 
 from salix.errors import SalixError
-from salix.pincap.midpoints import built_arcs, points, share, write
+from salix.pincap.midpoints import built_arcs, measure, points, share, write
 
 PS = 1e-12
 
@@ -57,3 +57,11 @@ def test_an_arc_built_twice_fails():
 def test_garbled_built_tables_fail():
     with pytest.raises(KeyError):
         built_arcs("fa_2", {"arcs": [{"related": "A", "timing_type": "combinational", "sense": "positive_unate"}]})
+
+
+def test_an_arc_without_a_built_table_fails(inverter_cell):
+    # the built tables hold the arc to another output only, so the inverter's own arc has no table
+    build = SimpleNamespace(cells=["inv"], cell=lambda short: inverter_cell("inv"),
+                            load=lambda short, kind: {"arcs": [built("Z", sense="negative_unate")]})
+    with pytest.raises(SalixError, match="inv: no built table for A_Y_negative"):
+        measure(build)

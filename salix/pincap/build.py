@@ -33,16 +33,21 @@ class Build:
         self.corner_name = corner_name
         self.cells = list(cells)
         self.build = Path(build)
-        self.runner = Runner(self.build, workers or os.cpu_count() or 1, progress=sys.stderr)
+        self.runner = Runner(self.build, os.cpu_count() or 1 if workers is None else workers, progress=sys.stderr)
+
+        # cheap refusals first, before the kit Liberty is parsed
+        names = [self.kit.cell(short) for short in self.cells]
+        self.subcircuits = read_subcircuits(self.kit.spice(), names)
+        self.setting, self.grids, self.left_out = read_grids(corner_name)
+        for short in self.cells:
+            self.grid(short)
+
         self.kit_path = self.kit.liberty(corner_name)
         self.kit_library = parse_file(self.kit_path)
         self.header = read_header(self.kit_library, str(self.kit_path))
         self.corner = corner_from_header(self.header)
         if self.corner.name != corner_name:
             raise SalixError(f"{self.kit_path} describes {self.corner.name}, not {corner_name}")
-        self.setting, self.grids, self.left_out = read_grids(corner_name)
-        names = [self.kit.cell(short) for short in self.cells]
-        self.subcircuits = read_subcircuits(self.kit.spice(), names)
         self.kit_cells = {}
         for short, name in zip(self.cells, names):
             group = self.kit_library.group("cell", name)
@@ -121,12 +126,27 @@ class Build:
     def library_name(self):
         return f"{self.library}_{self.corner_name}"
 
+    def target(self):
+        return self.build / "lib" / f"{self.library_name()}.lib"
+
+    def check_target(self, replace=False):
+        """Refuse to write over a library that holds other cells, unless replace is given."""
+        target = self.target()
+        if replace or not target.is_file():
+            return
+        held = sorted(group.name for group in parse_file(target).groups("cell"))
+        wanted = sorted(self.kit.cell(short) for short in self.cells)
+        if held != wanted:
+            raise SalixError(f"{target} holds {len(held)} cells ({', '.join(held) or 'none'}), not the "
+                             f"{len(wanted)} asked for; name another library with --library, or give --replace "
+                             f"to write over it")
+
     def write(self, target=None):
         entries = [{"short": short, "kit_cell": self.kit_cells[short], "capacitance": self.load(short, "capacitance"),
                     "tables": self.load(short, "tables"), "left_out": self.left_out.get(short, [])}
                    for short in self.cells]
         library = build_library(self.library_name(), self.kit_library, self.header, entries)
-        target = Path(target or self.build / "lib" / f"{self.library_name()}.lib")
+        target = Path(target or self.target())
         target.parent.mkdir(parents=True, exist_ok=True)
         write_file(library, target)
         return target

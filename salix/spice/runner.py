@@ -2,6 +2,7 @@ import hashlib
 import json
 import os
 import re
+import signal
 import subprocess
 import tempfile
 import threading
@@ -135,7 +136,11 @@ def atomic_write(path, text):
     """Write text, or bytes, to a temporary file beside path and rename it to path."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    except OSError as error:
+        # name the file that was to be written, not the temporary
+        raise OSError(error.errno, error.strerror, str(path)) from None
     try:
         with os.fdopen(handle, "wb" if isinstance(text, bytes) else "w") as stream:
             stream.write(text)
@@ -210,11 +215,73 @@ class Progress:
             print(f"{self.label} {kind}: {count} of {count} runs from the cache", file=self.stream, flush=True)
 
 
+class Stopped(BaseException):
+    """A signal that stopped the runs, with the exit status that a shell gives for it."""
+
+    def __init__(self, signal_number):
+        self.signal_number = signal_number
+        self.status = 128 + signal_number
+        super().__init__(signal.Signals(signal_number).name)
+
+
+class Processes:
+    """Every ngspice process that runners of this program have started and not yet reaped."""
+
+    def __init__(self):
+        # reentrant, because the signal handler takes it in the main thread, which may hold it already
+        self._lock = threading.RLock()
+        self._live = set()
+        self.stopping = False
+
+    def start(self, arguments, **options):
+        with self._lock:
+            if self.stopping:
+                raise SimulationError("runs were stopped")
+            process = subprocess.Popen(arguments, **options)
+            self._live.add(process)
+        return process
+
+    def finished(self, process):
+        with self._lock:
+            self._live.discard(process)
+
+    def pids(self):
+        with self._lock:
+            return sorted(process.pid for process in self._live)
+
+    def stop(self):
+        """Kill every live process and start no more; each one's thread reaps it."""
+        with self._lock:
+            self.stopping = True
+            for process in self._live:
+                process.kill()
+
+
+PROCESSES = Processes()
+
+
+def stop_on_signals():
+    """On SIGINT and SIGTERM, kill the ngspice processes, then raise Stopped in the main thread.
+
+    Returns the handlers that were in place, for restore_signals."""
+    def handler(number, frame):
+        PROCESSES.stop()
+        raise Stopped(number)
+    return {number: signal.signal(number, handler) for number in (signal.SIGINT, signal.SIGTERM)}
+
+
+def restore_signals(previous):
+    for number, handler in previous.items():
+        signal.signal(number, handler)
+
+
 class Runner:
     def __init__(self, build, workers=1, cache=True, progress=None):
         self.build = Path(build)
         self.use_cache = cache
-        self.workers = max(1, int(workers))
+        if int(workers) < 1:
+            raise SimulationError(f"{workers} workers; give at least 1")
+        self.workers = int(workers)
         self.cache = self.build / "cache"
         self.spiceinit = self.build / "spiceinit"
         self.progress = progress
@@ -252,8 +319,8 @@ class Runner:
 
     def _simulate(self, deck, progress):
         """Run ngspice on the deck, counting runs as their end lines arrive."""
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=deck.folder, env=self._environment(),
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        process = PROCESSES.start(["ngspice", "-b", "deck.sp"], cwd=deck.folder, env=self._environment(),
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
         stopped = threading.Event()
 
         def stop():
@@ -276,6 +343,12 @@ class Runner:
             process.wait()
         finally:
             hung.cancel()
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            PROCESSES.finished(process)
+        if PROCESSES.stopping:
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: stopped")
         if stopped.is_set():
             atomic_write(deck.folder / "ngspice.log", "".join(lines))
             raise SimulationError(f"deck {deck.folder / 'deck.sp'}: no run finished in {HUNG_RUN_SECONDS} s, "

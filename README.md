@@ -8,15 +8,49 @@ mux4_2, xnor3_1, fa_2, a311oi_1 and ebufn_4.
 ## Set-up
 
 `PDK_ROOT` must name the folder that contains `sky130A`. Kit files are read there and never copied into the
-repository. The Makefile needs python3 (3.11) with its venv module, and installs lark, numpy, scipy, matplotlib
-and pytest into build/venv from requirements.txt.
+repository. The Makefile needs python3 (3.11) with its venv module. It installs lark, numpy, scipy, matplotlib
+and pytest into build/venv from requirements.txt, puts this checkout on the venv's path and writes the `salix`
+command into build/venv/bin.
 
-    make lib     # installs what is missing into build/venv, then builds build/lib/salix_pincap_lib_tt_025C_1v80.lib
+    make lib     # builds build/lib/salix_pincap_lib_tt_025C_1v80.lib
     make test    # runs the tests, builds both libraries and signs them off with every signoff/NAME.toml
+
+| Variable | Meaning | Default |
+|---|---|---|
+| `JOBS` | ngspice processes at once, at least 1 | the number of cores (`nproc`) |
+| `CORNER` | kit corner, as the kit names it; a corner needs a grid file in salix/pincap/grids/ | `tt_025C_1v80` |
+
+For example `make lib JOBS=2`. On this machine `make lib` alone, from an empty build folder, took TIME_TWO on
+2 cores (`taskset -c 0,1 make lib JOBS=2`) and TIME_EIGHT on 8 cores (RUN_NAME).
 
 `make test` is the project's test command, and `.ci/run` calls it. Outside CI, `make refine` adds index points
 where interpolation misses and rewrites the grids and the midpoint report, `make midpoints` runs the midpoint
-check alone, and `make classes` compares measured and shipped capacitance per pin class.
+check alone, `make classes` compares measured and shipped capacitance per pin class, and `make histories` compares
+the tables' two input histories.
+
+## The salix command
+
+After `make lib`, or `make build/venv/installed` alone, the command is `build/venv/bin/salix`, or `salix` once
+the venv is activated:
+
+    . build/venv/bin/activate
+    salix pincap --help
+    salix pincap --corner tt_025C_1v80 --jobs 4
+    salix pincap --cells mux2i_1 --library my_mux2i
+
+A run with other cells than the six must name its library with `--library`, and no run writes over a library
+that holds other cells unless `--replace` is given. Unknown cells, and cells without a grid at the corner, are
+refused before any ngspice run. Runs that finished stay in build/cache when a command fails or is stopped
+(Ctrl-C or SIGTERM), and the command stops its ngspice processes before it exits.
+
+## Using the library
+
+Read `build/lib/salix_pincap_lib_tt_025C_1v80.lib`, or its committed copy in libs/, with `read_liberty` in
+OpenSTA. It holds the six cells only, so a design that uses other kit cells needs the kit's Liberty file of the
+same corner as well. OpenSTA, given two libraries that hold the same cell, times that cell with the library read
+last, while `report_lib_cell` names the first, and it warns of nothing. Read the kit's file first and Salix's
+last. This was seen with OpenSTA 3.1.0 on mux2i_1 A0 to Y at 0.1 ns and 10 fF, where the path took 0.2420 ns
+with the kit's file alone or read last and 0.2411 ns with Salix's alone or read last.
 
 ## Tools
 
