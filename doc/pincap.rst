@@ -203,6 +203,38 @@ supplies into the output has fallen to 10% of its value before the edge. ``cell_
 negative at slow slews, because the driver turns off before the enable input reaches its threshold. The
 transitions of the disable group are the scalar 0, because a disabled output drives no edge.
 
+Input history
+~~~~~~~~~~~~~
+
+Every table run starts from the DC operating point, with the related pin already at its starting level, because
+that is the edge that signoff simulates. An input that made the opposite edge shortly before can leave nodes inside
+the cell at other voltages, and the edge that follows is then faster or slower. ``salix histories --corner
+CORNER`` (``make histories``) runs every sensitising side state of every combinational arc at the screening points
+of its grid in both histories. In the second, the related pin first makes the opposite edge at the same slew, and
+the measured edge follows after the time that a table run leaves after its ramp, so that the output's opposite
+transition has finished. Each such run echoes the pin's level before its first edge and the output's level when
+the measured edge starts, and fails if either is off. The three-state arcs of ebufn_4 are not run, because after a
+prior edge of TE_B the output keeps the level it was driven to, and the enable edge from the other rail does not
+occur.
+
+The report "Timing tables in both input histories" (``reports/table_histories_CORNER.md``) gives, per table, the
+largest difference between the histories as a share of 5% or 2 ps, whichever is larger, and names every table
+where the share passes 1. Those tables are findings of the library, and they keep the operating-point history. In
+the committed report at tt_025C_1v80, made by ``salix histories --corner tt_025C_1v80 --jobs 6`` with ngspice-45 from an empty build folder,
+20 of the 132 tables pass 1, all at the smallest load of the grid. The delays and the mux2i_1
+transitions pass at the fastest slew, and the a311oi_1 transitions at the slowest.
+
+========  ======  =========  =============
+Cell      Tables  Past 1     Largest share
+========  ======  =========  =============
+mux2i_1   16      2          1.481
+mux4_2    32      7          2.397
+xnor3_1   24      0          0.157
+fa_2      36      5          2.640
+a311oi_1  20      6          1.867
+ebufn_4   4       0          0.018
+========  ======  =========  =============
+
 Grids
 -----
 

@@ -100,12 +100,12 @@ def without_prior_edge(params):
     return params
 
 
-def prior_edge(params, source):
-    """Move source from its end level to its start level once before the measured edge."""
+def prior_edge(params, source, settle=PRIOR_SETTLE_S):
+    """Move source from its end level to its start level once, settle seconds before the measured edge."""
     params[f"vp_{source}"] = params[f"v1_{source}"]
     params["tpre"] = TSTART_S
     params["pre"] = params["ramp"]
-    params["tstart"] = TSTART_S + params["ramp"] + PRIOR_SETTLE_S
+    params["tstart"] = TSTART_S + params["ramp"] + settle
 
 
 def side_echo(cell, corner, levels, moving):

@@ -3,7 +3,8 @@ import itertools
 from ..errors import SalixError
 from ..spice.runner import Run
 from .arcs import arcs as cell_arcs
-from .decks import CLAMP, OPEN, base_params, level_echo, side_echo, slew_echo, step_for
+from .capacitance import HISTORIES
+from .decks import CLAMP, OPEN, base_params, level_echo, prior_edge, side_echo, slew_echo, step_for
 
 SETTLE_S = 0.5e-9
 # ngspice's largest step defaults to the print step, which a fast ramp makes tiny for the whole run; a limit of
@@ -14,6 +15,9 @@ MAX_STEP_S = 2e-12
 SETTLE_AT_GREATEST_LOAD_S = 4e-9
 DISABLE_CURRENT_SHARE = 0.1
 SCREEN_TOLERANCE = 0.01
+# after its prior edge the output must lie this close to its starting rail, as a share of the supply, when the
+# measured edge starts; further off, the settle time was too short for that run
+SETTLED_SHARE = 0.01
 
 
 class TableError(SalixError):
@@ -25,9 +29,21 @@ def input_crossing(corner, edge, tstart, ramp):
     return tstart + ramp * (share if edge == "rise" else 1 - share)
 
 
-def delay_run(cell, corner, arc, case, slew, load, greatest_load=None):
-    """One run of a table; the time left after the ramp grows with the load's share of the grid's greatest load."""
+def delay_run(cell, corner, arc, case, slew, load, greatest_load=None, history="op"):
+    """One run of a table; the time left after each ramp grows with the load's share of the grid's greatest load.
+
+    In the op history the run starts from the DC operating point. In the prior_edge history the related pin
+    first makes the opposite edge, and the measured edge follows once the output has settled."""
+    if history not in HISTORIES:
+        raise TableError(f"no history {history}; known: {', '.join(HISTORIES)}")
+    if history == "prior_edge" and arc.timing_type != "combinational":
+        raise TableError(f"{arc.name} is {arc.timing_type}, which has no prior-edge history")
+    if load is not None and not (greatest_load and greatest_load >= load):
+        raise TableError(f"a run at {load:.4g} F needs the grid's greatest load, got {greatest_load}")
+    settle = SETTLE_S if load is None else SETTLE_S + SETTLE_AT_GREATEST_LOAD_S * load / greatest_load
     params = base_params(cell, corner, case.state, moving=arc.related, edge=case.input_edge, slew=slew)
+    if history == "prior_edge":
+        prior_edge(params, arc.related, settle)
     echo = side_echo(cell, corner, case.state, arc.related)
     measures = level_echo([pin for pin in cell.inputs if pin != arc.related], params["tstart"])
     vdd = corner.vdd
@@ -45,7 +61,7 @@ def delay_run(cell, corner, arc, case, slew, load, greatest_load=None):
         params[f"v0_{name}"] = params[f"v1_{name}"] = case.start * vdd
         params[f"r_{name}"] = OPEN
         if output.three_state is not None:
-            params[f"ic_{name}"] = case.start * vdd
+            params[f"ic_{name}"] = (case.end if history == "prior_edge" else case.start) * vdd
     node = arc.output.lower()
     edge = case.output_edge
     direction = "rise" if case.end > case.start else "fall"
@@ -62,15 +78,19 @@ def delay_run(cell, corner, arc, case, slew, load, greatest_load=None):
         echo["echo_load"] = (load, load * 1e-6)
         mid = vdd * corner.output_threshold[edge]
         low, high = vdd * corner.slew_lower[edge], vdd * corner.slew_upper[edge]
-        measures += [f"meas tran t_out when v({node})={mid:.6g} {direction}=1",
-                     f"meas tran t_low when v({node})={low:.6g} {direction}=1",
-                     f"meas tran t_high when v({node})={high:.6g} {direction}=1"]
+        after = f" td={params['tstart']:.6g}" if history == "prior_edge" else ""
+        measures += [f"meas tran t_out when v({node})={mid:.6g} {direction}=1{after}",
+                     f"meas tran t_low when v({node})={low:.6g} {direction}=1{after}",
+                     f"meas tran t_high when v({node})={high:.6g} {direction}=1{after}"]
         results = ["t_out", "t_low", "t_high"]
+    if history == "prior_edge":
+        # history echoes
+        measures += [f"meas tran echo_prior find v({arc.related}) at={params['tpre'] / 2:.6g}",
+                     f"meas tran echo_settled find v({node}) at={params['tstart']:.6g}"]
+        echo["echo_prior"] = (params[f"vp_{arc.related}"], 1e-3)
+        echo["echo_settled"] = (case.start * vdd, SETTLED_SHARE * vdd)
     measures.append(slew_echo(arc.related, corner, case.input_edge))
     echo["echo_slew"] = (corner.threshold_time(slew), corner.threshold_time(slew) * 1e-3)
-    if load is not None and not (greatest_load and greatest_load >= load):
-        raise TableError(f"a run at {load:.4g} F needs the grid's greatest load, got {greatest_load}")
-    settle = SETTLE_S if load is None else SETTLE_S + SETTLE_AT_GREATEST_LOAD_S * load / greatest_load
     stop = params["tstart"] + params["ramp"] + settle
     step = step_for(params["ramp"], stop)
     run = Run(params=params, step=step, stop=stop, measures=measures, results=results, echo=echo, kind="tables",
