@@ -20,8 +20,11 @@ command into build/venv/bin.
 | `JOBS` | ngspice processes at once, at least 1 | the number of cores (`nproc`) |
 | `CORNER` | kit corner, as the kit names it; a corner needs a grid file in salix/pincap/grids/ | `tt_025C_1v80` |
 
-For example `make lib JOBS=2`. On this machine `make lib` alone, from an empty build folder, took TIME_TWO on
-2 cores (`taskset -c 0,1 make lib JOBS=2`) and TIME_EIGHT on 8 cores (RUN_NAME).
+For example `make lib JOBS=2`. `make lib` alone, in a fresh clone of commit a356f56 with an empty HOME, took
+15 min 34 s on 2 cores (`taskset -c 0,1 make lib JOBS=2`, of which the build took 892 s) and 9 min 52 s on 8
+cores (`make lib JOBS=8`, build 545 s), in runs of 20 December 2026 on this machine. Both include the venv and
+its packages (about 40 s), and both ran 7,877 transients in 20 ngspice processes. On 8 cores the time is set by
+the longest chain of one cell's decks (mux4_2's), which run one after another.
 
 `make test` is the project's test command, and `.ci/run` calls it. Outside CI, `make refine` adds index points
 where interpolation misses and rewrites the grids and the midpoint report, `make midpoints` runs the midpoint
