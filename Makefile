@@ -6,7 +6,20 @@ JOBS ?= $(shell nproc)
 SAMPLE := mux2i_1,ebufn_4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lib sample test unit signoff midpoints refine histories classes clean
+KIT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KIT_FILES := $(sort $(wildcard $(KIT_LIBERTY)/sky130_fd_sc_hd__*.lib))
+KIT_CORNER := $(KIT_LIBERTY)/sky130_fd_sc_hd__$(CORNER).lib
+LIBERTY := build/liberty
+ROUNDTRIP := $(addprefix $(LIBERTY)/roundtrip/,$(notdir $(KIT_FILES)))
+SUBSET := $(LIBERTY)/subset_inv_buf_nand2_$(CORNER).lib
+MERGED := $(LIBERTY)/merged_$(CORNER).lib
+SCALED := $(LIBERTY)/scaled_$(CORNER).lib
+MEASURED := build/lib/salix_pincap_lib_$(CORNER).lib build/lib/salix_pincap_$(CORNER).lib
+SUBSET_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__nand2_1
+SYNTH_CELLS := sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor3_1,sky130_fd_sc_hd__ebufn_4
+SCALE_ARCS := sky130_fd_sc_hd__mux2i_1 S Y sky130_fd_sc_hd__fa_2 CIN COUT sky130_fd_sc_hd__ebufn_4 TE_B Z
+
+.PHONY: lib sample test unit signoff midpoints refine histories classes liberty sta synth clean
 
 # The checkout goes on the venv's path and each console script of pyproject.toml into its bin, as an editable
 # install would place them. pip's editable install needs the wheel package, which the project does not import,
@@ -37,7 +50,30 @@ unit: $(VENV)/installed
 signoff: lib sample
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: unit signoff liberty sta synth
+
+# the round trip of every kit file, and the subset, merge and scale outputs that sta and synth read
+liberty: lib
+	@test $(words $(KIT_FILES)) -eq 18 || \
+	    { echo "liberty: $(words $(KIT_FILES)) Liberty files under $(KIT_LIBERTY), the kit ships 18"; exit 1; }
+	rm -rf $(LIBERTY)
+	mkdir -p $(LIBERTY)/roundtrip
+	$(PY) -m salix lib roundtrip $(KIT_FILES) --output-dir $(LIBERTY)/roundtrip --jobs $(JOBS) \
+	    --report $(LIBERTY)/roundtrip.md
+	$(PY) -m salix lib subset $(KIT_CORNER) --cells $(SUBSET_CELLS) --output $(SUBSET)
+	$(PY) -m salix lib merge build/lib/salix_pincap_lib_$(CORNER).lib $(SUBSET) --output $(MERGED)
+	$(PY) -m salix lib scale $(KIT_CORNER) --time 1ps --capacitance 1fF --output $(SCALED)
+
+sta: liberty sample
+	SALIX_STA_LIBERTY="$(ROUNDTRIP) $(SUBSET) $(MERGED) $(SCALED) $(MEASURED)" \
+	    sta -no_init -no_splash -exit sta/read_libs.tcl
+	$(PY) sta/compare.py paths $(KIT_CORNER) $(LIBERTY)/roundtrip/$(notdir $(KIT_CORNER))
+	$(PY) sta/compare.py arcs $(KIT_CORNER) $(SCALED) --arcs "$(SCALE_ARCS)" --slew 50e-12 --load 20e-15
+
+synth: liberty
+	$(PY) synth/check.py map $(MERGED) --cells $(SYNTH_CELLS) --output build/synth/small
+	$(PY) synth/check.py compare $(KIT_CORNER) $(LIBERTY)/roundtrip/$(notdir $(KIT_CORNER)) \
+	    --output build/synth/roundtrip
 
 midpoints: lib
 	$(PY) -m salix midpoints --corner $(CORNER) --jobs $(JOBS)

@@ -1,6 +1,6 @@
 library ("salix_pincap_tt_025C_1v80") {
-    define (salix_miller_rise_capacitance, pin, float) ;
-    define (salix_miller_fall_capacitance, pin, float) ;
+    define(salix_miller_rise_capacitance,pin,float);
+    define(salix_miller_fall_capacitance,pin,float);
     technology ("cmos") ;
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;

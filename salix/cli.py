@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 
@@ -65,6 +66,149 @@ def classes(arguments):
     print(f"wrote {report} and {len(images)} histograms under {images[0].parent}")
 
 
+def lib_roundtrip(arguments):
+    from .liberty.roundtrip import passed, report, run
+    started = time.time()
+    results = run(arguments.files, arguments.output_dir, arguments.jobs)
+    command = " ".join(["salix"] + arguments.argv)
+    root = os.environ.get("PDK_ROOT")
+    if root:
+        command = command.replace(root.rstrip("/") + "/", "$PDK_ROOT/")
+    written = report(results, arguments.report, command, arguments.jobs, time.time() - started)
+    for result in results:
+        print(f"{result['name']}: {result['result']}")
+    if not passed(results):
+        failed = sum(result["result"] != "equal" for result in results)
+        raise LibertyError(f"{failed} of {len(results)} files did not round-trip; see {written}")
+    print(f"wrote {written}; {len(results)} files round-trip to equal trees")
+
+
+def read_library(path):
+    from .liberty.parser import parse_file
+    return parse_file(path), str(path)
+
+
+def write_library(library, path):
+    from .liberty.writer import write_file
+    write_file(library, path)
+    print(f"wrote {path}")
+
+
+def lib_edit(arguments):
+    from .liberty.edit import edit
+    if not arguments.operations:
+        raise LibertyError("give at least one --set, --add, --rename or --delete")
+    library, source = read_library(arguments.input)
+    for operation, text, count in edit(library, source, arguments.operations):
+        print(f"{operation} {text}: {count} statement" + ("s" if count != 1 else ""))
+    write_library(library, arguments.output)
+
+
+def lib_subset(arguments):
+    from .liberty.subset import subset
+    names = [name.strip() for name in arguments.cells.split(",") if name.strip()]
+    if not names:
+        raise LibertyError("--cells names no cell")
+    library, source = read_library(arguments.input)
+    write_library(subset(library, source, names), arguments.output)
+
+
+def lib_merge(arguments):
+    from .liberty.merge import merge
+    first, first_source = read_library(arguments.first)
+    second, second_source = read_library(arguments.second)
+    write_library(merge(first, first_source, second, second_source, arguments.replace), arguments.output)
+
+
+def lib_scale(arguments):
+    from .liberty.scale import scale
+    library, source = read_library(arguments.input)
+    write_library(scale(library, source, arguments.time, arguments.capacitance, arguments.keep), arguments.output)
+
+
+def lib_lookup(arguments):
+    from .liberty.lookup import arc_lookup
+    library, source = read_library(arguments.input)
+    value = arc_lookup(library, source, arguments.cell, arguments.pin, arguments.related_pin, arguments.table,
+                       arguments.slew, arguments.load, arguments.timing_type, arguments.sense, arguments.when)
+    print(repr(value))
+
+
+def number(text):
+    from .liberty.tree import read_number
+    try:
+        return read_number(text)
+    except LibertyError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+
+
+class Operation(argparse.Action):
+    """Keeps --set, --add, --rename and --delete in the order given."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        operations = getattr(namespace, "operations", None) or []
+        operations.append((self.dest, values))
+        namespace.operations = operations
+
+
+def lib_options(commands):
+    command = commands.add_parser("lib", help="round-trip, edit, subset, merge, scale and look up Liberty files")
+    operations = command.add_subparsers(dest="operation", required=True)
+
+    command = operations.add_parser("roundtrip", help="parse, write, parse again and compare each file")
+    command.set_defaults(function=lib_roundtrip)
+    command.add_argument("files", nargs="+", metavar="FILE")
+    command.add_argument("--output-dir", required=True, help="folder for the written files, one per input")
+    command.add_argument("--jobs", type=workers, default=min(4, len(os.sched_getaffinity(0))),
+                         help="worker processes at once, at least 1 (default: %(default)s)")
+    command.add_argument("--report", default="reports/roundtrip.md", help="default: %(default)s")
+
+    command = operations.add_parser("edit", help="set, add, rename or delete statements by path")
+    command.set_defaults(function=lib_edit, operations=[])
+    command.add_argument("input", metavar="IN")
+    command.add_argument("--output", required=True, metavar="OUT")
+    command.add_argument("--set", dest="set", action=Operation, metavar="PATH=VALUE")
+    command.add_argument("--add", dest="add", action=Operation, metavar="PATH=VALUE")
+    command.add_argument("--rename", dest="rename", action=Operation, metavar="PATH=NEWNAME")
+    command.add_argument("--delete", dest="delete", action=Operation, metavar="PATH")
+
+    command = operations.add_parser("subset", help="keep the named cells with the templates they use")
+    command.set_defaults(function=lib_subset)
+    command.add_argument("input", metavar="IN")
+    command.add_argument("--cells", required=True, help="full cell names, comma-separated")
+    command.add_argument("--output", required=True, metavar="OUT")
+
+    command = operations.add_parser("merge", help="add the cells of library B to library A")
+    command.set_defaults(function=lib_merge)
+    command.add_argument("first", metavar="A")
+    command.add_argument("second", metavar="B")
+    command.add_argument("--output", required=True, metavar="OUT")
+    command.add_argument("--replace", action="store_true", help="take B's cell where both libraries hold it")
+
+    command = operations.add_parser("scale", help="convert to other time and capacitance units")
+    command.set_defaults(function=lib_scale)
+    command.add_argument("input", metavar="IN")
+    command.add_argument("--time", required=True, help="new time unit, such as 1ps")
+    command.add_argument("--capacitance", required=True, help="new capacitance unit, such as 1fF")
+    command.add_argument("--keep", action="append", default=[], metavar="ATTRIBUTE",
+                         help="copy this attribute as it is, for an attribute whose value carries no unit "
+                              "(may be repeated)")
+    command.add_argument("--output", required=True, metavar="OUT")
+
+    command = operations.add_parser("lookup", help="value of one table of one arc at a slew and a load")
+    command.set_defaults(function=lib_lookup)
+    command.add_argument("input", metavar="IN")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--pin", required=True, help="the arc's output or constrained pin")
+    command.add_argument("--related-pin", required=True)
+    command.add_argument("--table", required=True, help="cell_rise, rise_transition, rise_power and so on")
+    command.add_argument("--slew", type=number, required=True, help="in the library's time unit")
+    command.add_argument("--load", type=number, required=True, help="in the library's capacitance unit")
+    command.add_argument("--timing-type", default=None)
+    command.add_argument("--sense", default=None, help="timing_sense of the arc")
+    command.add_argument("--when", default=None, help="the arc's when condition, as the library writes it")
+
+
 def jobs(text):
     try:
         value = int(text)
@@ -72,6 +216,16 @@ def jobs(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a count") from None
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value} ngspice processes; give at least 1")
+    return value
+
+
+def workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a count") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} worker processes; give at least 1")
     return value
 
 
@@ -122,8 +276,12 @@ def main(argv=None):
     command.add_argument("--report", default=None, help="default: reports/capacitance_classes_CORNER.md")
     command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
 
+    lib_options(commands)
+
     arguments = parser.parse_args(argv)
     arguments.argv = list(argv if argv is not None else sys.argv[1:])
+    if arguments.command == "lib":
+        return guarded(arguments.function, arguments)
     if arguments.command == "pincap":
         if arguments.library is None and sorted(arguments.cells.split(",")) != sorted(DEFAULT_CELLS):
             pincap_parser.error("--cells other than the six cells of the library needs --library, "

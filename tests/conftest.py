@@ -4,7 +4,7 @@ import pytest
 
 from salix.pincap.cells import Cell, Output
 from salix.pincap.corner import Corner
-from salix.pincap.logic import Function
+from salix.liberty.function import Function
 
 CASES = Path(__file__).parent / "cases"
 

@@ -324,18 +324,16 @@ def test_table_from_group():
 
 def test_garbled_table_row_names_file_and_line():
     path = CASES / "garbled_table_row.lib"
-    cell_rise = parse_file(path).group("cell").group("pin", "Y").group("timing").group("cell_rise")
     message = r"garbled_table_row\.lib:11: cell_rise \(del_1_3_3\) values row 2 '0\.09250O0000' is not a number"
     with pytest.raises(LibertyError, match=message):
-        Table.from_group(cell_rise)
+        parse_file(path)
 
 
 @pytest.mark.parametrize("index_2, bad", [("0.0005, 0.01x, 0.1", "0.01x"), ("0.0005, 0.01, ", ""), ("0.0005, 1_0, 0.1", "1_0")])
 def test_garbled_index_names_line(index_2, bad):
-    library = parse_text(f'library (x) {{\n cell_rise ("del") {{\n index_1 ("1, 2") ;\n'
-                         f' index_2 ("{index_2}") ;\n values ("1, 2, 3", "4, 5, 6") ;\n }}\n}}')
     with pytest.raises(LibertyError, match=rf"<text>:4: cell_rise \(del\) index_2 '{bad}' is not a number"):
-        Table.from_group(library.group("cell_rise"))
+        parse_text(f'library (x) {{\n cell_rise ("del") {{\n index_1 ("1, 2") ;\n'
+                   f' index_2 ("{index_2}") ;\n values ("1, 2, 3", "4, 5, 6") ;\n }}\n}}')
 
 
 def test_scalar_table_from_group():
@@ -344,9 +342,8 @@ def test_scalar_table_from_group():
 
 
 def test_values_shape_mismatch():
-    library = library_text('cell_rise ("del") { index_1 ("1, 2, 3") ; index_2 ("1, 2") ; values ("1, 2", "3, 4") ; }')
     with pytest.raises(LibertyError, match="2 rows for 3 index_1 points"):
-        Table.from_group(library.group("cell_rise"))
+        library_text('cell_rise ("del") { index_1 ("1, 2, 3") ; index_2 ("1, 2") ; values ("1, 2", "3, 4") ; }')
 
     with pytest.raises(LibertyError, match="shape"):
         Table(INDEX_1, INDEX_2, [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]])

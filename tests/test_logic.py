@@ -1,8 +1,10 @@
 import pytest
 
+from salix.liberty import LibertyError
+from salix.liberty.function import Function, FunctionError, check_functions
+from salix.liberty.parser import parse_text
 from salix.pincap.arcs import arcs
 from salix.pincap.cells import Cell, Output
-from salix.pincap.logic import Function, FunctionError
 
 
 def mux2i():
@@ -68,3 +70,19 @@ def test_three_state_arcs():
     disable = found["TE_B", "three_state_disable", "positive_unate"]
     # the disable rise table is the output leaving low
     assert {(case.state["A"], case.output_edge, case.start) for case in disable.cases} == {(0, "rise", 0), (1, "fall", 1)}
+
+
+def test_function_error_names_file_and_line():
+    text = 'library (x) {\n  cell (c) {\n    pin (Y) {\n      function : "(A $ B)" ;\n    }\n  }\n}'
+    library = parse_text(text, "garbled.lib")
+    with pytest.raises(LibertyError, match=r"garbled\.lib:4: function '\(A \$ B\)': unexpected '\$'"):
+        check_functions(library)
+
+
+def test_every_function_attribute_is_checked():
+    for name in ("three_state", "next_state", "when", "power_down_function"):
+        text = f'library (x) {{ cell (c) {{ pin (Y) {{ {name} : "A &" ; }} }} }}'
+        library = parse_text(text, "t.lib")
+        with pytest.raises(FunctionError, match=r"t\.lib:1: function 'A &'"):
+            check_functions(library)
+    check_functions(parse_text('library (x) { cell (c) { pin (Y) { clear_preset_var1 : "L" ; } } }'))

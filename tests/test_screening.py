@@ -4,7 +4,7 @@ import pytest
 
 from salix.pincap.arcs import arcs as cell_arcs
 from salix.pincap.cells import Cell, Output
-from salix.pincap.logic import Function
+from salix.liberty.function import Function
 from salix.pincap.tables import (TableError, choose, collect, first_plan, screen, screening_points, second_plan)
 
 PS = 1e-12

@@ -89,16 +89,23 @@ class Header:
         return self.conditions.process
 
 
-def unit_scale(text, base, source, attribute):
-    # scale in decimal and round once, so 1ns gives exactly the float 1e-9
+def unit_decimal(text, base, source, attribute):
+    """The size of a unit such as 1ns or 10ps in base units, as an exact decimal."""
     match = UNIT_TEXT.match(text)
     if match:
         multiplier, symbol = match.group(1) or "1", match.group(2)
         if symbol.lower().endswith(base.lower()):
             prefix = symbol[: len(symbol) - len(base)]
             if prefix in PREFIX_EXPONENT:
-                return float(Decimal(multiplier).scaleb(PREFIX_EXPONENT[prefix]))
+                if Decimal(multiplier) <= 0:
+                    raise HeaderError(f"{source}: {attribute} {text!r} has a multiplier that is not positive")
+                return Decimal(multiplier).scaleb(PREFIX_EXPONENT[prefix])
     raise HeaderError(f"{source}: {attribute} {text!r} is not a known unit of {base}")
+
+
+def unit_scale(text, base, source, attribute):
+    # scale in decimal and round once, so 1ns gives exactly the float 1e-9
+    return float(unit_decimal(text, base, source, attribute))
 
 
 def required_value(group, name, source, where=""):
@@ -125,6 +132,9 @@ def read_capacitive_load_unit(library, source):
 
     multiplier, symbol = entry.values
     number = multiplier.number("capacitive_load_unit multiplier", source, HeaderError)
+    if number <= 0:
+        raise HeaderError(f"{multiplier.place(source)}: capacitive_load_unit multiplier {multiplier.text.strip()!r} "
+                          f"is not positive")
     scale = unit_scale(multiplier.text.strip() + symbol.text, "f", multiplier.place(source), "capacitive_load_unit")
     return (number, symbol.text), scale
 

@@ -15,12 +15,30 @@ def read_number(text, what="value", place=None, error=LibertyError):
     raise error(f"{prefix}{what} {piece!r} is not a number")
 
 
-@dataclass(frozen=True, slots=True)
 class Value:
-    text: str
-    quoted: bool = False
-    line: int = field(default=None, compare=False, repr=False)
-    source: str = field(default=None, compare=False, repr=False)
+    """One value as written: its text, whether it was quoted, and where it was read."""
+
+    __slots__ = ("text", "quoted", "line", "source")
+
+    # a parse makes a value for every figure in the file, so the constructor writes the slots
+    # directly instead of going through a frozen dataclass's setattr
+    def __init__(self, text, quoted=False, line=None, source=None):
+        SET_TEXT(self, text)
+        SET_QUOTED(self, quoted)
+        SET_LINE(self, line)
+        SET_SOURCE(self, source)
+
+    def __setattr__(self, name, value):
+        raise AttributeError(f"cannot assign to field {name!r} of a Value")
+
+    def __delattr__(self, name):
+        raise AttributeError(f"cannot delete field {name!r} of a Value")
+
+    def __reduce__(self):
+        return (Value, (self.text, self.quoted, self.line, self.source))
+
+    def __repr__(self):
+        return f"Value(text={self.text!r}, quoted={self.quoted!r})"
 
     def place(self, fallback=None):
         """file:line of a parsed value, else fallback."""
@@ -40,16 +58,27 @@ class Value:
         # numbers compare by the float they denote, so 1.0000 equals 1.0
         if not self.quoted:
             try:
-                return ("n", float(self.text))
+                number = float(self.text)
             except ValueError:
                 pass
+            else:
+                if number == number:
+                    return ("n", number)
         return ("q" if self.quoted else "t", self.text)
 
     def __eq__(self, other):
-        return isinstance(other, Value) and self.quoted == other.quoted and self.canonical() == other.canonical()
+        if not isinstance(other, Value) or self.quoted != other.quoted:
+            return False
+        return self.text == other.text or self.canonical() == other.canonical()
 
     def __hash__(self):
         return hash((self.quoted, self.canonical()))
+
+
+SET_TEXT = Value.text.__set__
+SET_QUOTED = Value.quoted.__set__
+SET_LINE = Value.line.__set__
+SET_SOURCE = Value.source.__set__
 
 
 @dataclass(eq=False)
@@ -120,10 +149,41 @@ class Group:
         return ("group", self.kind, tuple(self.args), tuple(item.key() for item in self.items))
 
     def __eq__(self, other):
-        return isinstance(other, Group) and self.key() == other.key()
+        return isinstance(other, Group) and same_groups(self, other)
 
     def __hash__(self):
         return hash(self.key())
+
+
+def same_values(values, others):
+    if values.__class__ is not others.__class__:
+        return tuple(values) == tuple(others)
+    return values == others
+
+
+def same_groups(first, second):
+    # the same answer as comparing key(), without building the key tuples of two whole libraries
+    pending = [(first, second)]
+    while pending:
+        one, other = pending.pop()
+        if one.kind != other.kind or not same_values(one.args, other.args) or len(one.items) != len(other.items):
+            return False
+        for item, counterpart in zip(one.items, other.items):
+            kind = item.__class__
+            if kind is not counterpart.__class__:
+                if item.key() != counterpart.key():
+                    return False
+            elif kind is Group:
+                pending.append((item, counterpart))
+            elif kind is Attribute:
+                if item.name != counterpart.name or item.value != counterpart.value:
+                    return False
+            elif kind is Complex:
+                if item.name != counterpart.name or not same_values(item.values, counterpart.values):
+                    return False
+            elif item.key() != counterpart.key():
+                return False
+    return True
 
 
 def define(name, group_kind, value_type):

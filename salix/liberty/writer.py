@@ -5,14 +5,20 @@ import tempfile
 from pathlib import Path
 
 from salix.liberty.errors import LibertyError
+from salix.liberty.parser import ARG, NAME, WORD
 from salix.liberty.tree import Attribute, Complex, Group
 
 INDENT = "    "
 
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*\Z")
-SIMPLE_TEXT = re.compile(r"(?!/\*)[^\s;:,\"{}()\\](?:(?!/\*)[^\s;:,\"{}()\\])*\Z")
-ARG_TEXT = re.compile(r"(?!/\*)[^\s,;()\"{}\\](?:(?!/\*)[^,;()\"{}\n\\])*\Z")
-QUOTED_TEXT = re.compile(r'(?:[^"\\]|\\.)*\Z', re.S)
+NAME_TEXT = re.compile(rf"{NAME}\Z")
+SIMPLE_TEXT = re.compile(rf"{WORD}\Z")
+ARG_TEXT = re.compile(rf"{ARG}\Z")
+
+# the reader ends a quoted string at a bare line break and drops a backslash-newline,
+# so neither can be written inside quotes
+QUOTED_TEXT = re.compile(r'[^"\\\n]*+(?:\\.[^"\\\n]*+)*+\Z')
+
+CHECKED_NAMES = set()
 
 
 def format_number(x):
@@ -23,26 +29,31 @@ def format_number(x):
 
 
 def check_name(name):
-    if not NAME.match(name):
-        raise LibertyError(f"{name!r} is not a valid Liberty statement name")
+    if name not in CHECKED_NAMES:
+        if not isinstance(name, str) or not NAME_TEXT.match(name):
+            raise LibertyError(f"{name!r} is not a valid Liberty statement name")
+        CHECKED_NAMES.add(name)
     return name
 
 
 def value_text(value, pattern):
+    text = value.text
+    if "\0" in text:
+        raise LibertyError(f"value {text!r} holds a NUL byte, which the reader refuses")
     if value.quoted:
-        if not QUOTED_TEXT.match(value.text):
-            raise LibertyError(f"quoted value {value.text!r} has an unescaped quote or a trailing backslash")
-        return f'"{value.text}"'
+        if ('"' in text or "\\" in text or "\n" in text) and not QUOTED_TEXT.match(text):
+            raise LibertyError(f"quoted value {text!r} has an unescaped quote, a line break or a trailing backslash")
+        return f'"{text}"'
 
     # the parser cuts trailing blanks, so text that ends in one would not read back the same
-    if value.text != value.text.rstrip() or not pattern.match(value.text):
-        raise LibertyError(f"unquoted value {value.text!r} cannot be read back; quote it")
-    return value.text
+    if text != text.rstrip() or not pattern.match(text):
+        raise LibertyError(f"unquoted value {text!r} cannot be read back; quote it")
+    return text
 
 
 def write_lines(group, depth, lines):
     indent = INDENT * depth
-    args = ", ".join(value_text(value, ARG_TEXT) for value in group.args)
+    args = ", ".join([value_text(value, ARG_TEXT) for value in group.args])
     lines.append(f"{indent}{check_name(group.kind)} ({args}) {{")
 
     inner = indent + INDENT
@@ -57,6 +68,9 @@ def write_lines(group, depth, lines):
             if name == "values" and len(values) > 1:
                 rows = f", \\\n{inner}{INDENT}".join(values)
                 lines.append(f"{inner}{name} ({rows}) ;")
+            elif name == "define":
+                # as the kit writes it
+                lines.append(f"{inner}define({','.join(values)});")
             else:
                 lines.append(f"{inner}{name} ({', '.join(values)}) ;")
         else:

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..errors import SalixError
-from .logic import Function, assignments
+from ..liberty.function import Function, assignments
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 

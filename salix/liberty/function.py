@@ -1,47 +1,64 @@
 import itertools
 import re
 
-from ..errors import SalixError
+from salix.liberty.errors import LibertyError
+from salix.liberty.tree import Attribute, Group
 
 
-class FunctionError(SalixError):
+class FunctionError(LibertyError):
     pass
 
+
+# pin attributes that hold a boolean expression of the cell's pins
+FUNCTION_ATTRIBUTES = (
+    "function",
+    "three_state",
+    "state_function",
+    "power_down_function",
+    "next_state",
+    "clocked_on",
+    "clocked_on_also",
+    "clear",
+    "preset",
+    "enable",
+    "enable_also",
+    "data_in",
+    "when",
+)
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
 
 
-def _tokens(text):
-    tokens, position = [], 0
+def tokens(text, where):
+    found, position = [], 0
     text = text.strip()
     while position < len(text):
         match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            break
         position = match.end()
         if match[1]:
-            tokens.append(("name", match[1]))
+            found.append(("name", match[1]))
         elif match[2]:
-            tokens.append(("const", match[2] == "1"))
+            found.append(("const", match[2] == "1"))
         elif match[3].strip():
             if match[3] not in "!'&*|+^()":
-                raise FunctionError(f"function '{text}': unexpected '{match[3]}'")
-            tokens.append(("op", match[3]))
-    return tokens
+                raise FunctionError(f"{where}function '{text}': unexpected '{match[3]}'")
+            found.append(("op", match[3]))
+    return found
 
 
 class Function:
-    """A Liberty Boolean function such as (!A0&!S) | (!A1&S)."""
+    """A Liberty boolean function such as (!A0&!S) | (!A1&S)."""
 
-    def __init__(self, text):
+    def __init__(self, text, place=None):
         self.text = text
-        self.tokens = _tokens(text.strip('"'))
+        self.where = f"{place}: " if place else ""
+        self.tokens = tokens(text.strip('"'), self.where)
         if not self.tokens:
-            raise FunctionError(f"function '{text}' is empty")
+            raise FunctionError(f"{self.where}function '{text}' is empty")
         self.position = 0
         self.tree = self._or()
         if self.position != len(self.tokens):
-            raise FunctionError(f"function '{text}': trailing {self.tokens[self.position][1]}")
+            raise FunctionError(f"{self.where}function '{text}': trailing {self.tokens[self.position][1]}")
         self.inputs = sorted(self._names(self.tree))
 
     def _peek(self):
@@ -83,13 +100,13 @@ class Function:
         elif (kind, value) == ("op", "("):
             node = self._or()
             if self._take() != ("op", ")"):
-                raise FunctionError(f"function '{self.text}': unbalanced parentheses")
+                raise FunctionError(f"{self.where}function '{self.text}': unbalanced parentheses")
         elif kind == "name":
             node = ("name", value)
         elif kind == "const":
             node = ("const", value)
         else:
-            raise FunctionError(f"function '{self.text}': unexpected {value}")
+            raise FunctionError(f"{self.where}function '{self.text}': unexpected {value or 'end'}")
         while self._peek() == ("op", "'"):
             self._take()
             node = ("not", node)
@@ -109,7 +126,7 @@ class Function:
         kind = node[0]
         if kind == "name":
             if node[1] not in levels:
-                raise FunctionError(f"function '{self.text}' needs {node[1]}")
+                raise FunctionError(f"{self.where}function '{self.text}' needs {node[1]}")
             return bool(levels[node[1]])
         if kind == "const":
             return node[1]
@@ -122,3 +139,15 @@ class Function:
 def assignments(pins):
     for values in itertools.product((0, 1), repeat=len(pins)):
         yield dict(zip(pins, values))
+
+
+def check_functions(group):
+    """Parse every boolean expression under group, so a garbled one stops with its file and line."""
+    stack = [group]
+    while stack:
+        current = stack.pop()
+        for item in current.items:
+            if isinstance(item, Group):
+                stack.append(item)
+            elif isinstance(item, Attribute) and item.name in FUNCTION_ATTRIBUTES:
+                Function(item.value.text, item.value.place())

@@ -26,7 +26,11 @@ cores (`make lib JOBS=8`, build 545 s), in runs of 20 December 2026 on this mach
 its packages (about 40 s), and both ran 7,877 transients in 20 ngspice processes. On 8 cores the time is set by
 the longest chain of one cell's decks (mux4_2's), which run one after another.
 
-`make test` is the project's test command, and `.ci/run` calls it. Outside CI, `make refine` adds index points
+`make test` is the project's test command, and `.ci/run` calls it. Besides the tests and both signoff runs, it
+runs `make liberty` (the round trip of the kit's 18 Liberty files, and a subset, merge and scale through
+`salix lib`), `make sta` (every written file read by OpenSTA with no warning, and the round-tripped and scaled
+copies timed against the originals) and `make synth` (small.v mapped and proven equal). The Liberty commands are
+described in the reference manual, chapter "Liberty files". Outside CI, `make refine` adds index points
 where interpolation misses and rewrites the grids and the midpoint report, `make midpoints` runs the midpoint
 check alone, `make classes` compares measured and shipped capacitance per pin class, and `make histories` compares
 the tables' two input histories.
@@ -60,8 +64,8 @@ with the kit's file alone or read last and 0.2411 ns with Salix's alone or read 
 | Tool | Used for | Needed by |
 |---|---|---|
 | ngspice | every measurement, and the capacitance benches | `make lib`, `make test` |
-| OpenSTA (`sta`) | reading written Liberty files (through signoff), and the max-slew test | `make test` |
-| Yosys | mapping with written Liberty files (through signoff today) | `make test` |
+| OpenSTA (`sta`) | reading every written Liberty file (sta/read_libs.tcl), comparing paths and arcs of a library with its round-tripped or scaled copy, and the max-slew test | `make test` |
+| Yosys and yosys-abc | mapping synth/designs/small.v with the six-cell library and proving the mapped netlist equal to it, and mapping with the kit's file and its round-tripped copy | `make test` |
 | signoff | the project's sign-off | `make test` |
 | Magic | C-only re-extraction of kit cells (not built yet) | none yet |
 
@@ -75,6 +79,8 @@ with the kit's file alone or read last and 0.2411 ns with Salix's alone or read 
 | build/cache/ | ngspice results, keyed by the deck, every file that it reads and the ngspice version |
 | build/signoff/ | signoff's run folder and report per configuration |
 | build/reports/ | histograms of measured over shipped capacitance per pin class |
+| build/liberty/ | the round trip of the kit's 18 Liberty files with its report, and the subset, merge and scale outputs |
+| build/synth/ | mapped netlists and Yosys logs |
 
 Each cell at each corner has three decks (capacitance, whole tables with the screening runs, then the tables of
 the states that the screen kept), and a deck of more than 800 runs is split among several processes. Each ngspice
@@ -95,7 +101,9 @@ included by a signoff/NAME.toml.
 
 | Path | Contents |
 |---|---|
-| salix/liberty/ | lark grammar, tree, writer, header reader, table lookup |
+| salix/liberty/ | lark grammar and lexer, tree, writer, header reader, table lookup, Boolean functions, and the `salix lib` operations: round trip, edit, subset, merge, scale |
+| sta/ | OpenSTA scripts and the small netlist that they time |
+| synth/ | Yosys scripts, the `$_TBUF_` map and synth/designs/small.v |
 | salix/spice/ | deck templates and the ngspice runner with its cache |
 | salix/netlist.py | subcircuit reader for the kit's SPICE |
 | salix/pincap/ | states, arcs, capacitance and table measurement, screening, refinement, library writer, capacitance bench, class comparison, grids |
