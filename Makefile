@@ -19,7 +19,7 @@ SUBSET_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__n
 SYNTH_CELLS := sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor3_1,sky130_fd_sc_hd__ebufn_4
 SCALE_ARCS := sky130_fd_sc_hd__mux2i_1 S Y sky130_fd_sc_hd__fa_2 CIN COUT sky130_fd_sc_hd__ebufn_4 TE_B Z
 
-.PHONY: lib sample test unit signoff midpoints refine histories classes liberty sta synth clean
+.PHONY: extract lib sample test unit signoff midpoints refine histories classes liberty sta synth clean
 
 # The checkout goes on the venv's path and each console script of pyproject.toml into its bin, as an editable
 # install would place them. pip's editable install needs the wheel package, which the project does not import,
@@ -36,12 +36,17 @@ $(VENV)/installed: requirements.txt pyproject.toml
 	done
 	touch $@
 
-lib: $(VENV)/installed
+CELLS := mux2i_1,mux4_2,xnor3_1,fa_2,a311oi_1,ebufn_4
+
+extract: $(VENV)/installed
+	$(PY) -m salix extract --cells $(CELLS) --jobs $(JOBS)
+
+lib: extract
 	$(PY) -m salix pincap --corner $(CORNER) --jobs $(JOBS)
 
-# the CI sample of signoff/pincap.toml, written from the runs of the six-cell build
-sample: lib
-	$(PY) -m salix pincap --corner $(CORNER) --cells $(SAMPLE) --library salix_pincap --jobs $(JOBS)
+# the CI sample of signoff/pincap.toml, on the kit's SPICE, where the netlist-reader fault lives
+sample: $(VENV)/installed
+	$(PY) -m salix pincap --netlist plain --corner $(CORNER) --cells $(SAMPLE) --library salix_pincap --jobs $(JOBS)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q tests
@@ -84,8 +89,9 @@ refine: $(VENV)/installed
 histories: lib
 	$(PY) -m salix histories --corner $(CORNER) --jobs $(JOBS)
 
-classes: lib
-	$(PY) -m salix classes --corner $(CORNER)
+# both netlist kinds, capacitance only; after make lib the extracted runs come from the cache
+classes: extract
+	$(PY) -m salix classes --corner $(CORNER) --jobs $(JOBS)
 
 clean:
 	rm -rf build

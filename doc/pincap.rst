@@ -1,22 +1,74 @@
 Measured pin capacitance and timing tables
 ==========================================
 
-Salix measures each cell at one corner from the kit's SPICE netlist, read by ``salix/netlist.py`` and written
-into the run folder, with the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, the section
-of the corner's process). Supply, temperature, units, thresholds and slew derate are read from the kit Liberty
-file of the corner and are never typed into the code. The cells are mux2i_1, mux4_2, xnor3_1, fa_2, a311oi_1 and
-ebufn_4 of sky130_fd_sc_hd. Their library is written to ``build/lib/salix_pincap_lib_CORNER.lib`` by ``make
-lib``, and a copy is committed under ``libs/``. The CI sample of ``signoff/pincap.toml`` (mux2i_1 and ebufn_4) is
-written from the same runs to ``build/lib/salix_pincap_CORNER.lib`` by ``make sample``.
+Salix measures each cell at one corner from a transistor netlist of the cell, read by ``salix/netlist.py`` and
+written into the run folder, with the kit's combined model library (``libs.tech/combined/sky130.lib.spice``, the
+section of the corner's process). Supply, temperature, units, thresholds and slew derate are read from the kit
+Liberty file of the corner and are never typed into the code. The cells are mux2i_1, mux4_2, xnor3_1, fa_2,
+a311oi_1 and ebufn_4 of sky130_fd_sc_hd. Their library is measured on Magic's C-only extractions of the kit
+layouts and written to ``build/lib/salix_pincap_lib_CORNER.lib`` by ``make lib``, and a copy is committed under
+``libs/``. The CI sample of ``signoff/pincap.toml`` (mux2i_1 and ebufn_4) is measured on the kit's SPICE
+netlists and written to ``build/lib/salix_pincap_CORNER.lib`` by ``make sample``.
 
 The command is ``salix pincap --corner tt_025C_1v80`` (``build/venv/bin/salix``, or ``python -m salix`` from the
-project folder), with ``--cells`` and ``--library`` to write another set of cells under another name. A set other
-than the six must be given a library name, and a library that holds other cells is written over only with
-``--replace``. Every cell's subcircuit and grid are looked up before the kit Liberty file is read, so an unknown
-cell is refused at once.
-``--only capacitance``, ``--only tables`` and ``--only write`` measure or write one part, taking the other from
-``build/pincap/CORNER/CELL/``. While ngspice runs, the command prints on stderr, per cell and kind of run, the
-runs done of those planned, every 50 runs and at the end, and the runs served from the cache.
+project folder), with ``--cells`` and ``--library`` to write another set of cells under another name, and
+``--netlist plain`` to measure on the kit's SPICE instead of the extractions. A set other than the six must be
+given a library name, and a library that holds other cells is written over only with ``--replace``. Every cell's
+subcircuit, grid and extraction are looked up before the kit Liberty file is read, so an unknown cell is refused
+at once. ``--only capacitance``, ``--only tables`` and ``--only write`` measure or write one part, taking the
+other from ``build/pincap/CORNER/NETLIST/CELL/``. While ngspice runs, the command prints on stderr, per cell and
+kind of run, the runs done of those planned, every 50 runs and at the end, and the runs served from the cache.
+
+Netlists
+--------
+
+The kit's SPICE netlists hold the transistors without junction areas and without wiring, so a library measured
+on them cannot serve sign-off. Their pin capacitances are 0.78 of the shipped values (median over 23 pins, in the
+plain build of the six cells at tt_025C_1v80 that made the committed per-class report of step 2) and their delays
+are faster than the kit's tables. The written library is therefore measured on C-only extractions of the kit
+layouts, and the plain netlists keep two roles: the CI sample of ``signoff/pincap.toml``, where the planted
+netlist-reader fault lives, and the plain side of the per-class comparison.
+
+``salix extract --cells CELLS`` (``make extract``, part of ``make lib``) reads each cell's layout from the kit
+(``libs.ref/sky130_fd_sc_hd/mag/CELL.mag``) into Magic with the sky130A technology and writes
+``build/magic/CELL.spice``. ``build/extracted/`` is left to ``signoff extract``. The Magic script,
+``salix/magic/extract.tcl``, extracts with capacitance and coupling and without resistance, and writes SPICE with
+``ext2spice lvs``, ``ext2spice cthresh 0`` and ``ext2spice subcircuit top on``, in that order, because ``ext2spice
+lvs`` resets the threshold and would otherwise drop every capacitor. Magic's .ext files go to
+``build/magic/work/CELL/``, never beside the kit layout, and one Magic process runs per cell.
+
+The written subcircuit has the port order of the kit SPICE. Salix writes only the ``.subckt`` line and two comment
+lines, which record the Magic version and the command. Transistor lines are copied as Magic wrote them. Magic
+names the coupling capacitors in an order that changes from run to run (11 different files from 12 runs of
+mux2i_1 on this machine), so the capacitor lines are sorted by the text after the instance name and renumbered
+from C0. Two extractions of a cell therefore give the same file, and the deck cache keeps its runs.
+
+An extraction is refused, with the cell's name, when its transistors differ from the kit SPICE in terminal nets
+(source and drain taken as a pair), model, W, L or count, when its ports differ, when it holds an element that is
+neither a transistor nor a capacitor, or when it holds no capacitor of nonzero value. A capacitance measured on
+such a netlist would look like a finding. A missing layout or ``magic`` command fails with one line, and so does
+a Magic run that exits with an error, prints on stderr or writes no netlist.
+
+==========  ===========  ==========================  ============
+Cell        Transistors  Capacitors (nonzero / all)  Total, fF
+==========  ===========  ==========================  ============
+mux2i_1     10           63 / 71                     5.07
+mux4_2      28           122 / 141                   13.69
+xnor3_1     22           82 / 97                     12.31
+fa_2        32           94 / 116                    13.34
+a311oi_1    10           55 / 66                     4.04
+ebufn_4     20           50 / 51                     8.54
+==========  ===========  ==========================  ============
+
+The counts are those of ``salix extract --cells mux2i_1,mux4_2,xnor3_1,fa_2,a311oi_1,ebufn_4 --jobs 4`` with
+Magic 8.3.629 on 20 December 2026, which took 2.3 s in all. ``signoff extract`` on the same cells wrote the same
+transistors and the same nonzero capacitors, to float round-off, with its own net and instance names.
+
+Results and runs are kept under ``build/pincap/CORNER/NETLIST/CELL/`` and ``build/runs/CORNER/NETLIST/CELL/``,
+where NETLIST is ``extracted`` or ``plain``, because mux2i_1 and ebufn_4 are measured on both.
+``signoff/pincap_lib.toml`` sets ``parasitics = "c"``, so signoff extracts the kit layouts itself and simulates
+its own extraction against Salix's library, and its capacitance benches build their decks from that extraction.
+A fault in Salix's extraction or netlist reader therefore shows as a difference.
 
 States
 ------
@@ -193,7 +245,7 @@ and the candidate that is slowest at more screening figures stands for them. The
 point in each remaining candidate and keeps the greatest value point by point, and the screening runs at grid
 points are reused. A state that is never the slowest at a screening point is not built. The midpoint check
 (below) runs every side state, so a slower state that the screen missed shows there. The screening figures and
-the states built are kept with the tables in ``build/pincap/CORNER/CELL/tables.json``.
+the states built are kept with the tables in ``build/pincap/CORNER/NETLIST/CELL/tables.json``.
 
 ``three_state_enable`` is measured with the output starting at the rail opposite to the level it is driven to.
 ``three_state_disable`` is measured with the output held at VDD/2 by an ideal source through 1 mOhm, so no load
@@ -289,12 +341,12 @@ is an error, as are a failed measure, an ngspice error line, a missing tagged li
 and a non-zero exit. No default replaces a failed run. The print step is 1/50 of the ramp, between 0.2 ps and
 5 ps. ngspice limits its own step to the print step unless told otherwise, which after a fast ramp wastes most of
 a table run, so table runs allow steps up to 2 ps, or up to the print step where that is larger. A table run
-lasts 0.5 ns after the input ramp, plus 4 ns times the load's share of the grid's greatest load. The greatest load
+lasts 1 ns after the input ramp, plus 4 ns times the load's share of the grid's greatest load. The greatest load
 of each grid is near the kit's ``max_capacitance`` of the cell, where an output edge takes about 1.5 ns.
 ``reports/study/table_step.md`` compares both choices with runs limited to the print step, and gives the latest
 80% crossing of the output after the ramp.
 
-Every process runs with one thread, in its own folder under ``build/runs/CORNER/CELL/``, and the number of
+Every process runs with one thread, in its own folder under ``build/runs/CORNER/NETLIST/CELL/``, and the number of
 parallel processes is ``--jobs``. Results are cached under ``build/cache/`` by the SHA-256 of the ngspice version,
 the deck text and the content of every file that the deck reads through ``.lib`` and ``.include``, the subcircuit
 included, so a change to either kind of run measures the whole cell again. A cached entry whose content does not
@@ -333,11 +385,14 @@ output leaving low is earlier than the kit's by the widest margin at slow slews.
 Comparison with the kit
 -----------------------
 
-``salix classes --corner CORNER`` (``make classes``) compares the six-cell library with the kit Liberty file of
-the same corner. For every input pin and every three-state output pin, the measured value is divided by the
-shipped value for ``rise_capacitance``, ``fall_capacitance`` and ``capacitance``, each converted through the
-``capacitive_load_unit`` of its own file. The kit gives ebufn_4 Z ``capacitance`` alone, which Liberty applies
-to both edges, so its edge ratios use that value. A fixed table places each pin in one of five classes.
+``salix classes --corner CORNER`` (``make classes``, outside CI) measures the pin capacitance of the six cells on
+both netlist kinds and compares each with the kit Liberty file of the same corner. The plain side is measured on
+the kit's SPICE and the extracted side on ``build/magic/``, through the capacitance runs of ``salix pincap``, so
+after ``make lib`` the extracted runs come from the cache. Each pin's runs are reduced as the library writer
+reduces them. For every input pin and every three-state output pin, each measured value is divided by the shipped
+value for ``rise_capacitance``, ``fall_capacitance`` and ``capacitance``, the shipped one converted through the
+``capacitive_load_unit`` of the kit file. The kit gives ebufn_4 Z ``capacitance`` alone, which Liberty applies to
+both edges, so its edge ratios use that value. A fixed table places each pin in one of five classes.
 
 ==================  ==================================================================
 Class               Pins
@@ -350,7 +405,12 @@ carry               fa_2 CIN
 three-state output  ebufn_4 Z
 ==================  ==================================================================
 
-The count, median, least and greatest ratio of each class and attribute, and the ratios of every pin, are
-written to ``reports/capacitance_classes_CORNER.md``, and one histogram per class is placed under
-``build/reports/``. A pin without a class, a cell or attribute missing from either file, an unparsed number or a
-shipped value that is not positive stops the command, and nothing is written.
+The report ``reports/capacitance_classes_CORNER.md`` gives the count, median, least and greatest ratio of each
+class, attribute and netlist kind, and the plain, extracted and shipped values of every pin. It names the run
+(date, command, ngspice and Magic versions, transients and cache hits of each kind) and states what the two
+medians of ``capacitance`` over all pins say about the shipped values. Agreement means within 10%, the kit median
+bar of the extracted library, and every class whose extracted median lies further out is named. One histogram per
+class and netlist kind is placed under ``build/reports/``, with both kinds of a class on the same bins. The
+command stops before the report or any figure is written on a missing extraction, a missing or garbled
+``capacitance.json``, a pin without a class, a pin that one side has and the other lacks, an unparsed number, or
+a shipped value that is not positive.

@@ -5,7 +5,7 @@ import time
 
 from .errors import SalixError
 from .liberty.errors import LibertyError
-from .pincap.build import DEFAULT_CELLS, DEFAULT_LIBRARY
+from .pincap.build import DEFAULT_CELLS, DEFAULT_LIBRARY, NETLISTS
 from .spice.runner import Stopped, restore_signals, stop_on_signals
 
 
@@ -13,7 +13,7 @@ def pincap(arguments):
     from .pincap.build import Build
     started = time.time()
     build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs,
-                  library=arguments.library)
+                  library=arguments.library, netlist=arguments.netlist)
     build.check_target(arguments.replace)
     if arguments.refine:
         from .pincap.refine import refine
@@ -36,7 +36,8 @@ def pincap(arguments):
 def midpoints(arguments):
     from .pincap.build import Build
     from .pincap.midpoints import check
-    build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs)
+    build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs,
+                  netlist=arguments.netlist)
     worst = check(build, arguments.report)
     print(f"wrote {arguments.report}; worst midpoint error share {worst:.3f}")
 
@@ -44,25 +45,30 @@ def midpoints(arguments):
 def histories(arguments):
     from .pincap.build import Build
     from .pincap.histories import check
-    build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs)
+    build = Build(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs,
+                  netlist=arguments.netlist)
     command = " ".join(["salix"] + arguments.argv)
     worst = check(build, arguments.report, command)
     print(f"wrote {arguments.report}; worst share between the histories {worst:.3f}")
 
 
 def classes(arguments):
-    from .pincap.classes import ATTRIBUTES, by_kind, run, summary
-    report, images, pins = run(arguments.corner, arguments.library, arguments.report, arguments.build)
-    for kind, members in by_kind(pins).items():
+    from .pincap.classes import ATTRIBUTES, NETLISTS, by_class, far_classes, run, summary, verdict
+    report, images, pins = run(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs,
+                               arguments.report)
+    for pin_class, members in by_class(pins).items():
         if not members:
-            print(f"{kind}: no pins")
+            print(f"{pin_class}: no pins")
             continue
-        ratios = []
-        for attribute in ATTRIBUTES:
-            found = summary([pin.ratio(attribute) for pin in members])
-            ratios.append(f"{attribute} {found.median:.3f} ({found.least:.3f} to {found.greatest:.3f})")
         count = f"{len(members)} pin" + ("s" if len(members) > 1 else "")
-        print(f"{kind}: {count}, median ratio " + ", ".join(ratios))
+        for netlist in NETLISTS:
+            ratios = []
+            for attribute in ATTRIBUTES:
+                found = summary([pin.ratio(netlist, attribute) for pin in members])
+                ratios.append(f"{attribute} {found.median:.3f} ({found.least:.3f} to {found.greatest:.3f})")
+            print(f"{pin_class}: {count}, {netlist}, median ratio " + ", ".join(ratios))
+    print(verdict(pins))
+    print(far_classes(pins))
     print(f"wrote {report} and {len(images)} histograms under {images[0].parent}")
 
 
@@ -209,6 +215,28 @@ def lib_options(commands):
     command.add_argument("--when", default=None, help="the arc's when condition, as the library writes it")
 
 
+def extract(arguments):
+    from .extract import extract as run
+    cells = [name.strip() for name in arguments.cells.split(",") if name.strip()]
+    if not cells:
+        raise SalixError("--cells names no cell")
+
+    def done(result):
+        print(f"wrote {result.path}: {result.transistors} transistors, {result.capacitors} capacitors "
+              f"({result.capacitance:.2f} fF), {result.seconds:.1f} s")
+    run(cells, arguments.build, arguments.jobs, done=done)
+
+
+def extract_options(commands):
+    command = commands.add_parser("extract", help="extract the cells from the kit layouts with Magic, C only")
+    command.set_defaults(function=extract)
+    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
+                         help="short cell names, comma-separated (default: the six cells of the library)")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--jobs", type=workers, default=len(os.sched_getaffinity(0)),
+                         help="Magic processes at once, at least 1 (default: %(default)s)")
+
+
 def jobs(text):
     try:
         value = int(text)
@@ -236,6 +264,8 @@ def cell_options(command):
     command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
     command.add_argument("--jobs", type=jobs, default=None,
                          help="ngspice processes at once, at least 1 (default: one per core)")
+    command.add_argument("--netlist", choices=NETLISTS, default="extracted",
+                         help="Magic's C-only extraction from salix extract, or the kit's SPICE (default: %(default)s)")
 
 
 def main(argv=None):
@@ -269,18 +299,25 @@ def main(argv=None):
     cell_options(command)
     command.add_argument("--report", default=None, help="default: reports/table_histories_CORNER.md")
 
-    command = commands.add_parser("classes", help="compare measured and shipped capacitance per pin class")
+    command = commands.add_parser("classes", help="measure pin capacitance on plain and extracted netlists and "
+                                                  "compare both with the kit per pin class")
     command.set_defaults(function=classes)
     command.add_argument("--corner", default="tt_025C_1v80", help="kit corner (default: %(default)s)")
-    command.add_argument("--library", default=None, help="default: build/lib/salix_pincap_lib_CORNER.lib")
-    command.add_argument("--report", default=None, help="default: reports/capacitance_classes_CORNER.md")
+    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
+                         help="short cell names, comma-separated (default: the six cells of the library)")
     command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--jobs", type=jobs, default=None,
+                         help="ngspice processes at once, at least 1 (default: one per core)")
+    command.add_argument("--report", default=None, help="default: reports/capacitance_classes_CORNER.md")
 
     lib_options(commands)
+    extract_options(commands)
 
     arguments = parser.parse_args(argv)
     arguments.argv = list(argv if argv is not None else sys.argv[1:])
     if arguments.command == "lib":
+        return guarded(arguments.function, arguments)
+    if arguments.command == "extract":
         return guarded(arguments.function, arguments)
     if arguments.command == "pincap":
         if arguments.library is None and sorted(arguments.cells.split(",")) != sorted(DEFAULT_CELLS):

@@ -85,7 +85,8 @@ def test_read_only_build_folder_gives_one_line(tmp_path, capsys, monkeypatch):
     def read_only(*arguments, **options):
         raise OSError(errno.EROFS, os.strerror(errno.EROFS), options.get("dir"))
     monkeypatch.setattr(tempfile, "mkstemp", read_only)
-    status = cli.main(["pincap", "--cells", "ebufn_4", "--library", "scratch", "--build", str(tmp_path)])
+    status = cli.main(["pincap", "--cells", "ebufn_4", "--library", "scratch", "--build", str(tmp_path),
+                       "--netlist", "plain"])
     lines = capsys.readouterr().err.strip().splitlines()
     assert status == 1 and len(lines) == 1
     assert lines[0].startswith(f"salix: {tmp_path}") and lines[0].endswith(": Read-only file system")

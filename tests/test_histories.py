@@ -13,7 +13,7 @@ from salix.pincap.arcs import arcs as cell_arcs
 from salix.pincap.decks import make_deck
 from salix.pincap.histories import Row, compare, worst, write
 from salix.pincap.midpoints import share
-from salix.pincap.tables import TableError, delay_run, timing_values
+from salix.pincap.tables import SETTLE_AT_GREATEST_LOAD_S, SETTLE_S, TableError, delay_run, timing_values
 from salix.spice.runner import Run, Runner
 
 PS = 1e-12
@@ -241,7 +241,8 @@ def direct_values(build, folder, greatest_ff):
     found = re.search(r"(?im)^\.subckt\s+sky130_fd_sc_hd__mux2i_1\s+(.*)$", netlist.read_text())
     ports = [word for word in found[1].split() if "=" not in word]
     ramp = SLEW_NS * corner.slew_derate / (corner.slew_upper["fall"] - corner.slew_lower["fall"])
-    settle = 0.5 + 4 * LOAD_FF / greatest_ff
+    # the same gap after the prior edge as the salix run leaves
+    settle = (SETTLE_S + SETTLE_AT_GREATEST_LOAD_S * LOAD_FF / greatest_ff) / NS
     prior_end = 0.05 + ramp
     start = prior_end + settle
     deck = Template((CASES / "spice" / "mux2i_prior_edge.sp").read_text()).substitute(
@@ -269,7 +270,7 @@ def direct_values(build, folder, greatest_ff):
 @pytest.mark.ngspice
 def test_prior_edge_delay_against_a_second_simulation(tmp_path):
     from salix.pincap.build import Build
-    build = Build("tt_025C_1v80", ["mux2i_1"], build=tmp_path)
+    build = Build("tt_025C_1v80", ["mux2i_1"], build=tmp_path, netlist="plain")
     cell = build.cell("mux2i_1")
     greatest = max(build.grid("mux2i_1")["load_f"])
     arc = next(arc for arc in cell_arcs(cell) if arc.name == "A1_Y_negative")

@@ -29,7 +29,8 @@ def test_report_keeps_the_worst_point(tmp_path, order):
     rows = [("mux2i_1", "A0_Y_negative", "fall", 0.4, "delay", 0.1e-9, 1e-15, 100 * PS, 102 * PS),
             ("mux2i_1", "A0_Y_negative", "fall", 0.9, "delay", 0.5e-9, 2e-15, 200 * PS, 209 * PS)]
     report = tmp_path / "midpoints.md"
-    worst = write(rows if order == 0 else rows[::-1], report, SimpleNamespace(corner=SimpleNamespace(name="tt"), cells=["mux2i_1"]))
+    build = SimpleNamespace(corner=SimpleNamespace(name="tt"), cells=["mux2i_1"], netlist="extracted")
+    worst = write(rows if order == 0 else rows[::-1], report, build)
     assert worst == 0.9
     assert "| mux2i_1 | A0_Y_negative | fall | delay | 0.900 | 0.5 | 0.002 | 200.00 | 209.00 | 2 |" in report.read_text()
 

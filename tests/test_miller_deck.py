@@ -67,7 +67,7 @@ def direct_value(build, tmp_path, clamped):
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     tmp_path = tmp_path_factory.mktemp("miller")
-    build = Build("tt_025C_1v80", [SHORT], build=tmp_path)
+    build = Build("tt_025C_1v80", [SHORT], build=tmp_path, netlist="plain")
     # the separate deck is written for this corner and capacitance setting
     assert build.corner.vdd == 1.8
     assert (build.corner.slew_lower["rise"], build.corner.slew_upper["rise"]) == (0.2, 0.8)

@@ -54,6 +54,7 @@ def test_each_table_adds_its_worst_miss(order):
 class FakeBuild:
     def __init__(self, grids_folder):
         self.cells = ["cell"]
+        self.netlist = "extracted"
         self.corner_name = "tt_025C_1v80"
         self.corner = SimpleNamespace(name=self.corner_name)
         self.setting = {"slew_s": 0.1 * NS, "load_f": 0.005 * PF}

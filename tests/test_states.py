@@ -28,7 +28,7 @@ INPUTS = {"fa_2": ["A", "B", "CIN"], "xnor3_1": ["A", "B", "C"]}
 
 @pytest.fixture(scope="module")
 def build():
-    return Build("tt_025C_1v80", list(TRUTH))
+    return Build("tt_025C_1v80", list(TRUTH), netlist="plain")
 
 
 def side_states(short, pin):

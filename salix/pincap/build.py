@@ -23,24 +23,33 @@ from .library import build_library
 
 DEFAULT_CELLS = ("mux2i_1", "mux4_2", "xnor3_1", "fa_2", "a311oi_1", "ebufn_4")
 DEFAULT_LIBRARY = "salix_pincap_lib"
+NETLISTS = ("extracted", "plain")
+
+
+def extracted_path(build, name):
+    return Path(build) / "magic" / f"{name}.spice"
 
 
 class Build:
     def __init__(self, corner_name, cells=DEFAULT_CELLS, build="build", workers=None, kit_name="sky130_fd_sc_hd",
-                 library=DEFAULT_LIBRARY):
+                 library=DEFAULT_LIBRARY, netlist="extracted"):
         self.kit = find_kit(kit_name)
         self.library = library
         self.corner_name = corner_name
         self.cells = list(cells)
         self.build = Path(build)
+        if netlist not in NETLISTS:
+            raise SalixError(f"no netlist kind {netlist}; known: {', '.join(NETLISTS)}")
+        self.netlist = netlist
         self.runner = Runner(self.build, os.cpu_count() or 1 if workers is None else workers, progress=sys.stderr)
 
         # cheap refusals first, before the kit Liberty is parsed
         names = [self.kit.cell(short) for short in self.cells]
-        self.subcircuits = read_subcircuits(self.kit.spice(), names)
+        self.kit_subcircuits = read_subcircuits(self.kit.spice(), names)
         self.setting, self.grids, self.left_out = read_grids(corner_name)
         for short in self.cells:
             self.grid(short)
+        self.subcircuits = self.read_netlists(names)
 
         self.kit_path = self.kit.liberty(corner_name)
         self.kit_library = parse_file(self.kit_path)
@@ -55,15 +64,29 @@ class Build:
                 raise SalixError(f"{self.kit_path} has no cell {name}")
             self.kit_cells[short] = group
 
+    def read_netlists(self, names):
+        """The kit's subcircuits, or those of salix extract, each through the netlist reader."""
+        if self.netlist == "plain":
+            return self.kit_subcircuits
+        missing = [name for name in names if not extracted_path(self.build, name).is_file()]
+        if missing:
+            shorts = ",".join(self.kit.short(name) for name in missing)
+            raise SalixError(f"no extracted netlist {extracted_path(self.build, missing[0])}; "
+                             f"run salix extract --cells {shorts} first")
+        found = {}
+        for name in names:
+            found.update(read_subcircuits(extracted_path(self.build, name), [name]))
+        return found
+
     def cell(self, short):
         name = self.kit.cell(short)
         return cell_from_liberty(self.kit_cells[short], self.subcircuits[name].ports)
 
     def results(self, short):
-        return self.build / "pincap" / self.corner_name / short
+        return self.build / "pincap" / self.corner_name / self.netlist / short
 
     def runs(self, short):
-        return self.build / "runs" / self.corner_name / short
+        return self.build / "runs" / self.corner_name / self.netlist / short
 
     def _measure(self, short, kinds):
         """Every run of one cell: capacitance, the screening pass, then the tables, each in one ngspice process."""

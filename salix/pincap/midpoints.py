@@ -9,6 +9,7 @@ from .decks import make_deck
 from .tables import delay_run, slowest, timing_values
 
 RELATIVE = 0.05
+NETLIST_TEXT = {"plain": "kit's SPICE netlists", "extracted": "Magic C-only extractions of the kit layouts"}
 ABSOLUTE_S = 2e-12
 
 
@@ -117,7 +118,9 @@ def _table(table, values):
 def write(rows, report_path, build, command=None, notes=()):
     if not rows:
         raise SalixError("the midpoint check compared nothing")
-    command = command or f"salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)}"
+    netlist = build.netlist
+    command = command or (f"salix midpoints --corner {build.corner.name} --cells {','.join(build.cells)} "
+                          f"--netlist {netlist}")
     worst = {}
     for row in rows:
         key = row[:3] + (row[4],)
@@ -126,8 +129,8 @@ def write(rows, report_path, build, command=None, notes=()):
     lines = [
         f"# Interpolation error at interval midpoints, {build.corner.name}",
         "",
-        f"Made by `{command}` with {ngspice_version()} "
-        f"on the grids of salix/pincap/grids/{build.corner.name}.toml. "
+        f"Made by `{command}` with {ngspice_version()} on the {NETLIST_TEXT[netlist]} "
+        f"and the grids of salix/pincap/grids/{build.corner.name}.toml. "
         f"Each midpoint of every interval in each axis, and each cell centre, was run in every sensitising side state, "
         f"and each table was compared with bilinear interpolation at its own slowest state. "
         f"The allowance is 5% or 2 ps, whichever is larger; a share above 1 misses it.",

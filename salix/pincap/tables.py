@@ -6,7 +6,8 @@ from .arcs import arcs as cell_arcs
 from .capacitance import HISTORIES
 from .decks import CLAMP, OPEN, base_params, level_echo, prior_edge, side_echo, slew_echo, step_for
 
-SETTLE_S = 0.5e-9
+# on the extracted mux4_2, S0 to X falling at the smallest load crosses 20% 0.53 ns after the ramp ends
+SETTLE_S = 1e-9
 # ngspice's largest step defaults to the print step, which a fast ramp makes tiny for the whole run; a limit of
 # 2 ps moved delays by 0.02 and transitions by 0.07 of their allowance at most (reports/study/table_step.md)
 MAX_STEP_S = 2e-12
