@@ -33,7 +33,7 @@ def runs_of(build, short):
 
 
 def main():
-    build = Build("tt_025C_1v80", list(CELLS), build="build")
+    build = Build("tt_025C_1v80", list(CELLS), build="build", netlist="plain")
     runner = Runner(FOLDER, workers=1, cache=False)
     print("# Step limit and length of table runs, tt_025C_1v80")
     print()
