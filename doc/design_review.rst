@@ -8,8 +8,10 @@ header read that shows it (``reports/review/second_review_cases.md``). DR-18 to 
 "Review of the change that builds all six cells in CI", in which one reader read the changed plan, ran one
 ngspice case and one lock case, and recomputed the budget. The table also holds DR-23 to DR-27 from
 the round "Review of the pass-transistor model after its feasibility run" in the same document, in which one
-reader re-ran the feasibility data and one ngspice case and applied the switch rule to all 437 hd cells. The
-table gives each finding, its fix, and the test or run that covers it. A row whose part belongs to a later step
+reader re-ran the feasibility data and one ngspice case and applied the switch rule to all 437 hd cells. DR-28
+to DR-32 come from the round "Review of the change that builds the library on extracted netlists", in which one
+reader extracted all six cells with Magic 8.3.629 and ran signoff's validate, reference and extract commands on a
+scratch project and one ngspice deck. The table gives each finding, its fix, and the test or run that covers it. A row whose part belongs to a later step
 says plainly that it is not covered yet, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -226,3 +228,44 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
      - Such a pin is written as not judged, with its class and the class's measured error, and the summary
        counts these pins. Validation loads include the switch's own diffusion.
      - Not covered yet: the validation loads are step 7 and salix-check is step 8.
+   * - DR-28
+     - signoff picks the reference bar from the simulated netlist: a file with any capacitor is judged at 10%, one
+       with none at 25%. Given ``ext2spice cthresh 0`` before ``ext2spice lvs``, Magic writes mux2i_1 with its
+       ports and devices and no capacitor. Under a ``netlist`` key signoff would simulate that file, agree with
+       Salix everywhere and judge the median at 25%, so a plain library would be signed off as extracted.
+     - high
+     - ``signoff/pincap_lib.toml`` sets ``parasitics = "c"``, so signoff extracts the kit layouts itself and
+       simulates its own file. ``salix extract`` refuses a subcircuit with no capacitor of nonzero value.
+     - ``tests/test_extract.py`` runs the Magic script with the two commands swapped and expects the refusal,
+       naming the cell. ``signoff run signoff/pincap_lib.toml`` on 20 December 2026 judged the reference as
+       extracted: 4.40% over 7,372 entries, at most 10%.
+   * - DR-29
+     - With a ``netlist`` key signoff simulates the file that Salix's own reader wrote. The long-select fault
+       applied to a copy made Magic's mux2i_1 come out with l=0.3 on the four S devices, and a check of the kit
+       netlist against the extraction, reading both through the patched reader, found them equal.
+     - medium
+     - The same ``parasitics = "c"``. ``salix extract`` rewrites only the ``.subckt`` line and copies the device
+       lines as Magic wrote them. The capacitor lines keep Magic's text after the instance name (see DR-32).
+     - ``tests/test_extract.py``: every transistor line of the written file equals a line of Magic's output, and
+       every capacitor line equals one apart from its name. The capacitance benches of ``pincap_lib`` build
+       their decks from signoff's own extraction, and the long-select fault stays on the plain sample of
+       ``signoff/pincap.toml``, where it is caught.
+   * - DR-31
+     - After the move to extracted netlists nothing built the plain side of the per-class comparison, and results
+       kept by corner and cell alone would let mux2i_1 and ebufn_4 on the two netlist kinds overwrite each
+       other.
+     - medium
+     - ``salix classes`` (``make classes``, outside CI) measures the six cells' capacitance on both kinds.
+       Results and runs are kept under ``build/pincap/CORNER/NETLIST/CELL/`` and ``build/runs/CORNER/NETLIST/CELL/``.
+     - ``tests/test_netlist_kinds.py``: measuring ebufn_4 on one kind leaves the other kind's results unchanged,
+       in both orders, and a stand-in extraction with 1 fF added on A moves A alone, by 1 fF.
+       ``tests/test_classes.py`` covers both kinds in the report.
+   * - DR-32
+     - Magic's order of capacitor lines changed between two identical runs, and the deck cache hashes the netlist
+       text, so every re-extraction would discard the cell's cached runs.
+     - low
+     - ``salix extract`` writes the lines in one canonical order. The names do not only trade places: 12 runs
+       of mux2i_1 on this machine gave 11 different files, and 4 runs under ``setarch -R`` (no address
+       randomisation) gave 4 identical ones, so the order follows memory addresses. The capacitor lines are therefore sorted by the text after the
+       instance name and renumbered from C0.
+     - ``tests/test_extract.py``: two extractions of a cell give the same bytes and the same cache key.

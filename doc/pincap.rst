@@ -271,20 +271,23 @@ occur.
 
 The report "Timing tables in both input histories" (``reports/table_histories_CORNER.md``) gives, per table, the
 largest difference between the histories as a share of 5% or 2 ps, whichever is larger, and names every table
-where the share passes 1. Those tables are findings of the library, and they keep the operating-point history. In
-the committed report at tt_025C_1v80, made by ``salix histories --corner tt_025C_1v80 --jobs 6`` with ngspice-45 from an empty build folder,
-20 of the 132 tables pass 1, all at the smallest load of the grid. The delays and the mux2i_1
-transitions pass at the fastest slew, and the a311oi_1 transitions at the slowest.
+where the share passes 1. Those tables are findings of the library, and they keep the operating-point history. The
+committed report was made on the extracted netlists of the library by ``salix histories --corner tt_025C_1v80
+--jobs 4`` with ngspice-45, 2,360 transients in 327 s on 4 cores. 15 of the 132 tables pass 1, all at the
+smallest load of the grid. The delays and the mux2i_1 transitions pass at the fastest slew, and the a311oi_1
+transitions at the slowest. The largest is mux2i_1 A1 to Y, rise transition with A0=0 and S=1 at 10 ps and
+0.5 fF: 101.89 ps from the operating point and 86.14 ps after a prior edge. An earlier run on the plain netlists,
+with 0.5 ns after each ramp, found 20 tables past 1 (largest 2.640, fa_2 CIN to SUM).
 
 ========  ======  =========  =============
 Cell      Tables  Past 1     Largest share
 ========  ======  =========  =============
-mux2i_1   16      2          1.481
-mux4_2    32      7          2.397
-xnor3_1   24      0          0.157
-fa_2      36      5          2.640
-a311oi_1  20      6          1.867
-ebufn_4   4       0          0.018
+mux2i_1   16      5          3.092
+mux4_2    32      2          1.075
+xnor3_1   24      0          0.072
+fa_2      36      2          1.630
+a311oi_1  20      6          2.013
+ebufn_4   4       0          0.007
 ========  ======  =========  =============
 
 Grids
@@ -304,20 +307,27 @@ check alone. A normal build uses the committed grids and runs no midpoints. The 
 table of the same related pin, output, timing type and sense. The output must be part of that key, because fa_2
 has two arcs from each input that share related pin, type and sense (to COUT and to SUM).
 
-Refinement has added these points to the starting grids at tt_025C_1v80. The committed report names the last run,
-which started from the other cells' grids as listed and added the fa_2 point.
+Refinement has added these points to the starting grids at tt_025C_1v80. The first three were added on the
+kit's SPICE netlists and kept as the starting grids when the library moved to the extractions. The committed
+report names the last run, which was made on the extractions and added the mux4_2 point.
 
 ========  =======================================  ========================================================
 Cell      Added                                    Run
 ========  =======================================  ========================================================
-mux2i_1   slew 1.05 ns                             refinement of step 1, commit a8c616e
-a311oi_1  slews 0.51 ns and 1.1 ns, loads 0.8 fF   ``make refine`` runs stopped before their end, commits
-          and 1.65 fF                              f68b190 and 72bdadc
-fa_2      slew 0.51 ns                             ``make refine`` of 20 December 2026, the committed report
+mux2i_1   slew 1.05 ns                             refinement of step 1 on the plain netlist, commit a8c616e
+a311oi_1  slews 0.51 ns and 1.1 ns, loads 0.8 fF   ``make refine`` runs on the plain netlist, stopped before
+          and 1.65 fF                              their end, commits f68b190 and 72bdadc
+fa_2      slew 0.51 ns                             ``make refine`` on the plain netlist, 20 December 2026
+mux4_2    slew 0.51 ns                             ``make refine`` on the extractions, 20 December 2026, the
+                                                   committed report
 ========  =======================================  ========================================================
 
-The last run made 19,080 comparisons over the six cells, none outside the bound, with a worst share of 0.916
-(a311oi_1 C1 to Y, fall delay at 1.3 ns and 3.45 fF).
+The last run (``salix pincap --refine --corner tt_025C_1v80 --jobs 8``, 46 minutes on 8 cores, 52,081
+transients) made 19,688 comparisons over the six cells, none outside the bound, with a worst share of 0.967
+(xnor3_1 C to X, fall transition at 0.23 ns and 0.5 fF). Its first pass found a mux4_2 table past the bound at
+the slew midpoint 0.51 ns, where signoff's check between grid points had found S1 to X (positive, fall
+transition) at 510 ps and 1 fF 6.0% above ngspice. That report does not name the table, because the report
+began to list the tables behind each added point only after the run.
 
 Simulation
 ----------

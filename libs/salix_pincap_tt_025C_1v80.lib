@@ -128,7 +128,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.05985867, 0.06985267, 0.09236867, 0.1421747, 0.2536647, 0.5114257, 1.116687", \
                         "0.06345467, 0.07349467, 0.09626467, 0.1466487, 0.2588217, 0.5170997, 1.122667", \
                         "0.075998, 0.08582, 0.108364, 0.158849, 0.271665, 0.530749, 1.13689", \
-                        "0.1089923, 0.1189433, 0.1407783, 0.1905433, 0.3031173, 0.5627793, 1.169733", \
+                        "0.1089693, 0.1189413, 0.1407763, 0.1905433, 0.3031173, 0.5627793, 1.169733", \
                         "0.1661503, 0.1811723, 0.2114903, 0.2671033, 0.3782203, 0.6371503, 1.244503", \
                         "0.2522747, 0.2744717, 0.3193947, 0.4014267, 0.5402867, 0.7987967, 1.404707", \
                         "0.31659, 0.34333, 0.39796, 0.49847, 0.66855, 0.95006, 1.55402", \
@@ -140,7 +140,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.0628448, 0.0756043, 0.1051291, 0.171945, 0.323573, 0.67646, 1.50687", \
                         "0.0627539, 0.075574, 0.105129, 0.171945, 0.323574, 0.676459, 1.506869", \
                         "0.064155, 0.075792, 0.105051, 0.171943, 0.323574, 0.676459, 1.506871", \
-                        "0.08003, 0.088619, 0.111701, 0.172512, 0.323585, 0.676462, 1.506878", \
+                        "0.080054, 0.088635, 0.111676, 0.172512, 0.323585, 0.676462, 1.506878", \
                         "0.117163, 0.127218, 0.148868, 0.195836, 0.327725, 0.676466, 1.506878", \
                         "0.174312, 0.187822, 0.216878, 0.27334, 0.382699, 0.68658, 1.50687", \
                         "0.21619, 0.23234, 0.26746, 0.33471, 0.45529, 0.72628, 1.50687", \
@@ -152,7 +152,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.02466627, 0.02846147, 0.03679417, 0.05481467, 0.09461467, 0.1860947, 0.4004437", \
                         "0.02972867, 0.03353467, 0.04193167, 0.06006367, 0.09998367, 0.1915457, 0.4059377", \
                         "0.04134, 0.045593, 0.054061, 0.072173, 0.112233, 0.203924, 0.418394", \
-                        "0.05640333, 0.06289733, 0.07582233, 0.09917733, 0.1404073, 0.2321593, 0.4467083", \
+                        "0.05633033, 0.06290233, 0.07579133, 0.09917733, 0.1404073, 0.2321593, 0.4467083", \
                         "0.07089133, 0.08077533, 0.1005783, 0.1364393, 0.1966373, 0.2963573, 0.5106603", \
                         "0.07509967, 0.08989067, 0.1196597, 0.1737617, 0.2645197, 0.4110867, 0.6469567", \
                         "0.066826, 0.08501, 0.12175, 0.18867, 0.30114, 0.48237, 0.76787", \
@@ -164,7 +164,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.0191748, 0.02351, 0.0335597, 0.0564862, 0.1087379, 0.230346, 0.51645", \
                         "0.0197955, 0.0236999, 0.0335445, 0.056485, 0.108737, 0.230345, 0.516451", \
                         "0.027548, 0.030234, 0.037539, 0.057452, 0.108717, 0.230346, 0.51645", \
-                        "0.043382, 0.047182, 0.05552, 0.072399, 0.114221, 0.230335, 0.516455", \
+                        "0.043431, 0.047226, 0.055562, 0.072399, 0.114221, 0.230335, 0.516455", \
                         "0.072099, 0.077348, 0.088629, 0.110845, 0.152407, 0.246528, 0.516446", \
                         "0.11896, 0.126503, 0.142944, 0.174486, 0.230306, 0.329416, 0.55132", \
                         "0.155215, 0.16433, 0.184335, 0.222939, 0.2903, 0.40571, 0.61835", \
@@ -181,7 +181,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.05975467, 0.06976067, 0.09229467, 0.1421187, 0.2536227, 0.5113927, 1.116657", \
                         "0.06339667, 0.07344967, 0.09623767, 0.1466377, 0.2588217, 0.5171067, 1.122667", \
                         "0.075954, 0.08579, 0.108354, 0.158858, 0.271686, 0.530778, 1.13691", \
-                        "0.1089803, 0.1189323, 0.1407593, 0.1905513, 0.3031453, 0.5628183, 1.169773", \
+                        "0.1089563, 0.1189313, 0.1407583, 0.1905513, 0.3031453, 0.5628183, 1.169773", \
                         "0.1661463, 0.1811713, 0.2114923, 0.2671033, 0.3782383, 0.6371873, 1.244543", \
                         "0.2522767, 0.2744757, 0.3194017, 0.4014367, 0.5402967, 0.7988167, 1.404747", \
                         "0.31659, 0.34334, 0.39797, 0.49849, 0.66856, 0.95007, 1.55405", \
@@ -193,7 +193,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.0628676, 0.0756389, 0.1051665, 0.171982, 0.323611, 0.676497, 1.506909", \
                         "0.0627343, 0.075583, 0.105161, 0.171981, 0.323613, 0.676497, 1.506902", \
                         "0.064124, 0.075768, 0.105049, 0.171978, 0.323612, 0.676497, 1.506911", \
-                        "0.080005, 0.088602, 0.111691, 0.172517, 0.323624, 0.6765, 1.506915", \
+                        "0.080027, 0.08862, 0.111666, 0.172517, 0.323624, 0.6765, 1.506915", \
                         "0.117148, 0.127202, 0.14885, 0.195832, 0.327739, 0.676507, 1.506918", \
                         "0.174316, 0.187823, 0.216862, 0.273327, 0.382703, 0.68661, 1.50692", \
                         "0.2162, 0.23235, 0.26745, 0.33471, 0.45528, 0.7263, 1.5069", \
@@ -205,7 +205,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.02482327, 0.02861697, 0.03694647, 0.05495267, 0.09473267, 0.1861977, 0.4005377", \
                         "0.02981867, 0.03363067, 0.04202967, 0.06015367, 0.1000557, 0.1916027, 0.4059877", \
                         "0.041362, 0.045621, 0.054104, 0.072231, 0.112276, 0.203951, 0.418412", \
-                        "0.05640933, 0.06290433, 0.07583033, 0.09919533, 0.1404443, 0.2321773, 0.4467113", \
+                        "0.05633633, 0.06290933, 0.07580033, 0.09919533, 0.1404443, 0.2321773, 0.4467113", \
                         "0.07089233, 0.08077333, 0.1005763, 0.1364383, 0.1966453, 0.2963853, 0.5106633", \
                         "0.07509567, 0.08988567, 0.1196527, 0.1737537, 0.2645147, 0.4110867, 0.6469767", \
                         "0.066821, 0.085, 0.12174, 0.18866, 0.30113, 0.48236, 0.76789", \
@@ -217,7 +217,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.0192493, 0.0235725, 0.0336021, 0.0564862, 0.1086911, 0.230282, 0.516379", \
                         "0.0198653, 0.0237708, 0.0336074, 0.056495, 0.108694, 0.23028, 0.51638", \
                         "0.027588, 0.030278, 0.03759, 0.057486, 0.108693, 0.230282, 0.51638", \
-                        "0.04339, 0.047196, 0.055544, 0.072431, 0.114226, 0.230288, 0.516384", \
+                        "0.04344, 0.047241, 0.055583, 0.072431, 0.114226, 0.230288, 0.516384", \
                         "0.072095, 0.077349, 0.088636, 0.110859, 0.152425, 0.246511, 0.516393", \
                         "0.118951, 0.126496, 0.142942, 0.17449, 0.230316, 0.329418, 0.55128", \
                         "0.155203, 0.164318, 0.184332, 0.222936, 0.29032, 0.40572, 0.61834", \
@@ -234,7 +234,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.06898367, 0.07849367, 0.1002467, 0.1491787, 0.2599057, 0.5170817, 1.121887", \
                         "0.07493567, 0.08453267, 0.1064707, 0.1556837, 0.2666877, 0.5240537, 1.128967", \
                         "0.08919, 0.098736, 0.120657, 0.170013, 0.281343, 0.53905, 1.14419", \
-                        "0.1200593, 0.1296963, 0.1515653, 0.2008303, 0.3122763, 0.5703633, 1.175913", \
+                        "0.1200783, 0.1296943, 0.1515663, 0.2008303, 0.3122763, 0.5703633, 1.175913", \
                         "0.1747313, 0.1876403, 0.2148713, 0.2692323, 0.3809643, 0.6392743, 1.245273", \
                         "0.2605987, 0.2796987, 0.3183597, 0.3905267, 0.5224767, 0.7845567, 1.391137", \
                         "0.32404, 0.34776, 0.39565, 0.48345, 0.63697, 0.91801, 1.52546", \
@@ -246,7 +246,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.051481, 0.064037, 0.093237, 0.159869, 0.31171, 0.664987, 1.495837", \
                         "0.051497, 0.064032, 0.093236, 0.159873, 0.311715, 0.664991, 1.495842", \
                         "0.051563, 0.064099, 0.093295, 0.159936, 0.311777, 0.665049, 1.495875", \
-                        "0.056261, 0.06778, 0.095158, 0.160107, 0.311931, 0.665201, 1.496", \
+                        "0.05625, 0.067785, 0.095161, 0.160107, 0.311931, 0.665201, 1.496", \
                         "0.076292, 0.087918, 0.113705, 0.171471, 0.314281, 0.665314, 1.496131", \
                         "0.117196, 0.13081, 0.159707, 0.219085, 0.346396, 0.67243, 1.4962", \
                         "0.15044, 0.16617, 0.19885, 0.26315, 0.39276, 0.69708, 1.49667", \
@@ -258,7 +258,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.02718977, 0.03084657, 0.03897837, 0.05678367, 0.09641267, 0.1877697, 0.4020187", \
                         "0.03189067, 0.03556767, 0.04373767, 0.06158467, 0.1012467, 0.1926277, 0.4068937", \
                         "0.041645, 0.045656, 0.054143, 0.072084, 0.111861, 0.203325, 0.417651", \
-                        "0.05675433, 0.06216033, 0.07320733, 0.09444633, 0.1357633, 0.2275123, 0.4420013", \
+                        "0.05669033, 0.06215333, 0.07322833, 0.09444633, 0.1357633, 0.2275123, 0.4420013", \
                         "0.07370933, 0.08209333, 0.09885733, 0.1294743, 0.1826653, 0.2812413, 0.4964393", \
                         "0.08239767, 0.09543967, 0.1215367, 0.1687027, 0.2474697, 0.3771967, 0.6099367", \
                         "0.07729, 0.09373, 0.12671, 0.18616, 0.28488, 0.44344, 0.70709", \
@@ -270,7 +270,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.0180955, 0.0224083, 0.0323935, 0.0552368, 0.107429, 0.229082, 0.515306", \
                         "0.0180174, 0.0223545, 0.0323876, 0.055246, 0.10744, 0.229094, 0.515322", \
                         "0.020546, 0.024354, 0.033618, 0.055578, 0.107458, 0.229126, 0.515365", \
-                        "0.029779, 0.034009, 0.043207, 0.062901, 0.110267, 0.229165, 0.515394", \
+                        "0.029848, 0.033946, 0.043207, 0.062901, 0.110267, 0.229165, 0.515394", \
                         "0.048483, 0.054052, 0.065531, 0.087817, 0.132502, 0.238376, 0.515518", \
                         "0.081094, 0.089229, 0.105437, 0.134988, 0.187527, 0.290334, 0.536496", \
                         "0.107012, 0.11705, 0.136957, 0.17261, 0.23349, 0.34388, 0.57782", \
@@ -287,7 +287,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.08455667, 0.09412067, 0.1159327, 0.1648777, 0.2755587, 0.5326707, 1.137437", \
                         "0.08999267, 0.09958867, 0.1214937, 0.1705857, 0.2814067, 0.5386167, 1.143447", \
                         "0.099948, 0.109569, 0.131567, 0.18088, 0.291993, 0.549468, 1.1545", \
-                        "0.1129683, 0.1226263, 0.1446833, 0.1941073, 0.3054463, 0.5631733, 1.168393", \
+                        "0.1129373, 0.1226233, 0.1446783, 0.1941073, 0.3054463, 0.5631733, 1.168393", \
                         "0.1263433, 0.1359703, 0.1579893, 0.2075333, 0.3191393, 0.5770763, 1.182493", \
                         "0.1317217, 0.1413787, 0.1634127, 0.2128737, 0.3244767, 0.5827567, 1.188367", \
                         "0.12589, 0.13565, 0.15774, 0.20717, 0.31874, 0.577, 1.18283", \
@@ -299,7 +299,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.051268, 0.063847, 0.093122, 0.159837, 0.311712, 0.665024, 1.495913", \
                         "0.051421, 0.064019, 0.093313, 0.160036, 0.3119, 0.665167, 1.496004", \
                         "0.051497, 0.064093, 0.093412, 0.16018, 0.312098, 0.665396, 1.496208", \
-                        "0.051839, 0.064406, 0.093661, 0.160314, 0.312166, 0.665493, 1.496346", \
+                        "0.051895, 0.064383, 0.093644, 0.160314, 0.312166, 0.665493, 1.496346", \
                         "0.052072, 0.064583, 0.093835, 0.160576, 0.312386, 0.665521, 1.49638", \
                         "0.053025, 0.065313, 0.094181, 0.160635, 0.312546, 0.665795, 1.49645", \
                         "0.05462, 0.06662, 0.09491, 0.16091, 0.31261, 0.66592, 1.49659", \
@@ -311,7 +311,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.06259267, 0.06644867, 0.07486267, 0.09292867, 0.1326887, 0.2241017, 0.4383837", \
                         "0.06876767, 0.07262767, 0.08104567, 0.09911967, 0.1388907, 0.2303227, 0.4446387", \
                         "0.084606, 0.088478, 0.096927, 0.115034, 0.154834, 0.246287, 0.460619", \
-                        "0.1176383, 0.1216043, 0.1302233, 0.1484983, 0.1884013, 0.2799083, 0.4942693", \
+                        "0.1176423, 0.1216083, 0.1302203, 0.1484983, 0.1884013, 0.2799083, 0.4942693", \
                         "0.1714733, 0.1756213, 0.1845423, 0.2032883, 0.2436223, 0.3353903, 0.5497943", \
                         "0.2541037, 0.2587587, 0.2684377, 0.2879937, 0.3288867, 0.4208767, 0.6356767", \
                         "0.31581, 0.321, 0.33152, 0.35196, 0.39348, 0.48564, 0.70044", \
@@ -323,7 +323,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.019241, 0.023477, 0.033295, 0.055821, 0.107694, 0.229229, 0.515452", \
                         "0.019241, 0.023479, 0.033292, 0.055829, 0.107714, 0.229269, 0.515512", \
                         "0.019255, 0.023496, 0.033325, 0.055847, 0.107726, 0.229274, 0.515527", \
-                        "0.02002, 0.024246, 0.033864, 0.056196, 0.107805, 0.229297, 0.515533", \
+                        "0.020103, 0.024191, 0.033847, 0.056196, 0.107805, 0.229297, 0.515533", \
                         "0.021832, 0.025985, 0.035347, 0.057325, 0.108601, 0.229584, 0.515545", \
                         "0.026048, 0.029929, 0.038817, 0.059692, 0.109708, 0.230121, 0.51598", \
                         "0.02961, 0.03339, 0.04216, 0.06223, 0.11102, 0.23042, 0.51622", \
@@ -400,7 +400,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.06218967, 0.06682867, 0.07825067, 0.1078337, 0.1841597, 0.3862967, 0.9354317", \
                         "0.06773067, 0.07237667, 0.08378167, 0.1133137, 0.1896427, 0.3918447, 0.9409967", \
                         "0.080889, 0.085499, 0.096769, 0.125909, 0.202028, 0.404565, 0.954", \
-                        "0.1075113, 0.1120893, 0.1231473, 0.1516243, 0.2272723, 0.4302713, 0.9803533", \
+                        "0.1075403, 0.1121223, 0.1231563, 0.1516243, 0.2272723, 0.4302713, 0.9803533", \
                         "0.1432313, 0.1483443, 0.1599033, 0.1882043, 0.2631353, 0.4659393, 1.016593", \
                         "0.1796377, 0.1861557, 0.1998887, 0.2292897, 0.3031857, 0.5053567, 1.056117", \
                         "0.20047, 0.20895, 0.2268, 0.26157, 0.33567, 0.53603, 1.08636") ;
@@ -411,7 +411,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.021876, 0.026706, 0.039529, 0.07568, 0.1755, 0.449555, 1.200962", \
                         "0.021902, 0.02671, 0.039531, 0.075685, 0.175504, 0.449556, 1.200967", \
                         "0.021912, 0.026724, 0.039554, 0.075693, 0.175501, 0.449555, 1.200966", \
-                        "0.023384, 0.027999, 0.040341, 0.075896, 0.17553, 0.449566, 1.200968", \
+                        "0.023468, 0.027877, 0.040284, 0.075896, 0.17553, 0.449566, 1.200968", \
                         "0.027763, 0.031967, 0.043437, 0.077408, 0.176016, 0.449606, 1.200965", \
                         "0.035928, 0.040543, 0.0513, 0.081664, 0.177201, 0.450283, 1.20108", \
                         "0.049, 0.05445, 0.06636, 0.09431, 0.18122, 0.4514, 1.20181") ;
@@ -422,7 +422,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.09482067, 0.09848167, 0.1063007, 0.1220507, 0.1533327, 0.2246797, 0.4125727", \
                         "0.1010697, 0.1047297, 0.1125447, 0.1283027, 0.1596047, 0.2309637, 0.4188617", \
                         "0.116637, 0.120282, 0.128072, 0.143791, 0.175083, 0.246459, 0.434369", \
-                        "0.1535753, 0.1571963, 0.1649473, 0.1805913, 0.2118833, 0.2833433, 0.4713173", \
+                        "0.1535643, 0.1572023, 0.1649483, 0.1805913, 0.2118833, 0.2833433, 0.4713173", \
                         "0.2314713, 0.2355083, 0.2439573, 0.2605483, 0.2924903, 0.3642173, 0.5522813", \
                         "0.3522427, 0.3572967, 0.3680367, 0.3887867, 0.4252267, 0.4993667, 0.6875467", \
                         "0.53707, 0.54332, 0.55682, 0.58343, 0.62911, 0.70966, 0.89818") ;
@@ -433,7 +433,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.018496, 0.020652, 0.025378, 0.036795, 0.067497, 0.154929, 0.403739", \
                         "0.018478, 0.020643, 0.025379, 0.036792, 0.067493, 0.154929, 0.403738", \
                         "0.018499, 0.020656, 0.025386, 0.036815, 0.067507, 0.15493, 0.403739", \
-                        "0.018621, 0.020744, 0.025693, 0.037045, 0.067672, 0.154956, 0.40375", \
+                        "0.018884, 0.021003, 0.025722, 0.037045, 0.067672, 0.154956, 0.40375", \
                         "0.023135, 0.025276, 0.02998, 0.040436, 0.069407, 0.155369, 0.403774", \
                         "0.033403, 0.036078, 0.041773, 0.052966, 0.07918, 0.16013, 0.40472", \
                         "0.0499, 0.05292, 0.05984, 0.07363, 0.09981, 0.17201, 0.40822") ;
@@ -445,11 +445,11 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_type : three_state_disable ;
                 cell_rise (salix_ebufn_4_2) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    values ("0.03200877, 0.03750567, 0.049634, 0.06394833, 0.07964033, 0.08825167, 0.06947") ;
+                    values ("0.03200877, 0.03750567, 0.049634, 0.06371233, 0.07964033, 0.08825167, 0.06947") ;
                 }
                 cell_fall (salix_ebufn_4_2) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    values ("0.03516377, 0.03089567, 0.027944, 0.01647633, -0.001459667, -0.03610733, -0.10843") ;
+                    values ("0.03516377, 0.03089567, 0.027944, 0.01637733, -0.001459667, -0.03610733, -0.10843") ;
                 }
                 rise_transition (scalar) {
                     values ("0") ;
@@ -468,7 +468,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.03404157, 0.03817847, 0.04813467, 0.07477067, 0.1474687, 0.3472497, 0.8953487", \
                         "0.04115267, 0.04525767, 0.05519767, 0.08184867, 0.1545517, 0.3543327, 0.9024317", \
                         "0.055344, 0.059639, 0.069729, 0.096402, 0.169106, 0.368889, 0.91699", \
-                        "0.07871333, 0.08432033, 0.09721933, 0.1269863, 0.2000373, 0.3999043, 0.9480333", \
+                        "0.07874233, 0.08432633, 0.09722733, 0.1269863, 0.2000373, 0.3999043, 0.9480333", \
                         "0.1158243, 0.1244123, 0.1436263, 0.1844083, 0.2688993, 0.4696803, 1.018073", \
                         "0.1639777, 0.1784427, 0.2101927, 0.2739077, 0.3906667, 0.6156067, 1.165387", \
                         "0.21362, 0.23901, 0.29359, 0.39966, 0.58112, 0.88587, 1.4733") ;
@@ -479,7 +479,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.0220373, 0.0267725, 0.0394601, 0.075512, 0.175484, 0.449555, 1.200964", \
                         "0.021993, 0.026714, 0.039432, 0.075518, 0.175481, 0.449555, 1.200961", \
                         "0.023385, 0.027819, 0.03995, 0.07559, 0.175485, 0.449555, 1.200968", \
-                        "0.031251, 0.035819, 0.047486, 0.079793, 0.175741, 0.449559, 1.200963", \
+                        "0.031309, 0.035757, 0.047464, 0.079793, 0.175741, 0.449559, 1.200963", \
                         "0.049136, 0.054446, 0.068082, 0.101643, 0.187393, 0.449726, 1.200966", \
                         "0.08717, 0.093895, 0.110587, 0.149607, 0.237559, 0.47111, 1.20097", \
                         "0.16142, 0.17106, 0.19273, 0.24249, 0.34529, 0.57496, 1.23033") ;
@@ -490,7 +490,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.05712267, 0.05962367, 0.06535667, 0.07844667, 0.1078617, 0.1787467, 0.3666137", \
                         "0.06324467, 0.06574867, 0.07147967, 0.08456967, 0.1139837, 0.1848677, 0.3727357", \
                         "0.079237, 0.081735, 0.08747, 0.100564, 0.129982, 0.200866, 0.388733", \
-                        "0.1144163, 0.1171203, 0.1230973, 0.1363953, 0.1659453, 0.2369013, 0.4247913", \
+                        "0.1144443, 0.1171063, 0.1230803, 0.1363953, 0.1659453, 0.2369013, 0.4247913", \
                         "0.1723183, 0.1757423, 0.1829853, 0.1980133, 0.2291523, 0.3011693, 0.4892983", \
                         "0.2589517, 0.2634337, 0.2729117, 0.2914927, 0.3264077, 0.4010167, 0.5901367", \
                         "0.39514, 0.40112, 0.41364, 0.43767, 0.47987, 0.56046, 0.75141") ;
@@ -501,7 +501,7 @@ library ("salix_pincap_tt_025C_1v80") {
                     values ("0.011317, 0.013595, 0.019067, 0.032523, 0.065616, 0.154581, 0.403733", \
                         "0.011331, 0.013608, 0.019079, 0.032536, 0.065614, 0.154578, 0.403733", \
                         "0.011275, 0.013558, 0.019077, 0.032537, 0.065617, 0.154582, 0.403734", \
-                        "0.012643, 0.014948, 0.020133, 0.033061, 0.065819, 0.154625, 0.403746", \
+                        "0.012747, 0.014778, 0.019972, 0.033061, 0.065819, 0.154625, 0.403746", \
                         "0.016755, 0.018837, 0.023865, 0.036119, 0.067856, 0.155498, 0.403799", \
                         "0.023716, 0.025878, 0.031067, 0.043182, 0.073192, 0.158119, 0.40449", \
                         "0.03401, 0.03625, 0.04182, 0.05475, 0.08457, 0.16467, 0.40595") ;

@@ -91,7 +91,7 @@ def test_refine_adds_the_missing_point_and_stops(tmp_path, monkeypatch):
     written = tomllib.loads((tmp_path / "tt_025C_1v80.toml").read_text())
     assert written["cells"]["cell"]["slew_ns"] == pytest.approx([0.01, 0.1, 0.55, 1.0])
     assert "left_out" not in written["cells"]["cell"]
-    assert "- cell: slew 0.55 ns." in report
+    assert "- cell: slew 0.55 ns (where A_Y_negative fall delay 1.020 missed)." in report
 
 
 def test_refine_adds_nothing_when_every_midpoint_passes(tmp_path, monkeypatch):

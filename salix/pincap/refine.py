@@ -62,13 +62,14 @@ def refine(build, report_path, command, limit=ADDED_PER_AXIS, grids=GRIDS):
             # capacitance comes from the cache after the first round, and the build that follows finds every deck there
             build.measure(("capacitance", "tables"), [short])
             found[short] = midpoints.measure(build, [short])
+            misses = {" ".join(key): row[3] for key, row in worst_misses(found[short]).items()}
             slews, loads, _ = additions(found[short], build.grids[short], added, limit)
             if not slews and not loads:
                 return
             grid = build.grids[short]
             grid["slew_s"] = sorted(grid["slew_s"] + slews)
             grid["load_f"] = sorted(grid["load_f"] + loads)
-            log[short].append((slews, loads))
+            log[short].append((slews, loads, misses))
 
     with ThreadPoolExecutor(max_workers=len(build.cells)) as pool:
         list(pool.map(cell, build.cells))
@@ -92,9 +93,10 @@ def _notes(log, left_out, limit):
             lines.append(f"- {short}: none; every midpoint passed on the grid that this run started from.")
             continue
         parts = []
-        for slews, loads in rounds:
+        for slews, loads, misses in rounds:
             text = [f"slew {value * 1e9:.6g} ns" for value in slews] + [f"load {value * 1e12:.6g} pF" for value in loads]
-            parts.append(", ".join(text))
+            tables = ", ".join(f"{name} {share:.3f}" for name, share in sorted(misses.items()))
+            parts.append(", ".join(text) + f" (where {tables} missed)")
         lines.append(f"- {short}: " + "; then ".join(parts) + ".")
     lines += ["", f"## Tables left out after {limit} added points per axis", ""]
     missing = [(short, name, share) for short, tables in left_out.items() for name, share in sorted(tables.items())]

@@ -1,9 +1,10 @@
 # Salix
 
 Salix (Switch-Aware Liberty eXchange) reads, edits and writes Liberty files for the sky130_fd_sc_hd cells, and
-measures input pin capacitance and timing tables with ngspice on the kit's transistor netlists. Every number that
-it writes comes from its own ngspice runs. The library holds six cells of sky130_fd_sc_hd at tt_025C_1v80: mux2i_1,
-mux4_2, xnor3_1, fa_2, a311oi_1 and ebufn_4.
+measures input pin capacitance and timing tables with ngspice on Magic's C-only extractions of the kit layouts.
+Every number that it writes comes from its own ngspice runs. The library holds six cells of sky130_fd_sc_hd at
+tt_025C_1v80: mux2i_1, mux4_2, xnor3_1, fa_2, a311oi_1 and ebufn_4. A sample of mux2i_1 and ebufn_4 is also
+measured on the kit's SPICE netlists, where the planted faults of signoff/pincap.toml live.
 
 ## Set-up
 
@@ -12,7 +13,7 @@ repository. The Makefile needs python3 (3.11) with its venv module. It installs 
 and pytest into build/venv from requirements.txt, puts this checkout on the venv's path and writes the `salix`
 command into build/venv/bin.
 
-    make lib     # builds build/lib/salix_pincap_lib_tt_025C_1v80.lib
+    make lib     # extracts the six cells with Magic, then builds build/lib/salix_pincap_lib_tt_025C_1v80.lib
     make test    # runs the tests, builds both libraries and signs them off with every signoff/NAME.toml
 
 | Variable | Meaning | Default |
@@ -67,15 +68,16 @@ with the kit's file alone or read last and 0.2411 ns with Salix's alone or read 
 | OpenSTA (`sta`) | reading every written Liberty file (sta/read_libs.tcl), comparing paths and arcs of a library with its round-tripped or scaled copy, and the max-slew test | `make test` |
 | Yosys and yosys-abc | mapping synth/designs/small.v with the six-cell library and proving the mapped netlist equal to it, and mapping with the kit's file and its round-tripped copy | `make test` |
 | signoff | the project's sign-off | `make test` |
-| Magic | C-only re-extraction of kit cells (not built yet) | none yet |
+| Magic | C-only extraction of the kit layouts (`salix extract`, `make extract`) | `make lib`, `make test` |
 
 ## Build outputs
 
 | Path | Contents |
 |---|---|
 | build/lib/ | written Liberty files |
-| build/pincap/ | measured capacitances and tables per corner and cell, from which the library is written |
-| build/runs/ | ngspice decks and their output per corner and cell |
+| build/magic/ | Magic's extractions of the six cells, checked against the kit SPICE, with Magic's work files |
+| build/pincap/ | measured capacitances and tables per corner, netlist kind and cell, from which the library is written |
+| build/runs/ | ngspice decks and their output per corner, netlist kind and cell |
 | build/cache/ | ngspice results, keyed by the deck, every file that it reads and the ngspice version |
 | build/signoff/ | signoff's run folder and report per configuration |
 | build/reports/ | histograms of measured over shipped capacitance per pin class |
@@ -105,7 +107,8 @@ included by a signoff/NAME.toml.
 | sta/ | OpenSTA scripts and the small netlist that they time |
 | synth/ | Yosys scripts, the `$_TBUF_` map and synth/designs/small.v |
 | salix/spice/ | deck templates and the ngspice runner with its cache |
-| salix/netlist.py | subcircuit reader for the kit's SPICE |
+| salix/netlist.py | subcircuit reader for the kit's SPICE and Magic's extractions |
+| salix/extract.py, salix/magic/ | `salix extract` and its Magic script |
 | salix/pincap/ | states, arcs, capacitance and table measurement, screening, refinement, library writer, capacitance bench, class comparison, grids |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | pytest; own inputs in tests/cases, planted faults in tests/faults |
