@@ -250,6 +250,18 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
        every capacitor line equals one apart from its name. The capacitance benches of ``pincap_lib`` build
        their decks from signoff's own extraction, and the long-select fault stays on the plain sample of
        ``signoff/pincap.toml``, where it is caught.
+   * - DR-30
+     - The CI budget was understated. Step 3 left out the two ccsnoise files (139 of 344 MB), step 4's plain
+       sample is about 207 s on its own, and step 9 carried the pass-transistor model at two more corners.
+       Recomputed from the plan's lines: 43 to 52 minutes on two cores.
+     - medium
+     - The budget rows were corrected, the corner sample is capacitances and one arc per cell from the start,
+       and the model at the other corners runs outside CI.
+     - Measured for steps 3 and 4. A fresh clone of commit 60bd73c held to two cores ran ``.ci/run`` green in
+       1,431 s, with the round trip of the 18 files in 92 s. A fresh clone of commit c863ca7, on the extracted
+       library, ran it green in 1,846 s: tests 194 s, the extracted six-cell build 7,918 transients in 1,159 s,
+       the plain sample 992 transients in 100 s, the round trip 78 s, then both signoff runs and the OpenSTA and
+       Yosys checks. Both runs were on 20 December 2026, with ``taskset -c 0,1``. Step 9 is not built yet.
    * - DR-31
      - After the move to extracted netlists nothing built the plain side of the per-class comparison, and results
        kept by corner and cell alone would let mux2i_1 and ebufn_4 on the two netlist kinds overwrite each

@@ -33,7 +33,8 @@ runs `make liberty` (the round trip of the kit's 18 Liberty files, and a subset,
 copies timed against the originals) and `make synth` (small.v mapped and proven equal). The Liberty commands are
 described in the reference manual, chapter "Liberty files". Outside CI, `make refine` adds index points
 where interpolation misses and rewrites the grids and the midpoint report, `make midpoints` runs the midpoint
-check alone, `make classes` compares measured and shipped capacitance per pin class, and `make histories` compares
+check alone, `make classes` compares plain, extracted and shipped capacitance per pin class, `make charlib` runs CharLib
+1.0.0 in a venv of its own and puts its input capacitance beside Salix's, and `make histories` compares
 the tables' two input histories.
 
 ## The salix command
@@ -88,8 +89,9 @@ Each cell at each corner has three decks (capacitance, whole tables with the scr
 the states that the screen kept), and a deck of more than 800 runs is split among several processes. Each ngspice
 process has one thread, and no more run at once than `--jobs`. `salix pincap` reports its progress on stderr and
 prints its process and transient counts per cell when it finishes. On 2 cores (`taskset -c 0,1`), a fresh clone's
-`.ci/run` built the six-cell library from 7,877 transients in 707 s and took 936 s in all, tests and both signoff
-runs included (run of 20 December 2026 on commit b5f2610).
+`.ci/run` of commit c863ca7 with an empty HOME took 1,846 s in all (run of 20 December 2026). Of that, the tests
+took 194 s, the extracted six-cell library 7,918 transients in 1,159 s, the plain sample 992 transients in 100 s,
+and the round trip of the 18 kit files 78 s. The rest was both signoff runs and the OpenSTA and Yosys checks.
 
 ## Sign-off
 
