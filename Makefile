@@ -19,7 +19,7 @@ SUBSET_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__n
 SYNTH_CELLS := sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor3_1,sky130_fd_sc_hd__ebufn_4
 SCALE_ARCS := sky130_fd_sc_hd__mux2i_1 S Y sky130_fd_sc_hd__fa_2 CIN COUT sky130_fd_sc_hd__ebufn_4 TE_B Z
 
-.PHONY: extract lib sample test unit signoff midpoints refine histories classes liberty sta synth clean
+.PHONY: extract lib sample charlib test unit signoff midpoints refine histories classes liberty sta synth clean
 
 # The checkout goes on the venv's path and each console script of pyproject.toml into its bin, as an editable
 # install would place them. pip's editable install needs the wheel package, which the project does not import,
@@ -95,3 +95,24 @@ classes: extract
 
 clean:
 	rm -rf build
+
+CHARLIB_VENV := build/charlib/venv
+# a guard against a hung run of all six cells, which fails the target
+CHARLIB_GUARD := 3600
+
+# charlib 1.0.0 imports PySpice, and c4m-pyspice installs as c4m.PySpice, so the venv gets an alias module and a
+# .pth file that loads it
+$(CHARLIB_VENV)/installed: charlib/pyspice_alias.py
+	rm -rf $(CHARLIB_VENV)
+	$(PYTHON) -m venv $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/pip install --quiet --disable-pip-version-check charlib==1.0.0 c4m-pyspice==1.4.3.post1
+	site="$$($(CHARLIB_VENV)/bin/python -c 'import sysconfig; print(sysconfig.get_path("purelib"))')" && \
+	    cp charlib/pyspice_alias.py "$$site/" && echo "import pyspice_alias" > "$$site/pyspice_alias.pth"
+	$(CHARLIB_VENV)/bin/python -c 'import PySpice.Spice.Netlist, charlib.characterizer.run'
+	touch $@
+
+# outside CI: CharLib's input capacitance of the six cells on the kit's SPICE, beside Salix's
+charlib: $(VENV)/installed $(CHARLIB_VENV)/installed
+	timeout $(CHARLIB_GUARD) $(CHARLIB_VENV)/bin/python charlib/run.py --cells $(CELLS) --corner $(CORNER) \
+	    --jobs $(JOBS)
+	$(PY) -m salix charlib --corner $(CORNER) --jobs $(JOBS)

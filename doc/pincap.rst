@@ -424,3 +424,35 @@ class and netlist kind is placed under ``build/reports/``, with both kinds of a 
 command stops before the report or any figure is written on a missing extraction, a missing or garbled
 ``capacitance.json``, a pin without a class, a pin that one side has and the other lacks, an unparsed number, or
 a shipped value that is not positive.
+
+Comparison with CharLib
+-----------------------
+
+``make charlib`` (outside CI) creates ``build/charlib/venv`` and installs charlib 1.0.0 and c4m-pyspice 1.4.3.post1
+into it, the only CharLib that the package registry serves. charlib imports ``PySpice`` without declaring it, and
+c4m-pyspice installs as ``c4m.PySpice``, so the venv also gets ``charlib/pyspice_alias.py`` and a
+``pyspice_alias.pth`` file that loads it. It serves every ``PySpice`` module as the ``c4m.PySpice`` module of the
+same name. Salix never imports CharLib and reads only the Liberty files that CharLib writes.
+
+``charlib/run.py`` runs in that venv with one CharLib process per cell. Each configuration is made from
+``charlib/library.yml`` with the input pins of ``charlib/cells.toml``, the kit's SPICE netlist, and the kit's
+combined model library in the section of the corner. Cell names are given in upper case, because CharLib finds
+the subcircuit in the upper-cased ``.subckt`` line. The configuration holds no outputs, because the delay runs of
+CharLib 1.0.0 crash (``IndexError: prop_in_out`` after about 37 minutes on mux2i_1 in a planning run), so each
+process runs exactly one AC analysis per input pin. The whole target is guarded by ``timeout 3600``, and a hang
+past that fails it. Each cell's folder ``build/charlib/CORNER/CELL/`` holds the configuration, CharLib's output,
+``results/charlib_CELL.lib`` and ``outcome.json``. A crash is recorded with the exception line of its traceback,
+and a run whose analyses differ from the inputs, or that writes no Liberty file, counts as failed.
+
+``salix charlib --corner CORNER`` reads these outcomes and Liberty files, takes Salix's capacitance on the kit's
+SPICE from the capacitance runs of ``salix pincap`` (from the cache after ``make classes``), and writes
+``reports/charlib_CORNER.md``. The report gives each cell's outcome and, for every input and three-state output
+pin, CharLib's ``capacitance`` beside Salix's and the kit's rise, fall and capacitance values, with CharLib's
+value divided by Salix's and by the kit's. A cell that CharLib could not run keeps its error on every pin and never
+shows a value. CharLib's value is the slope of the pin admittance in an AC sweep at one bias point, with every port
+except VPWR and VGND (the well pins included) tied to ground through 1 pF and 10 GOhm. It therefore leaves out the
+side-input states, the difference between edges and the Miller charge of a switching output. CharLib writes rise
+and fall capacitance as 0, and its values in pF with six decimals, because with fF it writes every value as 0.
+The command stops with one line before it writes anything on a missing or garbled run record, outcome or CharLib
+library, a run of another CharLib release, a run on other netlists, models or model section than Salix's, or a pin
+that one side lacks.

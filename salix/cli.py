@@ -72,6 +72,20 @@ def classes(arguments):
     print(f"wrote {report} and {len(images)} histograms under {images[0].parent}")
 
 
+def charlib(arguments):
+    from .pincap.charlib import run
+    report, rows, outcomes = run(arguments.corner, arguments.cells.split(","), arguments.build, arguments.jobs,
+                                 arguments.report, arguments.charlib)
+    for short, outcome in outcomes.items():
+        if outcome["error"] is not None:
+            print(f"{short}: CharLib failed: {outcome['error']}")
+            continue
+        pins = [f"{row.pin} {row.charlib_f / 1e-15:.3f} fF ({row.ratio('salix'):.3f} of Salix)"
+                for row in rows if row.short == short and row.charlib_f is not None]
+        print(f"{short}: " + ", ".join(pins))
+    print(f"wrote {report}")
+
+
 def lib_roundtrip(arguments):
     from .liberty.roundtrip import passed, report, run
     started = time.time()
@@ -310,14 +324,24 @@ def main(argv=None):
                          help="ngspice processes at once, at least 1 (default: one per core)")
     command.add_argument("--report", default=None, help="default: reports/capacitance_classes_CORNER.md")
 
+    command = commands.add_parser("charlib", help="compare CharLib's input capacitance from make charlib with "
+                                                  "Salix's on the kit's SPICE and with the kit's values")
+    command.set_defaults(function=charlib)
+    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner (default: %(default)s)")
+    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
+                         help="short cell names, comma-separated (default: the six cells of the library)")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--charlib", default=None, help="CharLib's run folder (default: BUILD/charlib)")
+    command.add_argument("--jobs", type=jobs, default=None,
+                         help="ngspice processes at once, at least 1 (default: one per core)")
+    command.add_argument("--report", default=None, help="default: reports/charlib_CORNER.md")
+
     lib_options(commands)
     extract_options(commands)
 
     arguments = parser.parse_args(argv)
     arguments.argv = list(argv if argv is not None else sys.argv[1:])
-    if arguments.command == "lib":
-        return guarded(arguments.function, arguments)
-    if arguments.command == "extract":
+    if arguments.command in ("lib", "extract", "charlib"):
         return guarded(arguments.function, arguments)
     if arguments.command == "pincap":
         if arguments.library is None and sorted(arguments.cells.split(",")) != sorted(DEFAULT_CELLS):
