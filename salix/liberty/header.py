@@ -22,6 +22,21 @@ UNIT_TEXT = re.compile(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)?\s*([A-Za-z]+)
 
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
+NUMBERS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "nom_voltage",
+    "nom_temperature",
+    "nom_process",
+)
+
 
 @dataclass(frozen=True)
 class OperatingConditions:
@@ -168,23 +183,7 @@ def read_header(library, source):
 
     capacitive_load_unit, capacitance_unit_f = read_capacitive_load_unit(library, source)
 
-    numbers = {
-        name: required_number(library, name, source)
-        for name in (
-            "input_threshold_pct_rise",
-            "input_threshold_pct_fall",
-            "output_threshold_pct_rise",
-            "output_threshold_pct_fall",
-            "slew_lower_threshold_pct_rise",
-            "slew_lower_threshold_pct_fall",
-            "slew_upper_threshold_pct_rise",
-            "slew_upper_threshold_pct_fall",
-            "slew_derate_from_library",
-            "nom_voltage",
-            "nom_temperature",
-            "nom_process",
-        )
-    }
+    numbers = {name: required_number(library, name, source) for name in NUMBERS}
 
     corner = required_text(library, "default_operating_conditions", source)
     operating_conditions = read_operating_conditions(library, source)

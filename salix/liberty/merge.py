@@ -1,6 +1,6 @@
 from salix.liberty.errors import LibertyError
 from salix.liberty.function import check_functions
-from salix.liberty.header import read_header
+from salix.liberty.header import NUMBERS as HEADER_NUMBERS, read_header
 from salix.liberty.library import cells_by_name, is_template, templates_used
 from salix.liberty.tree import Complex, Group
 
@@ -13,19 +13,8 @@ UNITS = (
     ("pulling_resistance_unit", "resistance_unit_ohm", "pulling_resistance_unit"),
 )
 
-NUMBERS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-    "nom_voltage",
-    "nom_temperature",
-)
+# the process is compared by the corner in the operating conditions' name
+NUMBERS = tuple(name for name in HEADER_NUMBERS if name != "nom_process")
 
 
 def unit_text(header, field):
