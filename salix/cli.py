@@ -271,15 +271,16 @@ def workers(text):
     return value
 
 
-def cell_options(command):
+def cell_options(command, netlist=True):
     command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
     command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
                          help="short cell names, comma-separated (default: the six cells of the library)")
     command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
     command.add_argument("--jobs", type=jobs, default=None,
                          help="ngspice processes at once, at least 1 (default: one per core)")
-    command.add_argument("--netlist", choices=NETLISTS, default="extracted",
-                         help="Magic's C-only extraction from salix extract, or the kit's SPICE (default: %(default)s)")
+    if netlist:
+        command.add_argument("--netlist", choices=NETLISTS, default="extracted",
+                             help="Magic's C-only extraction from salix extract, or the kit's SPICE (default: %(default)s)")
 
 
 def main(argv=None):
@@ -316,24 +317,14 @@ def main(argv=None):
     command = commands.add_parser("classes", help="measure pin capacitance on plain and extracted netlists and "
                                                   "compare both with the kit per pin class")
     command.set_defaults(function=classes)
-    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner (default: %(default)s)")
-    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
-                         help="short cell names, comma-separated (default: the six cells of the library)")
-    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
-    command.add_argument("--jobs", type=jobs, default=None,
-                         help="ngspice processes at once, at least 1 (default: one per core)")
+    cell_options(command, netlist=False)
     command.add_argument("--report", default=None, help="default: reports/capacitance_classes_CORNER.md")
 
     command = commands.add_parser("charlib", help="compare CharLib's input capacitance from make charlib with "
                                                   "Salix's on the kit's SPICE and with the kit's values")
     command.set_defaults(function=charlib)
-    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner (default: %(default)s)")
-    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
-                         help="short cell names, comma-separated (default: the six cells of the library)")
-    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    cell_options(command, netlist=False)
     command.add_argument("--charlib", default=None, help="CharLib's run folder (default: BUILD/charlib)")
-    command.add_argument("--jobs", type=jobs, default=None,
-                         help="ngspice processes at once, at least 1 (default: one per core)")
     command.add_argument("--report", default=None, help="default: reports/charlib_CORNER.md")
 
     lib_options(commands)

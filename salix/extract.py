@@ -11,10 +11,9 @@ from .errors import SalixError
 from .kit import kit as find_kit
 from .netlist import NetlistError, read_subcircuits
 from .pincap.build import extracted_path
-from .spice.runner import PROCESSES, atomic_write
+from .spice.runner import PROCESSES, atomic_write, render
 
 TEMPLATE = Path(__file__).parent / "magic" / "extract.tcl"
-FIELD = re.compile(r"\{\{(\w+)\}\}")
 VERSION = re.compile(r"^Version (\S+) revision (\S+?)\.?\s", re.M)
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -47,14 +46,6 @@ def spice_value(text):
 
 def tcl_word(value):
     return '"' + re.sub(r'([\\$\[\]"])', r"\\\1", str(value)) + '"'
-
-
-def render(template, fields):
-    text = Path(template).read_text()
-    missing = sorted({name for name in FIELD.findall(text) if name not in fields})
-    if missing:
-        raise ExtractError(f"template {template} needs {', '.join(missing)}")
-    return FIELD.sub(lambda match: tcl_word(fields[match[1]]), text)
 
 
 @dataclass
@@ -125,8 +116,8 @@ def extract_cell(place, kit_subcircuit, command, recorded, template=TEMPLATE):
     work = place.work.resolve()
     output = work / f"{place.name}.spice"
     script = work / "extract.tcl"
-    script.write_text(render(template, {"layouts": place.layout.parent, "cell": place.name, "work": work,
-                                        "output": output}))
+    script.write_text(render(Path(template), {"layouts": place.layout.parent, "cell": place.name, "work": work,
+                                              "output": output}, tcl_word))
 
     log = run_magic(place.short, command + [script.name], work)
     version = VERSION.search(log)

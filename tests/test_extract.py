@@ -7,11 +7,12 @@ import pytest
 
 from conftest import CASES
 from salix import cli, extract
+from salix.errors import SimulationError
 from salix.extract import ExtractError, finish, spice_value
 from salix.kit import kit
 from salix.netlist import read_subcircuit
 from salix.pincap.build import extracted_path
-from salix.spice.runner import content_key
+from salix.spice.runner import content_key, render
 
 DEMO = read_subcircuit(CASES / "extract" / "kit.spice", "demo_nand2")
 MAGIC = (CASES / "extract" / "magic.spice").read_text()
@@ -162,9 +163,10 @@ def test_garbled_spice_values_fail(text):
 def test_fields_are_quoted_for_tcl(tmp_path):
     template = tmp_path / "t.tcl"
     template.write_text("load {{cell}}\nextract path {{work}}\n")
-    assert extract.render(template, {"cell": "c", "work": 'a b/$x[1]"'}) == 'load "c"\nextract path "a b/\\$x\\[1\\]\\""\n'
-    with pytest.raises(ExtractError, match="needs work"):
-        extract.render(template, {"cell": "c"})
+    fields = {"cell": "c", "work": 'a b/$x[1]"'}
+    assert render(template, fields, extract.tcl_word) == 'load "c"\nextract path "a b/\\$x\\[1\\]\\""\n'
+    with pytest.raises(SimulationError, match="needs work"):
+        render(template, {"cell": "c"}, extract.tcl_word)
 
 
 # kit cells through Magic

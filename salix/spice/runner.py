@@ -31,12 +31,17 @@ UMASK = os.umask(0o022)
 os.umask(UMASK)
 
 
-def render(template, fields):
-    text = (TEMPLATES / template).read_text() if not template.startswith("*") else template
+def render(template, fields, word=str):
+    """A template (a name in salix/spice, a path, or deck text that starts with *) with its fields filled in,
+    each through word."""
+    if isinstance(template, Path):
+        text = template.read_text()
+    else:
+        text = (TEMPLATES / template).read_text() if not template.startswith("*") else template
     missing = sorted({name for name in FIELD.findall(text) if name not in fields})
     if missing:
         raise SimulationError(f"template {template} needs {', '.join(missing)}")
-    return FIELD.sub(lambda match: str(fields[match[1]]), text)
+    return FIELD.sub(lambda match: word(fields[match[1]]), text)
 
 
 @dataclass
