@@ -214,6 +214,27 @@ runs from signoff's own header and netlist, without Salix's netlist reader, reco
 prints ``cap_error_share``: the largest difference as a share of 5% of the direct value or 0.05 fF, whichever is
 larger. The locked specification holds it at 1 or less.
 
+Stand-in check of the three-state tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For a cell with a three-state output, the same bench also checks every table of that output, because signoff's
+arcs check reads their load index as external load and skips the disable tables (see "Load of a three-state
+output"). Its decks come from ``salix/spice/three_state_bench.sp`` with signoff's header and netlist, and none of
+the table builder's code or templates. Each A to Z and enable table is run again at the middle slew index and
+the least load index, at the midpoint of the slew interval below that slew, and at the midpoint of the first
+load interval, each at the index less the own capacitance of its edge as the written library gives it. A disable
+table is run at the middle slew index and at the midpoint below it. Every point runs in each side state in which
+the arc acts and keeps the slowest, the tables' lookup between grid points is bilinear, and the measurement
+definitions are those of the tables. The bench prints ``three_state_table_share``, the worst error as a share of
+5% or 2 ps, whichever is larger, and writes each point to ``three_state.md`` in its run folder. The locked row
+``ebufn_4_three_state_tables`` holds the share at 1 or less in ``pincap_lib`` and ``pincap``. The tables are
+read before the capacitance runs, so a library without an own capacitance, with a garbled number or with an
+index below the own capacitance fails at once.
+
+In the ``pincap_lib`` run of 20 December 2026 the worst share was 0.502, the disable ``cell_rise`` at 100 ps
+(table 74.43 ps, ngspice 76.35 ps), where the table interpolates over its widest slew interval. The plain sample
+of ``pincap`` gave 0.481.
+
 Timing tables
 -------------
 
@@ -254,6 +275,38 @@ supplies into the output has fallen to 10% of its value before the edge. ``cell_
 (A=0) and ``cell_fall`` the output leaving high (A=1). The table depends on the input slew alone, and it can be
 negative at slow slews, because the driver turns off before the enable input reaches its threshold. The
 transitions of the disable group are the scalar 0, because a disabled output drives no edge.
+
+Load of a three-state output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA adds the capacitance of every pin on a net to the load that the net's driver looks up, the driver's own
+pin included. An ordinary output carries no capacitance, but a three-state output carries the capacitance that it
+shows with its driver off. With ``set_load 0.05`` on the port that ebufn_4 Z drives, ``report_dcalc -from u1/A -to
+u1/Z`` of OpenSTA 3.1.0 looks the A to Z tables up at 0.05844 pF for a rising output and 0.05874 pF for a falling
+one, which is 50 fF plus Z's written ``rise_capacitance`` and ``fall_capacitance``.
+
+The tables of a three-state output are therefore indexed by the total capacitance of the net, the output's own
+included, as the kit's ebufn_4 tables are (their load index starts at 5.7039 fF, which is 0.5 fF plus the kit's Z
+capacitance of 5.204 fF). The index is the grid's external loads plus the larger of the output's
+``rise_capacitance`` and ``fall_capacitance``, so at tt_025C_1v80 the extracted ebufn_4 index starts at
+0.5 fF plus 8.741 fF. A run at index C drives C less ``rise_capacitance`` for ``cell_rise`` and
+``rise_transition``, and C less ``fall_capacitance`` for ``cell_fall`` and ``fall_transition``. These are the
+maxima of the ranges, which OpenSTA adds in a max analysis. ``max_capacitance`` is the greatest index, so it
+counts the own capacitance too. The rule covers the A to Z and enable tables of both netlist kinds. The disable
+tables have no load axis and are not shifted, because their runs hold Z at VDD/2 through an ideal source.
+
+The own capacitance comes from the capacitance runs of the same build, which run before the tables, and it is kept
+with the tables in ``tables.json``. The external load of each run is part of its deck, so the cache key changes
+with the own capacitance. The library is not written when the capacitance measured since the tables differs from
+the one that their index was made from, and a run whose external load would come out below the grid's smallest
+is refused with one line that names the table and point. A min analysis adds the range's minimum instead
+(6.254 fF rising and 7.372 fF falling), so it looks a table up at most 2.2 fF lighter than the run that made the
+value and reads slightly fast, which is the safe side for hold.
+
+signoff's arcs check simulates each index value as external load, so it and OpenSTA cannot both be satisfied on
+these tables. Its items on them stand in ``signoff/pending`` under rows whose reason starts with 'tool:', and the
+ebufn_4 capacitance bench checks the three-state tables in their place (see "Stand-in check of the three-state
+tables").
 
 Input history
 ~~~~~~~~~~~~~
@@ -310,6 +363,10 @@ has two arcs from each input that share related pin, type and sense (to COUT and
 Refinement has added these points to the starting grids at tt_025C_1v80. The first three were added on the
 kit's SPICE netlists and kept as the starting grids when the library moved to the extractions. The committed
 report names the last run, which was made on the extractions and added the mux4_2 point.
+
+When ebufn_4's tables moved to the index that includes Z's own capacitance, ``salix midpoints --cells ebufn_4``
+ran again on the extractions: 972 comparisons, none outside the bound, with a worst share of 0.691 (disable
+``cell_rise`` at 1.1 ns). The committed report keeps the earlier run.
 
 ========  =======================================  ========================================================
 Cell      Added                                    Run

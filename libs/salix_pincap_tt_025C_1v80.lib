@@ -47,7 +47,7 @@ library ("salix_pincap_tt_025C_1v80") {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
         index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-        index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+        index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
     }
     lu_table_template (salix_ebufn_4_2) {
         variable_1 : input_net_transition ;
@@ -388,7 +388,7 @@ library ("salix_pincap_tt_025C_1v80") {
             fall_capacitance : 0.005805435 ;
             rise_capacitance_range (0.004356519, 0.005329463) ;
             fall_capacitance_range (0.004497185, 0.005805435) ;
-            max_capacitance : 0.22 ;
+            max_capacitance : 0.2258054 ;
             max_transition : 1.5 ;
             timing () {
                 related_pin : "A" ;
@@ -396,29 +396,29 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_type : combinational ;
                 cell_rise (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
-                    values ("0.06218967, 0.06682867, 0.07825067, 0.1078337, 0.1841597, 0.3862967, 0.9354317", \
-                        "0.06773067, 0.07237667, 0.08378167, 0.1133137, 0.1896427, 0.3918447, 0.9409967", \
-                        "0.080889, 0.085499, 0.096769, 0.125909, 0.202028, 0.404565, 0.954", \
-                        "0.1075403, 0.1121223, 0.1231563, 0.1516243, 0.2272723, 0.4302713, 0.9803533", \
-                        "0.1432313, 0.1483443, 0.1599033, 0.1882043, 0.2631353, 0.4659393, 1.016593", \
-                        "0.1796377, 0.1861557, 0.1998887, 0.2292897, 0.3031857, 0.5053567, 1.056117", \
-                        "0.20047, 0.20895, 0.2268, 0.26157, 0.33567, 0.53603, 1.08636") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
+                    values ("0.06468367, 0.06917167, 0.08043067, 0.1098717, 0.1860767, 0.3881697, 0.9372967", \
+                        "0.07023067, 0.07472267, 0.08595967, 0.1153487, 0.1915617, 0.3937177, 0.9428567", \
+                        "0.08337, 0.087822, 0.098914, 0.127924, 0.203949, 0.406441, 0.95587", \
+                        "0.1100013, 0.1143843, 0.1252653, 0.1536193, 0.2291953, 0.4321503, 0.9822233", \
+                        "0.1460363, 0.1508113, 0.1620313, 0.1901483, 0.2650463, 0.4678213, 1.018463", \
+                        "0.1832267, 0.1892307, 0.2022387, 0.2312377, 0.3050777, 0.5072367, 1.057987", \
+                        "0.20512, 0.21296, 0.2298, 0.26366, 0.33753, 0.5379, 1.08822") ;
                 }
                 rise_transition (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
-                    values ("0.021876, 0.026706, 0.039529, 0.07568, 0.1755, 0.449555, 1.200962", \
-                        "0.021902, 0.02671, 0.039531, 0.075685, 0.175504, 0.449556, 1.200967", \
-                        "0.021912, 0.026724, 0.039554, 0.075693, 0.175501, 0.449555, 1.200966", \
-                        "0.023468, 0.027877, 0.040284, 0.075896, 0.17553, 0.449566, 1.200968", \
-                        "0.027763, 0.031967, 0.043437, 0.077408, 0.176016, 0.449606, 1.200965", \
-                        "0.035928, 0.040543, 0.0513, 0.081664, 0.177201, 0.450283, 1.20108", \
-                        "0.049, 0.05445, 0.06636, 0.09431, 0.18122, 0.4514, 1.20181") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
+                    values ("0.024426, 0.029247, 0.04207, 0.078252, 0.178066, 0.452111, 1.203521", \
+                        "0.024457, 0.029251, 0.042092, 0.078259, 0.178065, 0.45211, 1.203516", \
+                        "0.024469, 0.029264, 0.04211, 0.078261, 0.178065, 0.452111, 1.203515", \
+                        "0.025895, 0.030427, 0.042842, 0.078423, 0.178083, 0.452116, 1.203516", \
+                        "0.030059, 0.034289, 0.045796, 0.079839, 0.178566, 0.452155, 1.203522", \
+                        "0.038384, 0.042762, 0.053322, 0.084001, 0.179736, 0.452845, 1.20362", \
+                        "0.05194, 0.057, 0.06849, 0.09623, 0.18364, 0.45396, 1.20437") ;
                 }
                 cell_fall (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
                     values ("0.09482067, 0.09848167, 0.1063007, 0.1220507, 0.1533327, 0.2246797, 0.4125727", \
                         "0.1010697, 0.1047297, 0.1125447, 0.1283027, 0.1596047, 0.2309637, 0.4188617", \
                         "0.116637, 0.120282, 0.128072, 0.143791, 0.175083, 0.246459, 0.434369", \
@@ -429,7 +429,7 @@ library ("salix_pincap_tt_025C_1v80") {
                 }
                 fall_transition (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
                     values ("0.018496, 0.020652, 0.025378, 0.036795, 0.067497, 0.154929, 0.403739", \
                         "0.018478, 0.020643, 0.025379, 0.036792, 0.067493, 0.154929, 0.403738", \
                         "0.018499, 0.020656, 0.025386, 0.036815, 0.067507, 0.15493, 0.403739", \
@@ -464,29 +464,29 @@ library ("salix_pincap_tt_025C_1v80") {
                 timing_type : three_state_enable ;
                 cell_rise (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
-                    values ("0.03404157, 0.03817847, 0.04813467, 0.07477067, 0.1474687, 0.3472497, 0.8953487", \
-                        "0.04115267, 0.04525767, 0.05519767, 0.08184867, 0.1545517, 0.3543327, 0.9024317", \
-                        "0.055344, 0.059639, 0.069729, 0.096402, 0.169106, 0.368889, 0.91699", \
-                        "0.07874233, 0.08432633, 0.09722733, 0.1269863, 0.2000373, 0.3999043, 0.9480333", \
-                        "0.1158243, 0.1244123, 0.1436263, 0.1844083, 0.2688993, 0.4696803, 1.018073", \
-                        "0.1639777, 0.1784427, 0.2101927, 0.2739077, 0.3906667, 0.6156067, 1.165387", \
-                        "0.21362, 0.23901, 0.29359, 0.39966, 0.58112, 0.88587, 1.4733") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
+                    values ("0.03627657, 0.04023377, 0.05004867, 0.07664967, 0.1493347, 0.3491137, 0.8972127", \
+                        "0.04337167, 0.04730067, 0.05711467, 0.08372867, 0.1564177, 0.3561967, 0.9042957", \
+                        "0.057675, 0.061744, 0.071651, 0.098282, 0.170972, 0.370753, 0.91885", \
+                        "0.08174633, 0.08708933, 0.09954433, 0.1289123, 0.2019053, 0.4017683, 0.9499033", \
+                        "0.1204933, 0.1285923, 0.1469823, 0.1869483, 0.2708343, 0.4715483, 1.019943", \
+                        "0.1718697, 0.1854097, 0.2156537, 0.2776837, 0.3931867, 0.6174867, 1.167247", \
+                        "0.2275, 0.2511, 0.3029, 0.4058, 0.58483, 0.88823, 1.47517") ;
                 }
                 rise_transition (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
-                    values ("0.0220373, 0.0267725, 0.0394601, 0.075512, 0.175484, 0.449555, 1.200964", \
-                        "0.021993, 0.026714, 0.039432, 0.075518, 0.175481, 0.449555, 1.200961", \
-                        "0.023385, 0.027819, 0.03995, 0.07559, 0.175485, 0.449555, 1.200968", \
-                        "0.031309, 0.035757, 0.047464, 0.079793, 0.175741, 0.449559, 1.200963", \
-                        "0.049136, 0.054446, 0.068082, 0.101643, 0.187393, 0.449726, 1.200966", \
-                        "0.08717, 0.093895, 0.110587, 0.149607, 0.237559, 0.47111, 1.20097", \
-                        "0.16142, 0.17106, 0.19273, 0.24249, 0.34529, 0.57496, 1.23033") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
+                    values ("0.0245423, 0.0292732, 0.0419992, 0.078093, 0.178048, 0.45211, 1.203515", \
+                        "0.024464, 0.029228, 0.04195, 0.078108, 0.178049, 0.452111, 1.203522", \
+                        "0.025703, 0.030169, 0.042436, 0.078161, 0.178048, 0.452111, 1.203519", \
+                        "0.033667, 0.038217, 0.04972, 0.082188, 0.178281, 0.45212, 1.203514", \
+                        "0.052, 0.057242, 0.070686, 0.103865, 0.189717, 0.45226, 1.203526", \
+                        "0.090794, 0.097309, 0.113658, 0.152091, 0.239685, 0.47345, 1.20352", \
+                        "0.16669, 0.17558, 0.19677, 0.2456, 0.34764, 0.57699, 1.23272") ;
                 }
                 cell_fall (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
                     values ("0.05712267, 0.05962367, 0.06535667, 0.07844667, 0.1078617, 0.1787467, 0.3666137", \
                         "0.06324467, 0.06574867, 0.07147967, 0.08456967, 0.1139837, 0.1848677, 0.3727357", \
                         "0.079237, 0.081735, 0.08747, 0.100564, 0.129982, 0.200866, 0.388733", \
@@ -497,7 +497,7 @@ library ("salix_pincap_tt_025C_1v80") {
                 }
                 fall_transition (salix_ebufn_4_1) {
                     index_1 ("0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5") ;
-                    index_2 ("0.0005, 0.0014, 0.0038, 0.0105, 0.029, 0.08, 0.22") ;
+                    index_2 ("0.006305435, 0.007205435, 0.009605435, 0.01630544, 0.03480544, 0.08580544, 0.2258054") ;
                     values ("0.011317, 0.013595, 0.019067, 0.032523, 0.065616, 0.154581, 0.403733", \
                         "0.011331, 0.013608, 0.019079, 0.032536, 0.065614, 0.154578, 0.403733", \
                         "0.011275, 0.013558, 0.019077, 0.032537, 0.065617, 0.154582, 0.403734", \

@@ -13,7 +13,7 @@ from salix.pincap.arcs import arcs as cell_arcs
 from salix.pincap.decks import make_deck
 from salix.pincap.histories import Row, compare, worst, write
 from salix.pincap.midpoints import share
-from salix.pincap.tables import SETTLE_AT_GREATEST_LOAD_S, SETTLE_S, TableError, delay_run, timing_values
+from salix.pincap.tables import SETTLE_AT_GREATEST_LOAD_S, SETTLE_S, OwnLoad, TableError, delay_run, timing_values
 from salix.spice.runner import Run, Runner
 
 PS = 1e-12
@@ -164,7 +164,8 @@ def test_three_state_output_starts_where_the_prior_edge_begins(corner, three_sta
     # the driven output sits at the end level of the measured edge before the prior edge, and .ic must agree
     arc = next(arc for arc in cell_arcs(three_state_cell) if arc.timing_type == "combinational")
     for case in arc.cases:
-        op, prior = (delay_run(three_state_cell, corner, arc, case, 0.1 * NS, 1 * FF, 10 * FF, history)
+        own = OwnLoad(0.3 * FF, 0.4 * FF, 0.5 * FF)
+        op, prior = (delay_run(three_state_cell, corner, arc, case, 0.1 * NS, 1 * FF, 10 * FF, history, own=own)
                      for history in ("op", "prior_edge"))
         assert op.params["ic_Z"] == case.start * corner.vdd
         assert prior.params["ic_Z"] == case.end * corner.vdd
@@ -179,7 +180,8 @@ def test_three_state_arcs_have_no_prior_edge(corner, three_state_cell):
 
 
 def test_plan_leaves_out_three_state_arcs(corner, three_state_cell):
-    grid = {"slew_s": [10 * PS, 100 * PS, 1000 * PS], "load_f": [1 * FF, 4 * FF, 16 * FF]}
+    grid = {"slew_s": [10 * PS, 100 * PS, 1000 * PS], "load_f": [1 * FF, 4 * FF, 16 * FF],
+            "own": {"Z": OwnLoad(0.3 * FF, 0.4 * FF, 1 * FF)}}
     jobs, left_out = histories.plan(three_state_cell, corner, grid)
     assert {arc.timing_type for arc in left_out} == {"three_state_enable", "three_state_disable"}
     assert {arc.timing_type for arc, _, _ in jobs} == {"combinational"}

@@ -65,6 +65,9 @@ class FakeBuild:
     def measure(self, kinds, cells):
         self.measured.append((kinds, list(cells)))
 
+    def index_offsets(self, short):
+        return {}
+
 
 def run_refine(tmp_path, monkeypatch, planted):
     build = FakeBuild(tmp_path)

@@ -3,7 +3,7 @@ import pytest
 from salix.pincap import capacitance
 from salix.pincap.decks import make_deck
 from salix.pincap.midpoints import compare
-from salix.pincap.tables import TableError, plan, slowest
+from salix.pincap.tables import OwnLoad, TableError, plan, slowest
 
 PS = 1e-12
 SETTING = {"slew_s": 100e-12, "load_f": 5e-15}
@@ -49,7 +49,7 @@ def test_midpoints_compare_each_table_with_its_own_slowest_case(order):
 
 def test_every_source_starts_at_its_own_level(tmp_path, corner, three_state_cell):
     # a source whose level before the prior edge is left at the default would step from 0 V at time zero
-    grid = {"slew_s": [10 * PS, 100 * PS], "load_f": [1e-15, 4e-15]}
+    grid = {"slew_s": [10 * PS, 100 * PS], "load_f": [1e-15, 4e-15], "own": {"Z": OwnLoad(2e-15, 3e-15, 1e-15)}}
     runs = plan(three_state_cell, corner, grid)[1] + [
         run for point, run in zip(*capacitance.plan(three_state_cell, corner, SETTING)) if point.history == "op"]
     deck = make_deck("levels", tmp_path, three_state_cell, corner, None, None, runs, preamble="* none")
@@ -65,7 +65,9 @@ def test_runs_last_longer_with_the_load_share(corner, three_state_cell):
     from salix.pincap.tables import delay_run
     arc = [arc for arc in cell_arcs(three_state_cell) if arc.timing_type == "combinational"][0]
     case = arc.cases[0]
-    small, large = (delay_run(three_state_cell, corner, arc, case, 10 * PS, load, 100e-15) for load in (1e-15, 100e-15))
+    own = OwnLoad(0.0, 0.0, 1e-15)
+    small, large = (delay_run(three_state_cell, corner, arc, case, 10 * PS, load, 100e-15, own=own)
+                    for load in (1e-15, 100e-15))
     assert (large.stop - small.stop) / PS == pytest.approx(4000 * 0.99)
     with pytest.raises(TableError, match="greatest load"):
         delay_run(three_state_cell, corner, arc, case, 10 * PS, 1e-15)
@@ -79,7 +81,7 @@ def test_table_runs_limit_the_largest_step(corner, three_state_cell):
     arc = [arc for arc in cell_arcs(three_state_cell) if arc.timing_type == "combinational"][0]
 
     def run(slew, load):
-        return delay_run(three_state_cell, corner, arc, arc.cases[0], slew, load, 100e-15)
+        return delay_run(three_state_cell, corner, arc, arc.cases[0], slew, load, 100e-15, own=OwnLoad(0.0, 0.0, 1e-15))
 
     # a fast ramp prints finely but may step up to 2 ps, however long the load makes the run
     for load in (1e-15, 100e-15):

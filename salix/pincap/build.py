@@ -19,7 +19,8 @@ from .cells import cell_from_liberty
 from .corner import corner_from_header
 from .decks import make_deck
 from .grid import read_grids
-from .library import build_library
+from .library import build_library, pin_capacitances
+from .tables import OwnLoad
 
 DEFAULT_CELLS = ("mux2i_1", "mux4_2", "xnor3_1", "fa_2", "a311oi_1", "ebufn_4")
 DEFAULT_LIBRARY = "salix_pincap_lib"
@@ -96,7 +97,7 @@ class Build:
             measured = capacitance.collect(cell, points, runs, self._run("capacitance", cell, short, runs))
             atomic_write(self.results(short) / "capacitance.json", json.dumps([asdict(point) for point in measured], indent=1))
         if "tables" in kinds:
-            grid = self.grid(short)
+            grid = self.table_grid(short, cell)
             arcs = cell_arcs(cell)
             first, first_runs = tables.first_plan(cell, self.corner, grid, arcs)
             results = self._run("screening", cell, short, first_runs)
@@ -119,6 +120,28 @@ class Build:
         if short not in self.grids:
             raise SalixError(f"no grid for {short} at {self.corner_name}")
         return self.grids[short]
+
+    def own_loads(self, short, cell):
+        """The own written capacitance of each three-state output of a cell, from its measured capacitance."""
+        points = self.load(short, "capacitance")
+        least = min(self.grid(short)["load_f"])
+        found = {}
+        for output in cell.outputs:
+            if output.three_state is not None:
+                values = pin_capacitances(points.get(output.name, []))
+                found[output.name] = OwnLoad(values["rise_capacitance"], values["fall_capacitance"], least)
+        return found
+
+    def table_grid(self, short, cell):
+        """The cell's grid with the own capacitance of its three-state outputs, which their load index includes."""
+        return dict(self.grid(short), own=self.own_loads(short, cell))
+
+    def index_offsets(self, short):
+        """What each arc's load index adds to the grid's external loads, by arc name."""
+        cell = self.cell(short)
+        grid = self.table_grid(short, cell)
+        return {arc.name: tables.loads_for(arc, grid)[0] - grid["load_f"][0] for arc in cell_arcs(cell)
+                if arc.timing_type != "three_state_disable"}
 
     def measure(self, kinds=("capacitance", "tables"), cells=None):
         # the largest cells start first, so that the last to finish is a small one
@@ -168,8 +191,32 @@ class Build:
         entries = [{"short": short, "kit_cell": self.kit_cells[short], "capacitance": self.load(short, "capacitance"),
                     "tables": self.load(short, "tables"), "left_out": self.left_out.get(short, [])}
                    for short in self.cells]
+        for entry in entries:
+            check_own(entry["short"], entry["tables"], self.own_loads(entry["short"], self.cell(entry["short"])))
         library = build_library(self.library_name(), self.kit_library, self.header, entries)
         target = Path(target or self.target())
         target.parent.mkdir(parents=True, exist_ok=True)
         write_file(library, target)
         return target
+
+
+def check_own(short, data, own):
+    """Refuse tables whose load index was made from another own capacitance than the one measured now."""
+    for arc in data["arcs"]:
+        if arc.get("own_f") is None:
+            if arc["output"] in own and arc["timing_type"] != "three_state_disable":
+                raise SalixError(f"{short}: the tables of {arc['related']} to {arc['output']} were indexed by external "
+                                 f"load, and {arc['output']} is a three-state output; measure the tables again")
+            continue
+        if arc["output"] not in own:
+            raise SalixError(f"{short}: the tables of {arc['related']} to {arc['output']} include an own capacitance, "
+                             f"and {arc['output']} has none measured")
+        now = asdict(own[arc["output"]])
+        if arc["own_f"] != now:
+            raise SalixError(f"{short}: the tables of {arc['related']} to {arc['output']} were measured with "
+                             f"{arc['output']}'s own capacitance {_femtofarads(arc['own_f'])}, and the capacitance "
+                             f"measured since gives {_femtofarads(now)}; measure the tables again")
+
+
+def _femtofarads(own):
+    return f"rise {own['rise_f'] * 1e15:.6g} fF and fall {own['fall_f'] * 1e15:.6g} fF"

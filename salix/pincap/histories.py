@@ -11,7 +11,7 @@ from . import midpoints
 from .arcs import arcs as cell_arcs
 from .capacitance import HISTORIES
 from .decks import make_deck
-from .tables import SETTLE_AT_GREATEST_LOAD_S, SETTLE_S, delay_run, screening_points, timing_values
+from .tables import SETTLE_AT_GREATEST_LOAD_S, SETTLE_S, delay_run, loads_for, own_for, screening_points, timing_values
 
 QUANTITIES = ("delay", "transition")
 
@@ -45,19 +45,20 @@ def case_text(arc, case):
 
 def plan(cell, corner, grid):
     """Both histories of every case of every combinational arc at the screening points, and the arcs left out."""
-    slews, loads = grid["slew_s"], grid["load_f"]
-    greatest = max(loads)
-    points = screening_points(len(slews), len(loads))
+    slews = grid["slew_s"]
+    points = screening_points(len(slews), len(grid["load_f"]))
     jobs, left_out = [], []
     for arc in cell_arcs(cell):
         if arc.timing_type != "combinational":
             left_out.append(arc)
             continue
+        loads = loads_for(arc, grid)
         keys, runs = [], []
         for number, case in enumerate(arc.cases):
             for (row, column), history in itertools.product(points, HISTORIES):
                 keys.append((number, slews[row], loads[column], history))
-                runs.append(delay_run(cell, corner, arc, case, slews[row], loads[column], greatest, history))
+                runs.append(delay_run(cell, corner, arc, case, slews[row], loads[column], max(loads), history,
+                                      own=own_for(arc, grid)))
         jobs.append((arc, keys, runs))
     return jobs, left_out
 
@@ -67,7 +68,7 @@ def measure(build, cells=None):
     jobs, left_out = [], []
     for short in cells if cells is not None else build.cells:
         cell = build.cell(short)
-        arcs, left = plan(cell, build.corner, build.grid(short))
+        arcs, left = plan(cell, build.corner, build.table_grid(short, cell))
         left_out += [(short, arc.name, arc.timing_type) for arc in left]
         jobs += [(short, cell, arc, keys, runs) for arc, keys, runs in arcs]
 

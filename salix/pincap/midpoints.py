@@ -6,7 +6,7 @@ from ..liberty.lookup import Table
 from ..spice.runner import atomic_write, ngspice_version
 from .arcs import arc_name, arcs as cell_arcs
 from .decks import make_deck
-from .tables import delay_run, slowest, timing_values
+from .tables import OwnLoad, delay_run, slowest, timing_values
 
 RELATIVE = 0.05
 NETLIST_TEXT = {"plain": "kit's SPICE netlists", "extracted": "Magic C-only extractions of the kit layouts"}
@@ -64,9 +64,10 @@ def measure(build, cells=None):
         grid = points(table["slew_s"], table["load_f"])
         runs, keys = [], []
         greatest = max((load for load in table["load_f"] if load is not None), default=None)
+        own = OwnLoad(**table["own_f"]) if table.get("own_f") else None
         for case_number, case in enumerate(arc.cases):
             for slew, load in grid:
-                runs.append(delay_run(cell, build.corner, arc, case, slew, load, greatest))
+                runs.append(delay_run(cell, build.corner, arc, case, slew, load, greatest, own=own))
                 keys.append((case_number, slew, load))
         def make(part, chunk):
             folder = build.runs(short) / (f"midpoints_{number}" if part is None else f"midpoints_{number}_{part}")

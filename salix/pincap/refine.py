@@ -26,15 +26,19 @@ def _on_index(value, index):
     return any(math.isclose(value, point, rel_tol=1e-9) for point in index)
 
 
-def additions(rows, grid, added, limit=ADDED_PER_AXIS):
+def additions(rows, grid, added, limit=ADDED_PER_AXIS, offsets=None):
     """Index values to add to one cell's grid where its tables miss at a midpoint.
 
     Each missing table adds the coordinates of its worst midpoint that lie between index points, up to limit
-    added points per axis and table; added counts them and is updated. Returns the new slews and loads, and the
-    tables that could add no more."""
+    added points per axis and table; added counts them and is updated. offsets gives, by arc name, what an arc's
+    load index adds to the grid's external loads (a three-state output's own capacitance). Returns the new slews
+    and loads, and the tables that could add no more."""
+    offsets = offsets or {}
     slews, loads, stopped = set(), set(), []
     for key, row in sorted(worst_misses(rows).items()):
         slew, load = row[5], row[6]
+        if load is not None:
+            load -= offsets.get(row[1], 0.0)
         axes = []
         if not _on_index(slew, grid["slew_s"]):
             axes.append(("slew", slew))
@@ -63,7 +67,7 @@ def refine(build, report_path, command, limit=ADDED_PER_AXIS, grids=GRIDS):
             build.measure(("capacitance", "tables"), [short])
             found[short] = midpoints.measure(build, [short])
             misses = {" ".join(key): row[3] for key, row in worst_misses(found[short]).items()}
-            slews, loads, _ = additions(found[short], build.grids[short], added, limit)
+            slews, loads, _ = additions(found[short], build.grids[short], added, limit, build.index_offsets(short))
             if not slews and not loads:
                 return
             grid = build.grids[short]

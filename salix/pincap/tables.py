@@ -1,4 +1,6 @@
 import itertools
+import math
+from dataclasses import asdict, dataclass
 
 from ..errors import SalixError
 from ..spice.runner import Run
@@ -25,16 +27,42 @@ class TableError(SalixError):
     pass
 
 
+@dataclass(frozen=True)
+class OwnLoad:
+    """A three-state output's own written capacitance, which the load index of its tables includes.
+
+    OpenSTA adds the output's own pin capacitance to the load that its driver looks up, so a run at index C drives
+    C less the own capacitance of the edge. The index is the grid's external loads plus the larger of the two, so
+    that neither edge runs below the grid's smallest external load."""
+    rise_f: float
+    fall_f: float
+    least_f: float
+
+    def index(self, loads):
+        return [load + max(self.rise_f, self.fall_f) for load in loads]
+
+    def external(self, index, edge, where):
+        own = self.rise_f if edge == "rise" else self.fall_f
+        external = index - own
+        if external < self.least_f and not math.isclose(external, self.least_f, rel_tol=1e-9):
+            raise TableError(f"{where}: index {index * 1e15:.6g} fF less the own {edge} capacitance "
+                             f"{own * 1e15:.6g} fF leaves {external * 1e15:.6g} fF, below the grid's smallest "
+                             f"external load {self.least_f * 1e15:.6g} fF")
+        return external
+
+
 def input_crossing(corner, edge, tstart, ramp):
     share = corner.input_threshold[edge]
     return tstart + ramp * (share if edge == "rise" else 1 - share)
 
 
-def delay_run(cell, corner, arc, case, slew, load, greatest_load=None, history="op"):
-    """One run of a table; the time left after each ramp grows with the load's share of the grid's greatest load.
+def delay_run(cell, corner, arc, case, slew, load, greatest_load=None, history="op", own=None):
+    """One run of a table at load index load; the time left after each ramp grows with the load's share of the
+    grid's greatest load.
 
     In the op history the run starts from the DC operating point. In the prior_edge history the related pin
-    first makes the opposite edge, and the measured edge follows once the output has settled."""
+    first makes the opposite edge, and the measured edge follows once the output has settled. A three-state
+    output's tables, the disable tables apart, take own, and the run drives the index less the own capacitance."""
     if history not in HISTORIES:
         raise TableError(f"no history {history}; known: {', '.join(HISTORIES)}")
     if history == "prior_edge" and arc.timing_type != "combinational":
@@ -42,6 +70,14 @@ def delay_run(cell, corner, arc, case, slew, load, greatest_load=None, history="
     if load is not None and not (greatest_load and greatest_load >= load):
         raise TableError(f"a run at {load:.4g} F needs the grid's greatest load, got {greatest_load}")
     settle = SETTLE_S if load is None else SETTLE_S + SETTLE_AT_GREATEST_LOAD_S * load / greatest_load
+    index = load
+    if load is not None and next(output for output in cell.outputs if output.name == arc.output).three_state is not None:
+        if own is None:
+            raise TableError(f"{cell.name} {arc.name}: {arc.output} is a three-state output, and its tables need "
+                             f"its own capacitance")
+        where = f"{cell.name} {arc.name} {case.output_edge} tables at slew {slew * 1e12:.6g} ps"
+        # ngspice echoes the load with six digits, so the load is rounded to them to let the echo match
+        load = float(f"{own.external(index, case.output_edge, where):.6g}")
     params = base_params(cell, corner, case.state, moving=arc.related, edge=case.input_edge, slew=slew)
     if history == "prior_edge":
         prior_edge(params, arc.related, settle)
@@ -97,6 +133,7 @@ def delay_run(cell, corner, arc, case, slew, load, greatest_load=None, history="
     run = Run(params=params, step=step, stop=stop, measures=measures, results=results, echo=echo, kind="tables",
               max_step=max(step, MAX_STEP_S))
     run.t_in = input_crossing(corner, case.input_edge, params["tstart"], params["ramp"])
+    run.index, run.external = index, load
     return run
 
 
@@ -108,8 +145,26 @@ def timing_values(run, result, corner):
     return delay, corner.transition(abs(result["t_high"] - result["t_low"]))
 
 
+def own_for(arc, grid):
+    """The own capacitance that an arc's load index includes, or None."""
+    if arc.timing_type == "three_state_disable":
+        return None
+    return grid.get("own", {}).get(arc.output)
+
+
 def loads_for(arc, grid):
-    return [None] if arc.timing_type == "three_state_disable" else grid["load_f"]
+    """The load index of an arc's tables: none for a disable arc, which has no load axis, the external loads of the
+    grid plus the own capacitance for the other tables of a three-state output, and the grid's loads otherwise."""
+    if arc.timing_type == "three_state_disable":
+        return [None]
+    own = own_for(arc, grid)
+    return own.index(grid["load_f"]) if own is not None else grid["load_f"]
+
+
+def table_run(cell, corner, arc, case, grid, slew, load):
+    """A run of the tables at a point of the grid's index."""
+    greatest = max(loads_for(arc, grid)) if load is not None else None
+    return delay_run(cell, corner, arc, case, slew, load, greatest, own=own_for(arc, grid))
 
 
 def plan(cell, corner, grid, arcs=None):
@@ -119,7 +174,7 @@ def plan(cell, corner, grid, arcs=None):
         for number, case in enumerate(arc.cases):
             for (row, slew), (column, load) in itertools.product(enumerate(grid["slew_s"]), enumerate(loads_for(arc, grid))):
                 jobs.append((arc, number, row, column))
-                runs.append(delay_run(cell, corner, arc, case, slew, load, max(grid["load_f"])))
+                runs.append(table_run(cell, corner, arc, case, grid, slew, load))
     return jobs, runs
 
 
@@ -147,8 +202,7 @@ def first_plan(cell, corner, grid, arcs):
             points = whole if len(numbers) == 1 else screening_points(len(slews), len(loads))
             for number, (row, column) in itertools.product(numbers, points):
                 jobs.append((arc, number, row, column))
-                runs.append(delay_run(cell, corner, arc, arc.cases[number], slews[row], loads[column],
-                                      max(grid["load_f"])))
+                runs.append(table_run(cell, corner, arc, arc.cases[number], grid, slews[row], loads[column]))
     return jobs, runs
 
 
@@ -211,8 +265,7 @@ def second_plan(cell, corner, grid, arcs, kept, first_jobs):
                     if (id(arc), number, row, column) in done:
                         continue
                     jobs.append((arc, number, row, column))
-                    runs.append(delay_run(cell, corner, arc, arc.cases[number], slews[row], loads[column],
-                                      max(grid["load_f"])))
+                    runs.append(table_run(cell, corner, arc, arc.cases[number], grid, slews[row], loads[column]))
     return jobs, runs
 
 
@@ -276,8 +329,10 @@ def collect(cell, grid, arcs, jobs, runs, results, corner, kept=None, screened=N
                 "per_case": {_case_text(arc.cases[number]): raw[id(arc), number]["delay"] for number in numbers},
                 "screening": (screened or {}).get((arc.name, edge)),
             }
+        own = own_for(arc, grid)
         built.append({"related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
-                      "sense": arc.sense, "slew_s": list(grid["slew_s"]), "load_f": loads_for(arc, grid), "edges": edges})
+                      "sense": arc.sense, "slew_s": list(grid["slew_s"]), "load_f": loads_for(arc, grid),
+                      "own_f": asdict(own) if own is not None else None, "edges": edges})
     return {"arcs": built}
 
 
