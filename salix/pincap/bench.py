@@ -138,14 +138,21 @@ def main(argv=None):
     parser.add_argument("--liberty", required=True)
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench")) / "salix"
+    # imported here because the three-state bench takes ports_of from this module; its tables are read before any
+    # run, so that a bad library fails at once
+    from .three_state_bench import measure, prepare
     try:
+        prepared = prepare(arguments.cell, arguments.liberty)
         rows = run(arguments.cell, arguments.liberty, folder)
+        three_state_share = None if prepared is None else measure(prepared, folder)
     except (SalixError, LibertyError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "capacitance.md").write_text(report(rows))
     print(f"cap_error_share = {max(row[4] for row in rows):.6g}")
+    if three_state_share is not None:
+        print(f"three_state_table_share = {three_state_share:.6g}")
     return 0
 
 
