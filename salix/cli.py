@@ -86,6 +86,23 @@ def charlib(arguments):
     print(f"wrote {report}")
 
 
+def paths(arguments):
+    from .paths import PathError, run
+    command = " ".join(["salix"] + arguments.argv)
+    rows, worst, misses, written, stats, seconds = run(arguments.corner, arguments.build, arguments.jobs,
+                                                       library=arguments.library, report=arguments.report,
+                                                       command=command, progress=sys.stderr)
+    for row in rows:
+        print(f"{row.name} {row.edge}: OpenSTA {row.sta * 1e12:.1f} ps, ngspice {row.ngspice * 1e12:.1f} ps, "
+              f"{row.error * 100:+.1f}%")
+    print(f"wrote {written}: {stats['transients']} transients, {stats['cached_runs']} runs from the cache, "
+          f"{seconds:.0f} s")
+    if misses:
+        raise PathError("timed paths beyond 10% of ngspice: " +
+                        ", ".join(f"{row.name} {row.edge} {row.error * 100:+.1f}%" for row in misses))
+    print(f"paths: PASS, worst {worst.name} {worst.edge} {worst.error * 100:+.1f}%")
+
+
 def lib_roundtrip(arguments):
     from .liberty.roundtrip import passed, report, run
     started = time.time()
@@ -327,6 +344,17 @@ def main(argv=None):
     command.add_argument("--charlib", default=None, help="CharLib's run folder (default: BUILD/charlib)")
     command.add_argument("--report", default=None, help="default: reports/charlib_CORNER.md")
 
+    command = commands.add_parser("paths", help="time the paths of sta/designs/paths.toml in OpenSTA and ngspice, "
+                                                "and fail where they differ by more than 10%%")
+    command.set_defaults(function=paths)
+    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--jobs", type=jobs, default=None,
+                         help="ngspice processes at once, at least 1 (default: one per core)")
+    command.add_argument("--library", default=None,
+                         help="Liberty file to time (default: BUILD/lib/salix_pincap_lib_CORNER.lib)")
+    command.add_argument("--report", default=None, help="default: reports/timed_paths_CORNER.md")
+
     lib_options(commands)
     extract_options(commands)
 
@@ -339,7 +367,8 @@ def main(argv=None):
             pincap_parser.error("--cells other than the six cells of the library needs --library, "
                                 "so that the six-cell library is not written over")
         arguments.library = arguments.library or DEFAULT_LIBRARY
-    report = {"classes": "capacitance_classes", "histories": "table_histories"}.get(arguments.command, "midpoints")
+    report = {"classes": "capacitance_classes", "histories": "table_histories",
+              "paths": "timed_paths"}.get(arguments.command, "midpoints")
     arguments.report = arguments.report or f"reports/{report}_{arguments.corner}.md"
 
     return guarded(arguments.function, arguments)

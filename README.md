@@ -28,7 +28,7 @@ its packages (about 40 s), and both ran 7,877 transients in 20 ngspice processes
 the longest chain of one cell's decks (mux4_2's), which run one after another.
 
 `make test` is the project's test command, and `.ci/run` calls it. Besides the tests and both signoff runs, it
-runs `make liberty` (the round trip of the kit's 18 Liberty files, and a subset, merge and scale through
+runs `make built` (the tests that read the built library), `make paths` (the timed paths, below), `make liberty` (the round trip of the kit's 18 Liberty files, and a subset, merge and scale through
 `salix lib`), `make sta` (every written file read by OpenSTA with no warning, and the round-tripped and scaled
 copies timed against the originals) and `make synth` (small.v mapped and proven equal). The Liberty commands are
 described in the reference manual, chapter "Liberty files". Outside CI, `make refine` adds index points
@@ -66,7 +66,7 @@ with the kit's file alone or read last and 0.2411 ns with Salix's alone or read 
 | Tool | Used for | Needed by |
 |---|---|---|
 | ngspice | every measurement, and the capacitance benches | `make lib`, `make test` |
-| OpenSTA (`sta`) | reading every written Liberty file (sta/read_libs.tcl), comparing paths and arcs of a library with its round-tripped or scaled copy, and the max-slew test | `make test` |
+| OpenSTA (`sta`) | reading every written Liberty file (sta/read_libs.tcl), comparing paths and arcs of a library with its round-tripped or scaled copy, the max-slew test, and the timed paths with their SDF | `make test` |
 | Yosys and yosys-abc | mapping synth/designs/small.v with the six-cell library and proving the mapped netlist equal to it, and mapping with the kit's file and its round-tripped copy | `make test` |
 | signoff | the project's sign-off | `make test` |
 | Magic | C-only extraction of the kit layouts (`salix extract`, `make extract`) | `make lib`, `make test` |
@@ -93,6 +93,16 @@ prints its process and transient counts per cell when it finishes. On 2 cores (`
 took 194 s, the extracted six-cell library 7,918 transients in 1,159 s, the plain sample 992 transients in 100 s,
 and the round trip of the 18 kit files 78 s. The rest was both signoff runs and the OpenSTA and Yosys checks.
 
+## Timed paths
+
+`salix paths` (`make paths`) times the netlist `sta/designs/paths.v` with OpenSTA through `sta/paths.tcl`, writes
+its SDF and reads it back in a fresh session, and simulates the same netlist in ngspice from the extracted
+netlists that the library was measured on, with the same input ramp and loads, no wire capacitance, and each
+path's side inputs in their slowest state. The paths pass through every cell of the library, with a mux4_2
+select path and the ebufn_4 enable among them, on both input edges. Each path's delay must agree with ngspice
+within 10%, and a path past that fails the command and CI. The committed report is
+`reports/timed_paths_tt_025C_1v80.md`.
+
 ## Sign-off
 
 `signoff` is a tool that the project needs: `signoff run signoff/pincap_lib.toml` judges the six-cell library, and
@@ -101,17 +111,27 @@ ngspice runs, the kit's tables and the capacitance benches. Only a last line of 
 items stand in signoff/pending, which CI prints on every run. CI also fails when a signoff/NAME.limits.toml is not
 included by a signoff/NAME.toml.
 
+Neither library is signed off today. Both configurations end in SIGNOFF OPEN, because signoff's arcs check
+simulates each load index of a three-state output as external load, while OpenSTA adds the output's own pin
+capacitance to the load that it looks up, and the library's ebufn_4 tables follow OpenSTA, as the kit's own do
+(reference manual, "Load of a three-state output"). signoff's items on ebufn_4's A to Z and enable tables
+therefore stand in signoff/pending under rows whose reason starts with 'tool:', and they stay open until signoff
+reads a three-state index as OpenSTA does. In their place the ebufn_4 bench simulates every three-state table of
+ebufn_4 again on signoff's netlist and prints `three_state_table_share`, which a locked specification row holds
+at 1 or less, so a miss there fails CI.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
+| salix/paths.py, sta/paths.tcl, sta/designs/ | the timed paths in OpenSTA and ngspice |
 | salix/liberty/ | lark grammar and lexer, tree, writer, header reader, table lookup, Boolean functions, and the `salix lib` operations: round trip, edit, subset, merge, scale |
 | sta/ | OpenSTA scripts and the small netlist that they time |
 | synth/ | Yosys scripts, the `$_TBUF_` map and synth/designs/small.v |
 | salix/spice/ | deck templates and the ngspice runner with its cache |
 | salix/netlist.py | subcircuit reader for the kit's SPICE and Magic's extractions |
 | salix/extract.py, salix/magic/ | `salix extract` and its Magic script |
-| salix/pincap/ | states, arcs, capacitance and table measurement, screening, refinement, library writer, capacitance bench, class comparison, grids |
+| salix/pincap/ | states, arcs, capacitance and table measurement, screening, refinement, library writer, capacitance bench and its three-state table check, class comparison, grids |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | pytest; own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | reference manual |
