@@ -11,7 +11,9 @@ the round "Review of the pass-transistor model after its feasibility run" in the
 reader re-ran the feasibility data and one ngspice case and applied the switch rule to all 437 hd cells. DR-28
 to DR-32 come from the round "Review of the change that builds the library on extracted netlists", in which one
 reader extracted all six cells with Magic 8.3.629 and ran signoff's validate, reference and extract commands on a
-scratch project and one ngspice deck. The table gives each finding, its fix, and the test or run that covers it. A row whose part belongs to a later step
+scratch project and one ngspice deck. DR-33 to DR-35 come from the round "Review of the load convention of a
+three-state output", in which one reader read the changed plan and signoff's handling of pending rows and timed the
+written library in OpenSTA 3.1.0. The table gives each finding, its fix, and the test or run that covers it. A row whose part belongs to a later step
 says plainly that it is not covered yet, and that part stands in ``signoff/pending``.
 
 .. list-table::
@@ -281,3 +283,35 @@ says plainly that it is not covered yet, and that part stands in ``signoff/pendi
        randomisation) gave 4 identical ones, so the order follows memory addresses. The capacitor lines are therefore sorted by the text after the
        instance name and renumbered from C0.
      - ``tests/test_extract.py``: two extractions of a cell give the same bytes and the same cache key.
+   * - DR-33
+     - The stand-in check of the three-state tables ran on Salix's own extraction through Salix's netlist reader.
+       A reader fault that doubles L of ebufn_4's output transistors slows A to Z far past 5%, yet the tables, the
+       stand-in and the timed path all agree with each other, and signoff's arcs miss stands open under its
+       'tool:' row.
+     - high
+     - The stand-in runs inside the ebufn_4 bench of ``pincap_lib`` and ``pincap`` on signoff's netlist
+       (``$SIGNOFF_NETLIST``), through decks of its own (``salix/spice/three_state_bench.sp``), and prints
+       ``three_state_table_share``, which the locked row ``ebufn_4_three_state_tables`` holds at 1 or less.
+     - ``tests/test_three_state_bench.py``. A run of the bench on a copy of signoff's C-only extraction of
+       ebufn_4 with L doubled on the eight transistors whose drain or source is Z printed
+       ``three_state_table_share = 12.0848`` (disable ``cell_fall`` at 140 ps, table 23.4 ps against 59.1 ps; A
+       to Z ``cell_rise`` at 140 ps and 9.24 fF, table 134.7 ps against 194.3 ps), against 0.502 on the netlist
+       as signoff extracted it. Both runs used the library of the change that moved the index, on 20 December
+       2026.
+   * - DR-34
+     - The corner configuration of step 9 signs off one ebufn_4 arc, a table on Z with the new index, and rows
+       keyed ``pincap`` do not cover ``pincap_corners``, so CI would fail at step 9.
+     - medium
+     - One set of 'tool:' rows and the stand-in row for each configuration that signs off ebufn_4.
+     - ``signoff/pending`` holds the rows for ``pincap_lib`` and ``pincap``. ``pincap_corners`` is not built yet
+       (step 9), and its rows and its locked stand-in row come with it.
+   * - DR-35
+     - The disable tables have a slew axis only, OpenSTA reads them with no load, and signoff's arcs and reference
+       checks skip disable arcs, so no check covered the disable ``cell_fall``, which goes down to -0.103 ns at a
+       1.5 ns slew.
+     - low
+     - Disable tables are not shifted, because their runs hold Z at VDD/2 through an ideal source, and the
+       stand-in covers them at one grid point and one midpoint on the slew axis.
+     - ``tests/test_three_state_index.py`` (a disable arc keeps no load axis). The stand-in's report on the
+       ``pincap_lib`` run of 20 December 2026: disable ``cell_rise`` share 0.038 at 140 ps and 0.502 at 100 ps,
+       ``cell_fall`` 0.045 and 0.051.
