@@ -1,6 +1,6 @@
 # Timed paths through the six-cell library, tt_025C_1v80
 
-Made by `salix paths --jobs 3` on 20 December 2026 at commit d3e4e1f with uncommitted changes, with OpenSTA 3.1.0, ngspice-45 and netlists extracted by Magic 8.3 revision 629. The library was `build/lib/salix_pincap_lib_tt_025C_1v80.lib`, and the kit's `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` was timed on the same netlist for comparison. ngspice ran 0 transients in 0 processes (17 runs from the cache), and the command took 3 s with 3 ngspice processes at most.
+Made by `salix paths --jobs 3` on 20 December 2026 at commit 2f93f3c, with OpenSTA 3.1.0, ngspice-45 and netlists extracted by Magic 8.3 revision 629. The library was `build/lib/salix_pincap_lib_tt_025C_1v80.lib`, and the kit's `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` was timed on the same netlist for comparison. ngspice ran 0 transients in 0 processes (17 runs from the cache), and the command took 2 s with 3 ngspice processes at most.
 
 The netlist `sta/designs/paths.v` is timed with the constraints of `sta/designs/paths.sdc` (an input transition of 100 ps on every input, and loads of 10 fF on sum and select_out and 50 fF on data_out, enabled_high and enabled_low) and simulated in ngspice from the extracted netlists that the library was measured on, with the library's input ramp and the same loads, and with no wire capacitance in either. Side inputs that case analysis holds keep their level, and every other side input of a path takes each level that keeps every stage switching the same way. A path's ngspice delay is that of its slowest side state, as the tables keep the slowest state. The error is OpenSTA's delay over ngspice's less one, and a path passes within 10%.
 
