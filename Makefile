@@ -19,7 +19,7 @@ SUBSET_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__n
 SYNTH_CELLS := sky130_fd_sc_hd__mux2i_1,sky130_fd_sc_hd__xnor3_1,sky130_fd_sc_hd__ebufn_4
 SCALE_ARCS := sky130_fd_sc_hd__mux2i_1 S Y sky130_fd_sc_hd__fa_2 CIN COUT sky130_fd_sc_hd__ebufn_4 TE_B Z
 
-.PHONY: extract lib sample charlib test unit built paths signoff midpoints refine histories classes liberty sta synth clean
+.PHONY: extract lib sample charlib test unit built paths passgate signoff midpoints refine histories classes liberty sta synth clean
 
 # The checkout goes on the venv's path and each console script of pyproject.toml into its bin, as an editable
 # install would place them. pip's editable install needs the wheel package, which the project does not import,
@@ -59,8 +59,12 @@ built: lib
 paths: lib
 	$(PY) -m salix paths --corner $(CORNER) --jobs $(JOBS) --report build/paths/timed_paths_$(CORNER).md
 
+# device fits and threshold lines of the pass-transistor model, which signoff/passgate.toml judges
+passgate: $(VENV)/installed
+	$(PY) -m salix passgate fit --corner $(CORNER) --jobs $(JOBS) --report build/passgate/passgate_fits_$(CORNER).md
+
 # every configuration runs, and the target fails when any of them fails
-signoff: lib sample
+signoff: lib sample passgate
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff built paths liberty sta synth

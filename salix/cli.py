@@ -103,6 +103,20 @@ def paths(arguments):
     print(f"paths: PASS, worst {worst.name} {worst.edge} {worst.error * 100:+.1f}%")
 
 
+def passgate_fit(arguments):
+    from .passgate.fit import run
+    command = " ".join(["salix"] + arguments.argv)
+    data, target, written, context = run(arguments.corner, arguments.build, arguments.jobs, arguments.report, command)
+    for name, entry in data["devices"].items():
+        for width, fit in entry["widths"].items():
+            line, general = fit["line"], fit["general"]["residuals"]
+            worst = max(region["residuals"]["rms"] for region in fit["regions"])
+            print(f"{name} W {width} um: V_TO {line['v_to']:.4f} V, d1 {line['d1']:.4f}, d2 {line['d2']:.4f} V, "
+                  f"worst region rms {worst * 100:.1f}%, general rms {general['rms'] * 100:.1f}%")
+    print(f"wrote {target} and {written}: {context['runs']} sweeps, {context['cached']} from the cache, "
+          f"{context['seconds']:.0f} s")
+
+
 def lib_roundtrip(arguments):
     from .liberty.roundtrip import passed, report, run
     started = time.time()
@@ -355,6 +369,17 @@ def main(argv=None):
                          help="Liberty file to time (default: BUILD/lib/salix_pincap_lib_CORNER.lib)")
     command.add_argument("--report", default=None, help="default: reports/timed_paths_CORNER.md")
 
+    command = commands.add_parser("passgate", help="the pass-transistor model")
+    operations = command.add_subparsers(dest="operation", required=True)
+    command = operations.add_parser("fit", help="sweep the switch devices in ngspice and fit their alpha-power laws "
+                                                "and threshold lines")
+    command.set_defaults(function=passgate_fit)
+    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--jobs", type=jobs, default=None,
+                         help="ngspice processes at once, at least 1 (default: one per core)")
+    command.add_argument("--report", default=None, help="default: reports/passgate_fits_CORNER.md")
+
     lib_options(commands)
     extract_options(commands)
 
@@ -367,8 +392,8 @@ def main(argv=None):
             pincap_parser.error("--cells other than the six cells of the library needs --library, "
                                 "so that the six-cell library is not written over")
         arguments.library = arguments.library or DEFAULT_LIBRARY
-    report = {"classes": "capacitance_classes", "histories": "table_histories",
-              "paths": "timed_paths"}.get(arguments.command, "midpoints")
+    report = {"classes": "capacitance_classes", "histories": "table_histories", "paths": "timed_paths",
+              "passgate": "passgate_fits"}.get(arguments.command, "midpoints")
     arguments.report = arguments.report or f"reports/{report}_{arguments.corner}.md"
 
     return guarded(arguments.function, arguments)

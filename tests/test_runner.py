@@ -57,6 +57,12 @@ def test_non_zero_exit_fails(tmp_path):
         Runner(tmp_path, cache=False).run(deck(tmp_path, [ramp_run(100e-12, ["quit 5"], echo=False)]))
 
 
+def test_a_failed_process_names_its_first_error_line_not_its_last_line(tmp_path):
+    circuit = CIRCUIT.replace("RAMP", "ramp") + "x1 a 0 nosuchcell\n"
+    with pytest.raises(SimulationError, match=r"exited with \d+: .*nosuchcell"):
+        Runner(tmp_path, cache=False).run(deck(tmp_path, [ramp_run(100e-12)], circuit))
+
+
 def test_missing_result_line_fails(tmp_path):
     runs = [ramp_run(100e-12), ramp_run(100e-12, ["quit 0"], echo=False)]
     with pytest.raises(SimulationError, match="run 1: no result line|printed nothing"):

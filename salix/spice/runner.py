@@ -54,6 +54,8 @@ class Run:
     echo: dict = field(default_factory=dict)
     kind: str = "runs"
     max_step: float = None
+    # a run with an analysis line (a DC sweep, say) runs it in place of the transient
+    analysis: str = None
 
 
 @dataclass
@@ -74,7 +76,7 @@ class Deck:
             params = dict(self.defaults, **run.params)
             lines += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
             largest = f" 0 {run.max_step:.4g}" if run.max_step is not None else ""
-            lines += ["reset", f"tran {run.step:.4g} {run.stop:.6g}{largest}"]
+            lines += ["reset", run.analysis or f"tran {run.step:.4g} {run.stop:.6g}{largest}"]
             lines += run.measures
             names = list(run.results) + list(run.echo)
             lines.append(f'echo "@@result {number} ' + " ".join(f"{name}=$&{name}" for name in names) + '"')
@@ -395,8 +397,10 @@ class Runner:
                 counts["processes"] += 1
                 counts["transients"] += len(deck.runs)
         if returncode != 0:
-            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice exited with {returncode}: "
-                                  f"{log.strip().splitlines()[-1] if log.strip() else 'no output'}")
+            lines = log.strip().splitlines()
+            # the last line is often the circuit's title, so the first error line is named where there is one
+            shown = next((line.strip() for line in lines if ERROR_LINE.search(line)), lines[-1] if lines else "no output")
+            raise SimulationError(f"deck {deck.folder / 'deck.sp'}: ngspice exited with {returncode}: {shown}")
         results = parse_log(log, deck)
         if self.use_cache:
             self._store(key, results)

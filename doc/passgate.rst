@@ -1,0 +1,97 @@
+Switch devices
+==============
+
+The pass-transistor model of the reference paper ("Output Waveform Evaluation of Basic Pass Transistor
+Structure", section 3.1) takes two inputs from the device: the alpha-power law I = k_s (V_GS - V_TN)^alpha in the
+bias regions that the switch passes through, and a threshold that moves with the output voltage, V_TN =
+d1 Vout + d2 (eq. 2). ``salix passgate fit`` measures both in ngspice for the devices that the switches of the
+six cells are made of, and fits a general current law for the edges and drives that the paper does not treat.
+
+Devices and bias
+----------------
+
+The switches of mux4_2 and xnor3_1 are transmission gates of the devices below. Each is fitted at the widths of
+those switches, at 1 um and at the paper's 1.8 um, all at L 0.15 um. pfet_01v8 is not fitted, because no switch
+of the kit uses it.
+
+=============================  ========  ===========================
+Device                         Kind      W (um)
+=============================  ========  ===========================
+sky130_fd_pr__nfet_01v8        nMOS      0.42, 0.60, 0.64, 1, 1.8
+sky130_fd_pr__pfet_01v8_hvt    pMOS      0.54, 0.64, 0.84, 1, 1.8
+=============================  ========  ===========================
+
+The nMOS is swept in the pass bias of the paper's Fig. 1: drain at VDD, source at the output node, body at
+ground, and the gate from 0 to VDD in 10 mV steps, as a DC sweep. The pMOS is swept in the mirror of that bias
+(drain at ground, source at VDD less the output, body at VDD, gate from VDD down), and every voltage below is
+given as an nMOS sees it. The pass-bias sweeps put the output at 0 V to 1.2 V in steps of 50 mV, past the final
+level of both devices. The general fit adds drain-source voltages of 50 mV to 1.5 V at outputs of 0, 0.3 and
+0.6 V. Each device at one corner has one deck and one ngspice process, so the model library is loaded once,
+and the sweeps go through the runner and its cache like every other deck (``salix/spice/passgate_sweep.sp``).
+
+Threshold
+---------
+
+V_TN is a constant-current threshold: the gate-source voltage at which the switch in the pass bias carries
+I_0 W/L, with
+
+    I_0 = 0.1 uA.
+
+It is read between the two gate points around that current, by interpolation in the logarithm of the current.
+The device's operating-point ``vth`` is not used, because the subthreshold current of sky130 keeps charging the
+output well past the level that it predicts. In the run of ``reports/study/passgate_vth.md``, ``vth`` of a
+1 um nfet_01v8 is 0.777 V at a source of 0 V and 0.890 V at 0.9 V, which would stop the output at 0.909 V, while
+ngspice charges 10 fF to 1.052 V 1 ns after the gate ramp, 1.142 V after 10 ns and 1.288 V after 1 us.
+
+V_TO is V_TN at zero output. The line of eq. 2 is the first-order expansion about Vout = (VDD - V_TO)/2, taken
+as the least-squares line through the swept thresholds within 0.1 V of that point. The final level is the output
+at which the switch, with its gate at VDD, carries I_0 W/L, read between the two swept outputs around it. It is
+the same criterion as the threshold, so the model and ngspice mean the same level by it.
+
+Fits
+----
+
+The per-region fits follow the method of the paper's Table 1. A region is one output voltage of the pass bias,
+and so one drain-source voltage, and a window of V_GS - V_TN, with V_TN from the line:
+
+==========  =========================  =======================================================
+Region      V_DS (V)                   V_GS - V_TN (V)
+==========  =========================  =======================================================
+high        1.8, 1.5 and 1.2           the upper half of what the pass bias reaches there
+low         1.8, 1.5 and 1.2           0.05 to 0.3, where the paper takes eq. 5
+==========  =========================  =======================================================
+
+Each region is fitted as a straight line in log current against log overdrive, on every other gate point of its
+window, and the errors are taken on the points between, which the fit did not use. An error is the fitted
+current over ngspice's less one, and each region reports its rms and its worst error.
+
+The general fit covers the linear region and the drain voltage as well, for gates that pass a falling edge and
+switches whose source ramps while the gate is steady. With u the overdrive above the line's threshold, less
+sigma (VDD - Vout - V_DS) and tau (Vout - Vout0)^2, and smoothed near zero as n phi ln(1 + exp(u / (n phi))),
+where phi = kT/q,
+
+    ln I_sat = c0 + c1 ln u + c2 (ln u)^2 + ln(1 + lambda V_DS),
+
+and below the saturation voltage kappa u^m the current is I_sat (2 - x) x with x = V_DS / (kappa u^m). The
+sigma term is the shift of the threshold from the pass bias, where the line was measured, to a lower drain
+voltage, and the tau term the curvature of the threshold about Vout0 that the line leaves out. The fit takes every
+sweep point at least 50 mV above the line's threshold and below the final level, fits on every other point in
+log current with scipy's bounded least squares, and reports its errors on the rest. A fit that does not converge
+is an error that names the device, width and region.
+
+Results
+-------
+
+``salix passgate fit --corner tt_025C_1v80`` writes ``build/passgate/CORNER/fits.json`` and the report
+``reports/passgate_fits_CORNER.md``, which gives every width's line, region fits and general fit. At
+tt_025C_1v80 the report's run gave, at W 1 um:
+
+=============================  ========  ======  ========  ==========  ===================  ================
+Device                         V_TO (V)  d1      d2 (V)    Final (V)   Region rms (%)       General rms (%)
+=============================  ========  ======  ========  ==========  ===================  ================
+sky130_fd_pr__nfet_01v8        0.5995    0.1449  0.6142    1.0371      0.9 to 9.7           4.8
+sky130_fd_pr__pfet_01v8_hvt    0.7695    0.1886  0.7789    0.8604      0.6 to 8.9           3.8
+=============================  ========  ======  ========  ==========  ===================  ================
+
+The high regions hold within about 1% rms. The low regions reach 7% to 10% rms, with their worst errors next to
+the threshold, where the current turns from the alpha-power law into subthreshold conduction.

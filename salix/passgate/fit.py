@@ -1,0 +1,128 @@
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+from ..errors import SalixError
+from ..kit import kit as find_kit
+from ..liberty.header import read_header
+from ..liberty.parser import parse_file
+from ..pincap.corner import corner_from_header
+from ..spice.runner import Runner, atomic_write, ngspice_version
+from . import sweeps as sweep_decks
+from .devices import DEVICES, I0_A, LENGTH_UM
+from .fits import fit_width
+
+
+def corner_of(corner_name, kit):
+    path = kit.liberty(corner_name)
+    corner = corner_from_header(read_header(parse_file(path), str(path)))
+    if corner.name != corner_name:
+        raise SalixError(f"{path} describes {corner.name}, not {corner_name}")
+    return corner
+
+
+def results_path(build, corner_name):
+    return Path(build) / "passgate" / corner_name / "fits.json"
+
+
+def read_fits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SalixError(f"{path} is missing; salix passgate fit writes it")
+    try:
+        data = json.loads(path.read_text())
+        data["devices"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise SalixError(f"{path}: {error!r}") from None
+    return data
+
+
+def measure(corner, kit, runner, folder):
+    """Every sweep of every device, one ngspice process per device and corner."""
+    def one(device):
+        keys, runs = sweep_decks.plan(device, corner.vdd)
+
+        def make(part, chunk):
+            name = device.name if part is None else f"{device.name}_{part}"
+            return sweep_decks.make_deck("sweeps", Path(folder) / name, device, corner, kit.models(), chunk)
+        return sweep_decks.collect(device, corner.vdd, keys, runner.run_parts(make, runs))
+
+    with ThreadPoolExecutor(max_workers=len(DEVICES)) as pool:
+        return dict(zip((device.name for device in DEVICES), pool.map(one, DEVICES)))
+
+
+def run(corner_name, build="build", jobs=None, report=None, command="salix passgate fit"):
+    started = time.time()
+    kit = find_kit()
+    corner = corner_of(corner_name, kit)
+    runner = Runner(build, jobs or len(os.sched_getaffinity(0)))
+    found = measure(corner, kit, runner, Path(build) / "runs" / corner_name / "passgate")
+    data = {"corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "i0_a": I0_A, "length_um": LENGTH_UM,
+            "devices": {}}
+    for device in DEVICES:
+        data["devices"][device.name] = {
+            "model": device.model, "polarity": device.polarity,
+            "widths": {f"{width:g}": fit_width(found[device.name], device, width, corner.vdd, corner.temp)
+                       for width in device.widths_um}}
+    target = results_path(build, corner_name)
+    atomic_write(target, json.dumps(data, indent=1))
+    context = {"command": command, "date": datetime.now(timezone.utc).strftime("%d %B %Y"),
+               "ngspice": ngspice_version(), "runs": runner.stats["transients"],
+               "cached": runner.stats["cached_runs"], "processes": runner.stats["processes"],
+               "seconds": time.time() - started}
+    written = write_report(report or f"reports/passgate_fits_{corner_name}.md", data, context)
+    return data, target, written, context
+
+
+def percent(value):
+    return f"{value * 100:+.1f}" if value < 0 else f"{value * 100:.1f}"
+
+
+def write_report(target, data, context):
+    corner = data["corner"]
+    lines = [f"# Switch device fits, {corner}", "",
+             f"Made by `{context['command']}` on {context['date']} with {context['ngspice']} and the kit's combined "
+             f"model library, {context['runs']} DC sweeps in {context['processes']} processes "
+             f"({context['cached']} from the cache), {context['seconds']:.0f} s. Each device is swept in the pass "
+             f"bias of the reference paper's Fig. 1 (drain at VDD, source at the output, body at ground, gate from 0 "
+             f"to VDD in 10 mV steps), the pMOS in its mirror, at L {data['length_um']:g} um. V_TN is the "
+             f"gate-source voltage at which the current is I_0 W/L with I_0 = {data['i0_a'] * 1e6:g} uA. Every "
+             f"fit is made on every other gate point of its region and judged on the points between, and its errors "
+             f"are the model's current over ngspice's less one.", ""]
+    for name, entry in data["devices"].items():
+        lines += [f"## {entry['model']}", "",
+                  "| W um | V_TO V | d1 | d2 V | about Vout V | final level V |", "|---|---|---|---|---|---|"]
+        for width, fit in entry["widths"].items():
+            line = fit["line"]
+            lines.append(f"| {width} | {line['v_to']:.4f} | {line['d1']:.4f} | {line['d2']:.4f} | "
+                         f"{line['vout0']:.3f} | {line['final_level']:.4f} |")
+        lines += ["", "Per region, I = k_s (V_GS - V_TN)^alpha:", "",
+                  "| W um | region | V_DS V | V_GS - V_TN V | k_s mA/V^alpha | alpha | rms % | worst % | points fitted / judged |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for width, fit in entry["widths"].items():
+            for region in fit["regions"]:
+                low, high = region["overdrive"]
+                errors = region["residuals"]
+                lines.append(f"| {width} | {region['name'].split('_')[0]} | {region['vds']:.2f} | {low:.3f} to "
+                             f"{high:.3f} | {region['k_s'] * 1e3:.4g} | {region['alpha']:.3f} | "
+                             f"{errors['rms'] * 100:.1f} | {percent(errors['worst'])} | {errors['used']} / "
+                             f"{errors['judged']} |")
+        lines += ["", "General fit over every sweep at least 50 mV above the line's threshold, as defined in the "
+                  "reference manual (chapter \"Switch devices\"):", "",
+                  "| W um | c0 | c1 | c2 | lambda 1/V | kappa | m | sigma | n | tau 1/V | rms % | worst % | "
+                  "points fitted / judged |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for width, fit in entry["widths"].items():
+            general = fit["general"]
+            errors = general["residuals"]
+            lines.append(f"| {width} | {general['c0']:.3f} | {general['c1']:.3f} | {general['c2']:.3f} | "
+                         f"{general['lam']:.3f} | {general['kappa']:.3f} | {general['m']:.3f} | "
+                         f"{general['sigma']:.3f} | {general['n']:.2f} | {general['tau']:.3f} | "
+                         f"{errors['rms'] * 100:.1f} | "
+                         f"{percent(errors['worst'])} | {errors['used']} / {errors['judged']} |")
+        lines.append("")
+    atomic_write(Path(target), "\n".join(lines))
+    return Path(target)

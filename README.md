@@ -103,6 +103,15 @@ select path and the ebufn_4 enable among them, on both input edges. Each path's 
 within 10%, and a path past that fails the command and CI. The committed report is
 `reports/timed_paths_tt_025C_1v80.md`.
 
+## Switch devices
+
+`salix passgate fit --corner tt_025C_1v80` (`make passgate`) sweeps the devices of the kit's switches in ngspice,
+sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at the widths of the switches of mux4_2 and xnor3_1, and
+fits the alpha-power law of the reference paper per bias region, a general current law, and the threshold line
+V_TN = d1 Vout + d2. It writes build/passgate/CORNER/fits.json and the report `reports/passgate_fits_CORNER.md`.
+The reference manual's chapter "Switch devices" defines each fit. `signoff run signoff/passgate.toml` judges the
+threshold line and records the fits' errors with benches of its own.
+
 ## Sign-off
 
 `signoff` is a tool that the project needs: `signoff run signoff/pincap_lib.toml` judges the six-cell library, and
@@ -125,6 +134,7 @@ at 1 or less, so a miss there fails CI.
 | Path | Contents |
 |---|---|
 | salix/paths.py, sta/paths.tcl, sta/designs/ | the timed paths in OpenSTA and ngspice |
+| salix/passgate/ | sweeps and fits of the switch devices, and their benches |
 | salix/liberty/ | lark grammar and lexer, tree, writer, header reader, table lookup, Boolean functions, and the `salix lib` operations: round trip, edit, subset, merge, scale |
 | sta/ | OpenSTA scripts and the small netlist that they time |
 | synth/ | Yosys scripts, the `$_TBUF_` map and synth/designs/small.v |
