@@ -89,9 +89,37 @@ tt_025C_1v80 the report's run gave, at W 1 um:
 =============================  ========  ======  ========  ==========  ===================  ================
 Device                         V_TO (V)  d1      d2 (V)    Final (V)   Region rms (%)       General rms (%)
 =============================  ========  ======  ========  ==========  ===================  ================
-sky130_fd_pr__nfet_01v8        0.5995    0.1449  0.6142    1.0371      0.9 to 9.7           4.8
-sky130_fd_pr__pfet_01v8_hvt    0.7695    0.1886  0.7789    0.8604      0.6 to 8.9           3.8
+sky130_fd_pr__nfet_01v8        0.5995    0.1449  0.6142    1.0371      0.8 to 8.8           4.8
+sky130_fd_pr__pfet_01v8_hvt    0.7695    0.1886  0.7789    0.8604      0.6 to 8.4           3.8
 =============================  ========  ======  ========  ==========  ===================  ================
 
 The high regions hold within about 1% rms. The low regions reach 7% to 10% rms, with their worst errors next to
 the threshold, where the current turns from the alpha-power law into subthreshold conduction.
+The 490 sweeps of both devices took 32 s on two cores (``taskset -c 2,3``, an empty build folder, 20 December
+2026).
+
+Sign-off
+--------
+
+``signoff/passgate.toml`` judges the fits with two benches of ``salix/passgate/bench.py``, which read
+``build/passgate/CORNER/fits.json`` and build their decks from ``salix/spice/passgate_threshold.sp`` and signoff's
+model header, apart from the fit's decks.
+
+``threshold``
+    finds V_TN with ngspice's own ``meas dc ... when`` on a 1 mV gate step, at outputs of 0.025 V and then every
+    0.1 V below each width's final level, none of which the line used, and prints ``worst_error_pct``, the worst
+    difference between the swept V_TN and the line in percent of the swept value. It also prints
+    ``vto_error_pct``, the fit's V_TO of the nMOS at W 1 um against the bench's V_TN at zero output.
+
+``fit``
+    sweeps each region's bias on gate points halfway between the fit's, and the general fit at outputs and drain
+    voltages that the fit never swept, and prints each region's and the general fit's rms error in percent,
+    worst over the widths.
+
+The specification (``signoff/passgate.limits.toml``) holds ``worst_error_pct`` and ``vto_error_pct`` at 5 or less.
+The fit figures stand in stretch rows, which record them and gate nothing. In the run of 20 December 2026 the
+line's worst error was 2.92% (nfet_01v8 at W 0.42 um and 0.025 V, where the tangent about Vout0 is furthest from
+the curve), and V_TO agreed within 0.004%. The general fit's rms error at the bench's biases was 6.7% for the
+nMOS and 4.4% for the pMOS, above the fit's own figures, because the bench's biases lie between the fit's.
+The limits file is written by this step and is not locked yet, because the waveform model adds rows to it.
+
