@@ -15,14 +15,14 @@ from salix.spice.runner import Runner
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 GENERAL = {"c0": -8.1, "c1": 1.2, "c2": -0.49, "lam": 0.15, "kappa": 0.52, "m": 0.67, "sigma": 0.046, "n": 4.2,
-           "tau": -0.064, "phi": 0.0257, "vdd": 1.8, "vout0": 0.6}
+           "tau": -0.064, "beta": 0.0, "phi": 0.0257, "vdd": 1.8, "vout0": 0.6}
 RESIDUALS = {"rms": 0.01, "worst": 0.02, "used": 30, "judged": 30}
 
 
 def fits_data(final_level=1.0):
     """A fits file of the right shape; its numbers are plausible, not fitted."""
     widths = {}
-    for width in (0.42, 0.54, 0.6, 0.64, 0.84, 1.0, 1.8):
+    for width in sorted({width for entry in DEVICES for width in entry.widths_um}):
         widths[f"{width:g}"] = {
             "thresholds": [[round(0.05 * step, 9), 0.6 + 0.0075 * step] for step in range(21)],
             "line": {"v_to": 0.6, "d1": 0.15, "d2": 0.61, "vout0": 0.6, "final_level": final_level,

@@ -120,7 +120,7 @@ def test_the_final_level_lies_where_the_current_at_vdd_falls_to_the_threshold_cu
 
 
 def test_the_general_fit_gives_back_the_law_it_was_made_from():
-    truth = (math.log(3e-4), 1.3, -0.2, 0.15, 0.6, 0.6, 0.04, 2.0, -0.05)
+    truth = (math.log(3e-4), 1.3, -0.2, 0.15, 0.6, 0.6, 0.04, 2.0, -0.05, 0.02)
     phi, vout0 = 0.0257, 0.6
     points = []
     for vout in (0.0, 0.3, 0.6):
@@ -149,7 +149,7 @@ def test_a_pmos_sweep_is_the_mirror_of_an_nmos_one():
     nmos, pmos = device("nfet_01v8"), device("pfet_01v8_hvt")
     run = sweeps.sweep_run(pmos, VDD, 0.54, 0.3, VDD)
     assert run.echo["echo_vs"][0] == pytest.approx(1.5) and run.echo["echo_vd"][0] == pytest.approx(0.0)
-    assert "vg top g 0" in pmos.supplies() and "vb b 0 {vdd}" in pmos.supplies()
+    assert "vg top g {vgate}" in pmos.supplies() and "vb b 0 {vdd}" in pmos.supplies()
     assert nmos.current() == "-vd#branch" and pmos.current() == "vd#branch"
     assert run.analysis == "dc vg 0 1.8 0.01" and len(run.results) == 181
 

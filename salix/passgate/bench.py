@@ -121,7 +121,7 @@ def read_region(entry, where):
 
 def read_general(entry, vdd, where):
     where = f"{where} general fit"
-    keys = ("c0", "c1", "c2", "lam", "kappa", "m", "sigma", "n", "tau", "phi", "vdd", "vout0")
+    keys = ("c0", "c1", "c2", "lam", "kappa", "m", "sigma", "n", "tau", "beta", "phi", "vdd", "vout0")
     fields = {key: number(entry, key, where) for key in keys}
     if not math.isclose(fields["vdd"], vdd, abs_tol=1e-9):
         raise BenchError(f"{where}: vdd {fields['vdd']:g} V in a file for {vdd:g} V")

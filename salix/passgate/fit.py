@@ -12,7 +12,7 @@ from ..liberty.parser import parse_file
 from ..pincap.corner import corner_from_header
 from ..spice.runner import Runner, atomic_write, ngspice_version
 from . import sweeps as sweep_decks
-from .devices import DEVICES, I0_A, LENGTH_UM
+from .devices import DEVICES, DIFFUSION_UM, I0_A, LENGTH_UM
 from .fits import fit_width
 
 
@@ -41,17 +41,33 @@ def read_fits(path):
 
 
 def measure(corner, kit, runner, folder):
-    """Every sweep of every device, one ngspice process per device and corner."""
+    """Every sweep and charge run of every device, one ngspice process per device and corner; by device, the
+    sweeps and the output node's charges."""
     def one(device):
         keys, runs = sweep_decks.plan(device, corner.vdd)
+        charge_keys, charge_runs = sweep_decks.charge_plan(device, corner.vdd)
 
         def make(part, chunk):
             name = device.name if part is None else f"{device.name}_{part}"
             return sweep_decks.make_deck("sweeps", Path(folder) / name, device, corner, kit.models(), chunk)
-        return sweep_decks.collect(device, corner.vdd, keys, runner.run_parts(make, runs))
+        results = runner.run_parts(make, runs + charge_runs)
+        return (sweep_decks.collect(device, corner.vdd, keys, results[:len(runs)]),
+                charges(charge_keys, results[len(runs):]))
 
     with ThreadPoolExecutor(max_workers=len(DEVICES)) as pool:
         return dict(zip((device.name for device in DEVICES), pool.map(one, DEVICES)))
+
+
+def charges(keys, results):
+    """The charge runs as a table: widths, source and gate voltages, and each quantity by width, source and gate."""
+    widths = sorted({key[0] for key in keys})
+    sources = sorted({key[1] for key in keys})
+    gates = sorted({key[2] for key in keys})
+    found = {"widths_um": widths, "vs": sources, "vgate": gates}
+    values = dict(zip(keys, results))
+    for name in sweep_decks.CHARGES:
+        found[name] = [[[values[width, vs, vgate][name] for vgate in gates] for vs in sources] for width in widths]
+    return found
 
 
 def run(corner_name, build="build", jobs=None, report=None, command="salix passgate fit"):
@@ -63,10 +79,12 @@ def run(corner_name, build="build", jobs=None, report=None, command="salix passg
     data = {"corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "i0_a": I0_A, "length_um": LENGTH_UM,
             "devices": {}}
     for device in DEVICES:
+        swept, charge_table = found[device.name]
         data["devices"][device.name] = {
-            "model": device.model, "polarity": device.polarity,
-            "widths": {f"{width:g}": fit_width(found[device.name], device, width, corner.vdd, corner.temp)
-                       for width in device.widths_um}}
+            "model": device.model, "polarity": device.polarity, "diffusion_um": DIFFUSION_UM,
+            "widths": {f"{width:g}": fit_width(swept, device, width, corner.vdd, corner.temp)
+                       for width in device.widths_um},
+            "charges": charge_table}
     target = results_path(build, corner_name)
     atomic_write(target, json.dumps(data, indent=1))
     context = {"command": command, "date": datetime.now(timezone.utc).strftime("%d %B %Y"),

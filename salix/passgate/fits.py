@@ -17,7 +17,7 @@ REGIONS = (
     ("low", 0.0), ("low", 0.3), ("low", 0.6),
 )
 LOW_OVERDRIVE_V = (0.05, 0.3)
-# the general fit leaves out the points further below, where the subthreshold current is not its business
+# the fits leave out the points further below, where the subthreshold current is not their business
 GENERAL_LEAST_OVERDRIVE_V = 0.05
 
 
@@ -170,7 +170,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 class GeneralFit:
     """ln I_sat = c0 + c1 ln u + c2 (ln u)^2 + ln(1 + lam V_DS), and below the saturation voltage kappa u^m the
     current takes the linear-region factor (2 - x) x with x = V_DS / (kappa u^m). u is the overdrive above the
-    line's V_TN less sigma (VDD - Vout - V_DS) and tau (Vout - Vout0)^2, smoothed near zero as
+    line's V_TN less sigma (VDD - Vout - V_DS), beta (Vout - Vout0) and tau (Vout - Vout0)^2, smoothed near zero as
     n phi ln(1 + exp(u / (n phi))). VDD - Vout is the drain-source voltage of the pass bias, where the line was
     measured, and Vout is the source voltage."""
     c0: float
@@ -182,13 +182,14 @@ class GeneralFit:
     sigma: float
     n: float
     tau: float
+    beta: float
     phi: float
     vdd: float
     vout0: float
     residuals: Residuals
 
     def parameters(self):
-        return (self.c0, self.c1, self.c2, self.lam, self.kappa, self.m, self.sigma, self.n, self.tau)
+        return (self.c0, self.c1, self.c2, self.lam, self.kappa, self.m, self.sigma, self.n, self.tau, self.beta)
 
     def current(self, overdrive, vds, vout):
         return general_current(self.parameters(), self.phi, overdrive, vds, self.vdd - np.asarray(vout, dtype=float),
@@ -196,10 +197,10 @@ class GeneralFit:
 
 
 def general_current(parameters, phi, overdrive, vds, reference, offset):
-    c0, c1, c2, lam, kappa, m, sigma, n, tau = parameters
+    c0, c1, c2, lam, kappa, m, sigma, n, tau, beta = parameters
     overdrive, vds, offset = (np.asarray(value, dtype=float) for value in (overdrive, vds, offset))
     smooth = n * phi
-    shifted = overdrive - sigma * (np.asarray(reference, dtype=float) - vds) - tau * offset * offset
+    shifted = overdrive - sigma * (np.asarray(reference, dtype=float) - vds) - (beta + tau * offset) * offset
     drive = smooth * np.logaddexp(0.0, shifted / smooth)
     logarithm = np.log(drive)
     saturated = np.exp(c0 + c1 * logarithm + c2 * logarithm * logarithm) * (1 + lam * vds)
@@ -223,9 +224,9 @@ def fit_general(points, start, phi, vdd, vout0, where):
     def error(parameters):
         return np.log(general_current(parameters, phi, overdrive, vds, reference, offset)) - np.log(current)
 
-    first = [math.log(start[0]), start[1], 0.0, 0.1, 1.0, 0.5, 0.05, 1.5, 0.0]
-    lower = [-40.0, 0.0, -2.0, -0.5, 0.05, 0.1, -0.3, 0.5, -1.0]
-    upper = [10.0, 4.0, 2.0, 2.0, 5.0, 2.0, 0.5, 6.0, 1.0]
+    first = [math.log(start[0]), start[1], 0.0, 0.1, 1.0, 0.5, 0.05, 1.5, 0.0, 0.0]
+    lower = [-40.0, 0.0, -2.0, -0.5, 0.05, 0.1, -0.3, 0.5, -1.0, -0.5]
+    upper = [10.0, 4.0, 2.0, 2.0, 5.0, 2.0, 0.5, 6.0, 1.0, 0.5]
     result = least_squares(error, first, bounds=(lower, upper), x_scale="jac", max_nfev=5000)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise FitError(f"{where} general fit did not converge: {result.message}")
@@ -251,28 +252,35 @@ def thresholds_of(sweeps, device, width_um, vdd):
 
 
 def fit_width(sweeps, device, width_um, vdd, temp):
-    """The threshold line, the per-region fits and the general fit of one device and width. Both fits take V_TN
-    from the line, as the waveform model does."""
+    """The threshold line, the per-region fits, the general fit and the pass fit of one device and width. Every
+    fit takes V_TN from the line, as the waveform model does."""
     where = f"{device.name} W {width_um:g} um"
     mine = [sweep for sweep in sweeps if sweep.width_um == width_um]
     thresholds = thresholds_of(mine, device, width_um, vdd)
-    passing = sorted((sweep.vs, sweep.current[-1]) for sweep in mine if sweep.vd == vdd)
-    line = threshold_line(thresholds, vdd, final_level(passing, device.current_threshold(width_um), where))
+    levels = sorted((sweep.vs, sweep.current[-1]) for sweep in mine if sweep.vd == vdd)
+    line = threshold_line(thresholds, vdd, final_level(levels, device.current_threshold(width_um), where))
     regions = []
     for kind, vs in REGIONS:
         sweep = next((entry for entry in mine if entry.vs == vs and entry.vd == vdd), None)
         if sweep is None:
             raise FitError(f"{where}: no pass-bias sweep at source {vs:g} V for region {kind}")
         regions.append(fit_region(sweep, kind, line.at(vs), vdd, where))
-    points = []
+    points, passing = [], []
     for sweep in mine:
         if sweep.vs >= line.final_level:
             continue
         vtn = line.at(sweep.vs)
-        points += [(vg - sweep.vs - vtn, sweep.vds, sweep.vs, current)
-                   for vg, current in zip(sweep.vg, sweep.current) if vg - sweep.vs - vtn >= GENERAL_LEAST_OVERDRIVE_V]
+        found = [(vg - sweep.vs - vtn, sweep.vds, sweep.vs, current) for vg, current in zip(sweep.vg, sweep.current)
+                 if vg - sweep.vs - vtn >= GENERAL_LEAST_OVERDRIVE_V]
+        points += found
+        if sweep.vd == vdd:
+            passing += found
     saturated = next(region for region in regions if region.name.startswith("high") and region.vs == 0.0)
     phi = BOLTZMANN_OVER_Q * (temp + 273.15)
-    general = fit_general(points, (saturated.k_s, saturated.alpha), phi, vdd, line.vout0, where)
+    start = (saturated.k_s, saturated.alpha)
+    general = fit_general(points, start, phi, vdd, line.vout0, where)
+
+    # the same law on the pass bias alone, where the gate-driven switch always is
+    pass_fit = fit_general(passing, start, phi, vdd, line.vout0, f"{where} pass")
     return {"thresholds": thresholds, "line": asdict(line), "regions": [asdict(region) for region in regions],
-            "general": asdict(general)}
+            "general": asdict(general), "pass": asdict(pass_fit)}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..errors import SalixError
 from ..spice.runner import Deck, Run, render
-from .devices import LENGTH_UM
+from .devices import DIFFUSION_UM, LENGTH_UM
 
 GATE_STEP_V = 0.01
 # pass bias: the drain at VDD and the output, which is the source, from 0 past the final level
@@ -13,6 +13,11 @@ PASS_SOURCE_LAST_V = 1.2
 # the general fit adds lower drain voltages at a few source voltages
 GENERAL_SOURCES_V = (0.0, 0.3, 0.6)
 GENERAL_DRAIN_SOURCE_V = (0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.25, 1.5)
+# the charges of the output node in the pass bias, read at the operating point on this grid; junction and
+# overlap scale linearly with W, so two widths bracket every width between them
+CHARGE_GATE_STEP_V = 0.1
+CHARGE_SOURCE_STEP_V = 0.1
+CHARGES = ("css", "csg", "capbs", "cgso")
 
 
 class SweepError(SalixError):
@@ -75,14 +80,36 @@ def plan(device, vdd):
     return keys, runs
 
 
+def charge_run(device, vdd, width_um, vs, vgate):
+    """The output node's capacitances at one bias of the pass bias: css and csg of the intrinsic source charge,
+    capbs of the source junction and cgso of the gate-source overlap."""
+    measures = [f"let {name} = @{device.instance()}[{name}]" for name in CHARGES]
+    measures += [f"let echo_w = @{device.instance()}[w]", "let echo_vs = v(s)", "let echo_vg = v(g)"]
+    echo = {"echo_w": (width_um * 1e-6, width_um * 1e-12), "echo_vs": (device.node(vs, vdd), 1e-6),
+            "echo_vg": (device.node(vgate, vdd), 1e-6)}
+    return Run(params={"w": width_um, "vs": vs, "vd": vdd, "vgate": vgate}, step=None, stop=None, measures=measures,
+               results=list(CHARGES), echo=echo, kind="charges", analysis="op")
+
+
+def charge_plan(device, vdd):
+    """The charge runs of a device at its least and greatest width, as (width, vs, vgate) keys and runs."""
+    keys, runs = [], []
+    for width in (min(device.widths_um), max(device.widths_um)):
+        for vs in steps(0.0, PASS_SOURCE_LAST_V, CHARGE_SOURCE_STEP_V):
+            for vgate in steps(0.0, vdd, CHARGE_GATE_STEP_V):
+                keys.append((width, vs, vgate))
+                runs.append(charge_run(device, vdd, width, vs, vgate))
+    return keys, runs
+
+
 def make_deck(purpose, folder, device, corner, models, runs, label=None):
     circuit = render("passgate_sweep.sp", {
         "purpose": purpose, "model": device.model, "corner": corner.name, "models": models,
         "section": corner.section, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
-        "supplies": device.supplies(), "length": f"{LENGTH_UM:g}",
+        "supplies": device.supplies(), "length": f"{LENGTH_UM:g}", "diffusion": f"{DIFFUSION_UM:g}",
     })
     return Deck(name=purpose, folder=Path(folder), circuit=circuit, runs=runs,
-                defaults={"w": 1.0, "vd": corner.vdd, "vs": 0.0}, label=label or f"{device.name} {purpose}")
+                defaults={"w": 1.0, "vd": corner.vdd, "vs": 0.0, "vgate": 0.0}, label=label or f"{device.name} {purpose}")
 
 
 def collect(device, vdd, keys, results, step=GATE_STEP_V):
