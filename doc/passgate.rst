@@ -11,23 +11,27 @@ Devices and bias
 ----------------
 
 The switches of mux4_2 and xnor3_1 are transmission gates of the devices below. Each is fitted at the widths of
-those switches, at 1 um and at the paper's 1.8 um, all at L 0.15 um. pfet_01v8 is not fitted, because no switch
-of the kit uses it.
+those switches, at 1 um, at the paper's 1.8 um and at 3 um, the widest switch that the model serves, all at
+L 0.15 um. pfet_01v8 is not fitted, because no switch of the kit uses it. Source and drain are contacted
+diffusions 0.26 um long (as = ad = 0.26 W, ps = pd = 2 W + 0.52 um), as at the end of a kit switch.
 
-=============================  ========  ===========================
+=============================  ========  ================================
 Device                         Kind      W (um)
-=============================  ========  ===========================
-sky130_fd_pr__nfet_01v8        nMOS      0.42, 0.60, 0.64, 1, 1.8
-sky130_fd_pr__pfet_01v8_hvt    pMOS      0.54, 0.64, 0.84, 1, 1.8
-=============================  ========  ===========================
+=============================  ========  ================================
+sky130_fd_pr__nfet_01v8        nMOS      0.42, 0.60, 0.64, 1, 1.8, 3
+sky130_fd_pr__pfet_01v8_hvt    pMOS      0.54, 0.64, 0.84, 1, 1.8, 3
+=============================  ========  ================================
 
 The nMOS is swept in the pass bias of the paper's Fig. 1: drain at VDD, source at the output node, body at
 ground, and the gate from 0 to VDD in 10 mV steps, as a DC sweep. The pMOS is swept in the mirror of that bias
 (drain at ground, source at VDD less the output, body at VDD, gate from VDD down), and every voltage below is
 given as an nMOS sees it. The pass-bias sweeps put the output at 0 V to 1.2 V in steps of 50 mV, past the final
 level of both devices. The general fit adds drain-source voltages of 50 mV to 1.5 V at outputs of 0, 0.3 and
-0.6 V. Each device at one corner has one deck and one ngspice process, so the model library is loaded once,
-and the sweeps go through the runner and its cache like every other deck (``salix/spice/passgate_sweep.sp``).
+0.6 V. The output node's capacitances are read at the operating point of the pass bias, on a grid of 0.1 V in
+gate and output voltage, at the least and the greatest width: ``css`` and ``csg`` of the device's intrinsic source
+charge, ``capbs`` of the source junction and ``cgso`` of the gate-source overlap. Each device at one corner has
+one deck and one ngspice process, so the model library is loaded once, and the runs go through the runner and
+its cache like every other deck (``salix/spice/passgate_sweep.sp``).
 
 Threshold
 ---------
@@ -67,17 +71,18 @@ current over ngspice's less one, and each region reports its rms and its worst e
 
 The general fit covers the linear region and the drain voltage as well, for gates that pass a falling edge and
 switches whose source ramps while the gate is steady. With u the overdrive above the line's threshold, less
-sigma (VDD - Vout - V_DS) and tau (Vout - Vout0)^2, and smoothed near zero as n phi ln(1 + exp(u / (n phi))),
-where phi = kT/q,
+sigma (VDD - Vout - V_DS), beta (Vout - Vout0) and tau (Vout - Vout0)^2, and smoothed near zero as
+n phi ln(1 + exp(u / (n phi))), where phi = kT/q,
 
     ln I_sat = c0 + c1 ln u + c2 (ln u)^2 + ln(1 + lambda V_DS),
 
 and below the saturation voltage kappa u^m the current is I_sat (2 - x) x with x = V_DS / (kappa u^m). The
 sigma term is the shift of the threshold from the pass bias, where the line was measured, to a lower drain
-voltage, and the tau term the curvature of the threshold about Vout0 that the line leaves out. The fit takes every
+voltage, and the beta and tau terms what the line leaves out of the threshold's course about Vout0. The fit takes every
 sweep point at least 50 mV above the line's threshold and below the final level, fits on every other point in
-log current with scipy's bounded least squares, and reports its errors on the rest. A fit that does not converge
-is an error that names the device, width and region.
+log current with scipy's bounded least squares, and reports its errors on the rest. The pass fit is the same law
+fitted on the pass-bias sweeps alone, where a gate-driven switch always is, and it serves the waveform model of
+that structure. A fit that does not converge is an error that names the device, width and region.
 
 Results
 -------

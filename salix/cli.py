@@ -113,7 +113,7 @@ def passgate_fit(arguments):
             worst = max(region["residuals"]["rms"] for region in fit["regions"])
             print(f"{name} W {width} um: V_TO {line['v_to']:.4f} V, d1 {line['d1']:.4f}, d2 {line['d2']:.4f} V, "
                   f"worst region rms {worst * 100:.1f}%, general rms {general['rms'] * 100:.1f}%")
-    print(f"wrote {target} and {written}: {context['runs']} sweeps, {context['cached']} from the cache, "
+    print(f"wrote {target} and {written}: {context['runs']} runs, {context['cached']} from the cache, "
           f"{context['seconds']:.0f} s")
 
 

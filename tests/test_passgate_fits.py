@@ -185,3 +185,14 @@ def test_a_missing_or_garbled_fits_file_names_the_file(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(SalixError, match=rf"{path}.*{message}"):
         read_fits(path)
+
+
+def test_held_parameters_keep_their_starting_values():
+    truth = (math.log(3e-4), 1.3, -0.2, 0.15, 1.0, 0.5, 0.0, 2.0, -0.05, 0.02)
+    phi, vout0 = 0.0257, 0.6
+    points = [(overdrive, VDD - vout, vout, float(general_current(truth, phi, overdrive, VDD - vout, VDD - vout,
+                                                                   vout - vout0)))
+              for vout in (0.0, 0.2, 0.4, 0.6) for overdrive in np.arange(0.05, 0.9, 0.02)]
+    found = fit_general(points, (3e-4, 1.3), phi, VDD, vout0, "here", held=("kappa", "m", "sigma"))
+    assert (found.kappa, found.m, found.sigma) == (1.0, 0.5, 0.0)
+    assert found.residuals.rms < 1e-6

@@ -103,7 +103,7 @@ def write_report(target, data, context):
     corner = data["corner"]
     lines = [f"# Switch device fits, {corner}", "",
              f"Made by `{context['command']}` on {context['date']} with {context['ngspice']} and the kit's combined "
-             f"model library, {context['runs']} DC sweeps in {context['processes']} processes "
+             f"model library, {context['runs']} DC sweeps and operating points in {context['processes']} processes "
              f"({context['cached']} from the cache), {context['seconds']:.0f} s. Each device is swept in the pass "
              f"bias of the reference paper's Fig. 1 (drain at VDD, source at the output, body at ground, gate from 0 "
              f"to VDD in 10 mV steps), the pMOS in its mirror, at L {data['length_um']:g} um. V_TN is the "
@@ -128,19 +128,19 @@ def write_report(target, data, context):
                              f"{high:.3f} | {region['k_s'] * 1e3:.4g} | {region['alpha']:.3f} | "
                              f"{errors['rms'] * 100:.1f} | {percent(errors['worst'])} | {errors['used']} / "
                              f"{errors['judged']} |")
-        lines += ["", "General fit over every sweep at least 50 mV above the line's threshold, as defined in the "
-                  "reference manual (chapter \"Switch devices\"):", "",
-                  "| W um | c0 | c1 | c2 | lambda 1/V | kappa | m | sigma | n | tau 1/V | rms % | worst % | "
-                  "points fitted / judged |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-        for width, fit in entry["widths"].items():
-            general = fit["general"]
-            errors = general["residuals"]
-            lines.append(f"| {width} | {general['c0']:.3f} | {general['c1']:.3f} | {general['c2']:.3f} | "
-                         f"{general['lam']:.3f} | {general['kappa']:.3f} | {general['m']:.3f} | "
-                         f"{general['sigma']:.3f} | {general['n']:.2f} | {general['tau']:.3f} | "
-                         f"{errors['rms'] * 100:.1f} | "
-                         f"{percent(errors['worst'])} | {errors['used']} / {errors['judged']} |")
+        for key, scope in (("general", "every sweep"), ("pass", "the pass-bias sweeps")):
+            lines += ["", f"{key.capitalize()} fit over {scope} at least 50 mV above the line's threshold, as "
+                      f"defined in the reference manual (chapter \"Switch devices\"):", "",
+                      "| W um | c0 | c1 | c2 | lambda 1/V | kappa | m | sigma | n | tau 1/V | beta | rms % | worst % | "
+                      "points fitted / judged |",
+                      "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            for width, fit in entry["widths"].items():
+                law = fit[key]
+                errors = law["residuals"]
+                lines.append(f"| {width} | {law['c0']:.3f} | {law['c1']:.3f} | {law['c2']:.3f} | {law['lam']:.3f} | "
+                             f"{law['kappa']:.3f} | {law['m']:.3f} | {law['sigma']:.3f} | {law['n']:.2f} | "
+                             f"{law['tau']:.3f} | {law['beta']:.3f} | {errors['rms'] * 100:.1f} | "
+                             f"{percent(errors['worst'])} | {errors['used']} / {errors['judged']} |")
         lines.append("")
     atomic_write(Path(target), "\n".join(lines))
     return Path(target)

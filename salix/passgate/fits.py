@@ -208,9 +208,12 @@ def general_current(parameters, phi, overdrive, vds, reference, offset):
     return saturated * (2 - share) * share
 
 
-def fit_general(points, start, phi, vdd, vout0, where):
+PARAMETERS = ("c0", "c1", "c2", "lam", "kappa", "m", "sigma", "n", "tau", "beta")
+
+
+def fit_general(points, start, phi, vdd, vout0, where, held=()):
     """The general fit over (overdrive, vds, vout) points with their currents; start holds k_s and alpha of a
-    saturation region."""
+    saturation region, and the parameters named in held keep their starting values."""
     used, judged = split(points)
     if len(used) < 5 * LEAST_POINTS:
         raise FitError(f"{where} general fit: {len(used)} points, at least {5 * LEAST_POINTS} are needed")
@@ -221,16 +224,26 @@ def fit_general(points, start, phi, vdd, vout0, where):
 
     overdrive, vds, reference, offset, current = columns(used)
 
-    def error(parameters):
-        return np.log(general_current(parameters, phi, overdrive, vds, reference, offset)) - np.log(current)
-
-    first = [math.log(start[0]), start[1], 0.0, 0.1, 1.0, 0.5, 0.05, 1.5, 0.0, 0.0]
+    first = [math.log(start[0]), start[1], 0.0, 0.1, 1.0, 0.5, 0.0 if "sigma" in held else 0.05, 1.5, 0.0, 0.0]
     lower = [-40.0, 0.0, -2.0, -0.5, 0.05, 0.1, -0.3, 0.5, -1.0, -0.5]
     upper = [10.0, 4.0, 2.0, 2.0, 5.0, 2.0, 0.5, 6.0, 1.0, 0.5]
-    result = least_squares(error, first, bounds=(lower, upper), x_scale="jac", max_nfev=5000)
+    free = [index for index, name in enumerate(PARAMETERS) if name not in held]
+
+    def full(values):
+        found = list(first)
+        for index, value in zip(free, values):
+            found[index] = value
+        return found
+
+    def error(values):
+        return np.log(general_current(full(values), phi, overdrive, vds, reference, offset)) - np.log(current)
+
+    result = least_squares(error, [first[index] for index in free],
+                           bounds=([lower[index] for index in free], [upper[index] for index in free]),
+                           x_scale="jac", max_nfev=5000)
     if not result.success or not np.all(np.isfinite(result.x)):
         raise FitError(f"{where} general fit did not converge: {result.message}")
-    parameters = [float(value) for value in result.x]
+    parameters = [float(value) for value in full(result.x)]
     overdrive, vds, reference, offset, current = columns(judged)
     model = general_current(parameters, phi, overdrive, vds, reference, offset)
     return GeneralFit(*parameters, phi, vdd, vout0, residuals(list(model), list(current), len(used)))
@@ -280,7 +293,8 @@ def fit_width(sweeps, device, width_um, vdd, temp):
     start = (saturated.k_s, saturated.alpha)
     general = fit_general(points, start, phi, vdd, line.vout0, where)
 
-    # the same law on the pass bias alone, where the gate-driven switch always is
-    pass_fit = fit_general(passing, start, phi, vdd, line.vout0, f"{where} pass")
+    # the same law on the pass bias alone, where the gate-driven switch always is; the switch is saturated there and
+    # V_DS is VDD less the output, so the saturation voltage and the drain shift are held at values that keep it so
+    pass_fit = fit_general(passing, start, phi, vdd, line.vout0, f"{where} pass", held=("kappa", "m", "sigma"))
     return {"thresholds": thresholds, "line": asdict(line), "regions": [asdict(region) for region in regions],
             "general": asdict(general), "pass": asdict(pass_fit)}
