@@ -30,6 +30,7 @@ def fits_data(final_level=1.0):
             "regions": [{"name": "high_vds_1.80", "vs": 0.0, "vds": 1.8, "overdrive": [0.6, 1.2], "k_s": 4e-4,
                          "alpha": 1.4, "residuals": dict(RESIDUALS)}],
             "general": dict(GENERAL, residuals=dict(RESIDUALS)),
+            "pass": dict(GENERAL, residuals=dict(RESIDUALS)),
         }
     return {"corner": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0,
             "devices": {entry.name: {"model": entry.model, "polarity": entry.polarity,

@@ -72,6 +72,7 @@ class Fitted:
     line: Line
     regions: list
     general: GeneralFit
+    passing: GeneralFit
     swept_sources: list
 
     def where(self):
@@ -119,8 +120,8 @@ def read_region(entry, where):
                      read_residuals(entry.get("residuals"), where))
 
 
-def read_general(entry, vdd, where):
-    where = f"{where} general fit"
+def read_general(entry, vdd, where, name="general"):
+    where = f"{where} {name} fit"
     keys = ("c0", "c1", "c2", "lam", "kappa", "m", "sigma", "n", "tau", "beta", "phi", "vdd", "vout0")
     fields = {key: number(entry, key, where) for key in keys}
     if not math.isclose(fields["vdd"], vdd, abs_tol=1e-9):
@@ -169,7 +170,8 @@ def read_fits(path, setting):
             swept = [numbers(pair, 2, f"{here} threshold")[0] for pair in thresholds]
             found.append(Fitted(device, width, read_line(fit.get("line"), here),
                                 [read_region(region, here) for region in regions],
-                                read_general(fit.get("general"), vdd, here), swept))
+                                read_general(fit.get("general"), vdd, here),
+                                read_general(fit.get("pass"), vdd, here, "pass"), swept))
     return found
 
 
@@ -384,11 +386,12 @@ def region_errors(region, vtn, gates, currents, where):
     return [region.k_s * overdrive ** region.alpha / positive(current, where) - 1 for overdrive, current in chosen]
 
 
-def general_errors(entry, sweeps, gates, where):
-    """Relative errors of the general fit at every swept point of its domain."""
+def general_errors(entry, sweeps, gates, where, law=None):
+    """Relative errors of the general fit, or of the pass fit on the pass-bias sweeps, at every swept point of its
+    domain."""
     overdrive, vds, vout, measured = [], [], [], []
     for (vs, vd), currents in sweeps.items():
-        if vs >= entry.line.final_level:
+        if vs >= entry.line.final_level or (law is not None and vd != entry.passing.vdd):
             continue
         vtn = entry.line.at(vs)
         for vg, current in zip(gates, currents):
@@ -399,7 +402,7 @@ def general_errors(entry, sweeps, gates, where):
                 measured.append(positive(current, where))
     if len(measured) < LEAST_POINTS:
         raise BenchError(f"{where}: {len(measured)} points in the general fit's domain")
-    model = entry.general.current(np.array(overdrive), np.array(vds), np.array(vout))
+    model = (law or entry.general).current(np.array(overdrive), np.array(vds), np.array(vout))
     if not np.all(np.isfinite(model)):
         raise BenchError(f"{where}: the general fit gives a current that is not finite")
     return list(model / np.array(measured) - 1)
@@ -436,6 +439,8 @@ def fit_bench(fitted, setting, runner):
             found.append(FitResult(entry.device.name, entry.width_um, key, errors))
         found.append(FitResult(entry.device.name, entry.width_um, "general",
                                general_errors(entry, sweeps, gates, f"{entry.where()} general fit")))
+        found.append(FitResult(entry.device.name, entry.width_um, "pass",
+                               general_errors(entry, sweeps, gates, f"{entry.where()} pass fit", entry.passing)))
     return found
 
 
