@@ -1,15 +1,17 @@
 import numpy as np
 
 from .devices import device as find_device
-from .fits import general_current
+from .fits import PARAMETERS, general_current
 from .waveform import VARIANTS, ClosedForm, ModelError, Switch
 
 # regions of the per-region fits that the closed forms take: eq. 5's start and the exact variant's tail
 START_REGION = "low_vds_1.80"
 TAIL_REGION = "low_vds_1.20"
-RAMP_STEPS = 200
+# 50 steps over the ramp and a growth of 10% a step moved no delay of 200 points by more than 0.3% from 400 steps
+# and 1%, and took a quarter of the time of 200 steps and 3%
+RAMP_STEPS = 50
 # after the ramp each step may grow by this factor, and is held to a share of the node's time constant
-GROWTH = 1.03
+GROWTH = 1.1
 STABLE_SHARE = 0.5
 MAX_STEPS = 20000
 
@@ -24,21 +26,6 @@ def bracket(widths, width, inverse=False):
     if inverse:
         return lower, upper, (1 / width - 1 / widths[lower]) / (1 / widths[upper] - 1 / widths[lower])
     return lower, upper, (width - widths[lower]) / (widths[upper] - widths[lower])
-
-
-def grid_lookup(table, rows, columns, row, column):
-    """Bilinear lookup on a grid, held at its edges."""
-    rows, columns = np.asarray(rows), np.asarray(columns)
-    row = np.clip(np.asarray(row, dtype=float), rows[0], rows[-1])
-    column = np.clip(np.asarray(column, dtype=float), columns[0], columns[-1])
-    upper_row = np.clip(np.searchsorted(rows, row), 1, len(rows) - 1)
-    upper_column = np.clip(np.searchsorted(columns, column), 1, len(columns) - 1)
-    lower_row, lower_column = upper_row - 1, upper_column - 1
-    across = (row - rows[lower_row]) / (rows[upper_row] - rows[lower_row])
-    down = (column - columns[lower_column]) / (columns[upper_column] - columns[lower_column])
-    table = np.asarray(table)
-    return ((1 - across) * (1 - down) * table[lower_row, lower_column] + across * (1 - down) * table[upper_row, lower_column]
-            + (1 - across) * down * table[lower_row, upper_column] + across * down * table[upper_row, upper_column])
 
 
 class SwitchModel:
@@ -82,41 +69,29 @@ class SwitchModel:
         line = {key: float(self._linear([entry[key] for entry in self.lines], width)) for key in ("v_to", "d1", "d2")}
         return Switch(self.vdd, line["v_to"], line["d1"], line["d2"], region(START_REGION), region(TAIL_REGION))
 
-    # node charges
+    # node charges and channel current
 
     def node(self, width, vgate, vout):
         """The output node's own capacitance and its coupling to the gate, both in farads."""
-        charges = self.charges
-        share = bracket(charges["widths_um"], width)[2]
-        found = {}
-        for name in ("css", "csg", "capbs", "cgso"):
-            table = np.asarray(charges[name])
-            at = [grid_lookup(table[index], charges["vs"], charges["vgate"], vout, vgate) for index in (0, 1)]
-            found[name] = (1 - share) * at[0] + share * at[1]
-        return found["css"] + found["capbs"] + found["cgso"], found["cgso"] - found["csg"]
-
-    # channel current
+        scalar = all(np.ndim(value) == 0 for value in (width, vgate, vout))
+        width, vgate, vout = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
+                                                   for value in (width, vgate, vout)))
+        own, coupling = Batch(self, width).node(vgate, vout)
+        return (float(own[0]), float(coupling[0])) if scalar else (own, coupling)
 
     def current(self, width, vgate, vout):
         """The pass fit's current at each point, interpolated per unit width in 1/W between the fitted widths."""
-        scalar = np.ndim(width) == 0 and np.ndim(vgate) == 0 and np.ndim(vout) == 0
+        scalar = all(np.ndim(value) == 0 for value in (width, vgate, vout))
         width, vgate, vout = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float))
                                                    for value in (width, vgate, vout)))
-        lower, upper, share = bracket(self.widths, width, inverse=True)
-        found = []
-        for fitted, line, law in zip(self.widths, self.lines, self.laws):
-            overdrive = vgate - vout - (line["d1"] * vout + line["d2"])
-            parameters = [law[key] for key in ("c0", "c1", "c2", "lam", "kappa", "m", "sigma", "n", "tau", "beta")]
-            found.append(general_current(parameters, law["phi"], overdrive, self.vdd - vout, self.vdd - vout,
-                                         vout - law["vout0"]) / fitted)
-        found = np.array(found)
-        columns = np.arange(width.size)
-        current = width * ((1 - share) * found[lower, columns] + share * found[upper, columns])
+        current = Batch(self, width).current(vgate, vout)
         return float(current[0]) if scalar else current
 
     def final_level(self, width):
-        switch = self.switch(width)
-        return switch.final_level
+        """(VDD - d2)/(1 + d1) of the line at each width; vectorised, unlike switch."""
+        d1 = self._linear([entry["d1"] for entry in self.lines], width)
+        d2 = self._linear([entry["d2"] for entry in self.lines], width)
+        return (self.vdd - d2) / (1 + d1)
 
     # variants
 
@@ -205,58 +180,116 @@ class Trajectory:
         return self.load_f * float(self.voltage(last) - self.voltage(first))
 
 
+def uniform(axis, name):
+    axis = np.asarray(axis, dtype=float)
+    spacing = np.diff(axis)
+    if len(axis) < 2 or not np.allclose(spacing, spacing[0]):
+        raise ModelError(f"the charge table's {name} axis is not evenly spaced")
+    return axis[0], spacing[0], len(axis)
+
+
+class Batch:
+    """The numerical variant's inputs gathered per point once: the pass fits of the two fitted widths around each
+    point, in 1/W, and the node charges of the two charge widths, in W."""
+
+    def __init__(self, model, widths):
+        self.vdd = model.vdd
+        lower, upper, self.share = bracket(model.widths, widths, inverse=True)
+        laws = np.array([[law[key] for key in PARAMETERS] for law in model.laws])
+        d1 = np.array([line["d1"] for line in model.lines])
+        d2 = np.array([line["d2"] for line in model.lines])
+        vout0 = np.array([law["vout0"] for law in model.laws])
+        fitted = np.asarray(model.widths)
+        self.phi = model.laws[0]["phi"]
+        self.sides = [(laws[index].T, d1[index], d2[index], vout0[index], widths / fitted[index])
+                      for index in (lower, upper)]
+        charges = model.charges
+        self.charge_share = bracket(charges["widths_um"], widths)[2]
+        tables = {name: np.asarray(charges[name], dtype=float) for name in ("css", "csg", "capbs", "cgso")}
+        own = tables["css"] + tables["capbs"] + tables["cgso"]
+        coupling = tables["cgso"] - tables["csg"]
+        # rows: own capacitance at the two charge widths, then coupling at both, each grid flattened
+        self.stacked = np.stack([own[0], own[1], coupling[0], coupling[1]]).reshape(4, -1)
+        self.outputs = uniform(charges["vs"], "output")
+        self.gates = uniform(charges["vgate"], "gate")
+
+    def current(self, vgate, vout, which=slice(None)):
+        total = 0.0
+        for weight, (laws, d1, d2, vout0, scale) in zip((1 - self.share[which], self.share[which]), self.sides):
+            overdrive = vgate - vout - (d1[which] * vout + d2[which])
+            total = total + weight * scale[which] * general_current(
+                laws[:, which], self.phi, overdrive, self.vdd - vout, self.vdd - vout, vout - vout0[which])
+        return total
+
+    def node(self, vgate, vout, which=slice(None)):
+        places = []
+        for value, (first, spacing, count) in ((vout, self.outputs), (vgate, self.gates)):
+            position = np.clip((value - first) / spacing, 0.0, count - 1.0)
+            index = np.minimum(position.astype(int), count - 2)
+            places.append((index, position - index))
+        (row, across), (column, down) = places
+        corner = row * self.gates[2] + column
+        stacked = self.stacked
+        found = ((1 - across) * (1 - down) * stacked[:, corner] + across * (1 - down) * stacked[:, corner + self.gates[2]]
+                 + (1 - across) * down * stacked[:, corner + 1] + across * down * stacked[:, corner + self.gates[2] + 1])
+        share = self.charge_share[which]
+        return (1 - share) * found[0] + share * found[1], (1 - share) * found[2] + share * found[3]
+
+
 def integrate(model, widths, loads, taus):
     """Fourth-order Runge-Kutta over every point at once, each with its own step: RAMP_STEPS steps over the ramp,
     then steps that grow by GROWTH, held to STABLE_SHARE of the node's time constant, until the switch current has
-    fallen to I_0 W/L."""
+    fallen to I_0 W/L. Points that have finished drop out of the arithmetic."""
     vdd = model.vdd
     count = len(widths)
-    limit = np.array([model.device.current_threshold(width) for width in widths])
-    finals = np.array([model.final_level(width) for width in widths])
+    batch = Batch(model, widths)
+    limit = model.device.current_threshold(widths)
+    finals = model.final_level(widths)
 
-    def gate(time):
-        return vdd * np.clip(time / taus, 0.0, 1.0), np.where(time < taus, vdd / taus, 0.0)
-
-    def slope(time, vout):
-        vgate, rate = gate(time)
-        own, coupling = model.node(widths, vgate, vout)
-        return (model.current(widths, vgate, vout) + coupling * rate) / (loads + own)
+    def slope(time, vout, which):
+        ramping = time < taus[which]
+        vgate = np.where(ramping, vdd * time / taus[which], vdd)
+        own, coupling = batch.node(vgate, vout, which)
+        rate = np.where(ramping, vdd / taus[which], 0.0)
+        return (batch.current(vgate, vout, which) + coupling * rate) / (loads[which] + own)
 
     time = np.zeros(count)
     vout = np.zeros(count)
     step = taus / RAMP_STEPS
-    active = np.ones(count, dtype=bool)
-    times, voltages = [time.copy()], [vout.copy()]
+    alive = np.arange(count)
+    # each step's times and levels of the points then alive, joined per point at the end
+    history = [(np.arange(count), time.copy(), vout.copy())]
     for _ in range(MAX_STEPS):
-        if not active.any():
+        if not len(alive):
             break
-        ramping = time < taus * (1 - 1e-9)
+        now, level, taken = time[alive], vout[alive], step[alive]
+        ramping = now < taus[alive] * (1 - 1e-9)
         if not ramping.all():
-            vgate = gate(time)[0]
-            own, _ = model.node(widths, vgate, vout)
-            conductance = np.abs(model.current(widths, vgate, vout + 1e-3) - model.current(widths, vgate, vout)) / 1e-3
-            stable = STABLE_SHARE * (loads + own) / np.maximum(conductance, 1e-30)
-            step = np.where(ramping, taus / RAMP_STEPS, np.minimum(step * GROWTH, stable))
-        step = np.where(active, step, 0.0)
-        first = slope(time, vout)
-        second = slope(time + step / 2, vout + step * first / 2)
-        third = slope(time + step / 2, vout + step * second / 2)
-        fourth = slope(time + step, vout + step * third)
-        vout = vout + step * (first + 2 * second + 2 * third + fourth) / 6
-        time = time + step
-        times.append(time.copy())
-        voltages.append(vout.copy())
-        switched = model.current(widths, gate(time)[0], vout)
-        active &= ~((time >= taus) & (switched <= limit))
+            vgate = np.where(ramping, vdd * now / taus[alive], vdd)
+            own, _ = batch.node(vgate, level, alive)
+            conductance = np.abs(batch.current(vgate, level + 1e-3, alive) - batch.current(vgate, level, alive)) / 1e-3
+            stable = STABLE_SHARE * (loads[alive] + own) / np.maximum(conductance, 1e-30)
+            taken = np.where(ramping, taus[alive] / RAMP_STEPS, np.minimum(taken * GROWTH, stable))
+        first = slope(now, level, alive)
+        second = slope(now + taken / 2, level + taken * first / 2, alive)
+        third = slope(now + taken / 2, level + taken * second / 2, alive)
+        fourth = slope(now + taken, level + taken * third, alive)
+        level = level + taken * (first + 2 * second + 2 * third + fourth) / 6
+        now = now + taken
+        time[alive], vout[alive], step[alive] = now, level, taken
+        history.append((alive, now, level))
+        switched = batch.current(np.where(now < taus[alive], vdd * now / taus[alive], vdd), level, alive)
+        alive = alive[~((now >= taus[alive]) & (switched <= limit[alive]))]
     else:
-        raise ModelError(f"{int(active.sum())} points still conduct more than I_0 W/L after {MAX_STEPS} steps")
-    times, voltages = np.array(times), np.array(voltages)
-    waves = []
-    for index in range(count):
-        moving = np.concatenate(([True], np.diff(times[:, index]) > 0))
-        waves.append(Trajectory(times[moving, index], voltages[moving, index], float(loads[index]),
-                                float(taus[index]), float(finals[index]), vdd))
-    return waves
+        raise ModelError(f"{len(alive)} points still conduct more than I_0 W/L after {MAX_STEPS} steps")
+    points = np.concatenate([entry[0] for entry in history])
+    order = np.argsort(points, kind="stable")
+    times = np.concatenate([entry[1] for entry in history])[order]
+    voltages = np.concatenate([entry[2] for entry in history])[order]
+    ends = np.cumsum(np.bincount(points, minlength=count))
+    starts = ends - np.bincount(points, minlength=count)
+    return [Trajectory(times[first:last], voltages[first:last], float(loads[index]), float(taus[index]),
+                       float(finals[index]), vdd) for index, (first, last) in enumerate(zip(starts, ends))]
 
 
 def load_model(data, device_name):
