@@ -117,6 +117,16 @@ def passgate_fit(arguments):
           f"{context['seconds']:.0f} s")
 
 
+def passgate_validate(arguments):
+    from .passgate.validate import ValidationFailed, run
+    command = " ".join(["salix"] + arguments.argv)
+    try:
+        print(run(arguments.corner, arguments.build, arguments.jobs, arguments.report, command))
+    except ValidationFailed as failure:
+        print("\n".join(failure.lines))
+        raise
+
+
 def lib_roundtrip(arguments):
     from .liberty.roundtrip import passed, report, run
     started = time.time()
@@ -379,6 +389,15 @@ def main(argv=None):
     command.add_argument("--jobs", type=jobs, default=None,
                          help="ngspice processes at once, at least 1 (default: one per core)")
     command.add_argument("--report", default=None, help="default: reports/passgate_fits_CORNER.md")
+    command = operations.add_parser("validate", help="run the waveform model's variants against ngspice on the "
+                                                     "unseen points, and fail where a class of the gated variant "
+                                                     "misses without a pending row")
+    command.set_defaults(function=passgate_validate)
+    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
+    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
+    command.add_argument("--jobs", type=jobs, default=None,
+                         help="ngspice processes at once, at least 1 (default: one per core)")
+    command.add_argument("--report", default=None, help="default: reports/passgate_validation_CORNER.md")
 
     lib_options(commands)
     extract_options(commands)
@@ -393,7 +412,8 @@ def main(argv=None):
                                 "so that the six-cell library is not written over")
         arguments.library = arguments.library or DEFAULT_LIBRARY
     report = {"classes": "capacitance_classes", "histories": "table_histories", "paths": "timed_paths",
-              "passgate": "passgate_fits"}.get(arguments.command, "midpoints")
+              "passgate": f"passgate_{'fits' if getattr(arguments, 'operation', None) == 'fit' else 'validation'}"
+              }.get(arguments.command, "midpoints")
     arguments.report = arguments.report or f"reports/{report}_{arguments.corner}.md"
 
     return guarded(arguments.function, arguments)

@@ -75,13 +75,20 @@ def test_the_final_level_is_the_line_s():
         assert wave.final_level() == pytest.approx((1.8 - 0.612) / 1.148)
 
 
-def test_the_numerical_charge_is_the_integral_of_its_current_and_c_l_times_the_voltage_step():
+def test_the_numerical_charge_is_the_integral_of_its_current_and_charges_the_whole_node():
     model = load_model(fits(), "nfet_01v8")
     wave = model.evaluate("numerical", [1.0], [20 * FF], [0.3 * NS])[0]
     first, last = 0.1 * NS, 0.6 * NS
     times = np.linspace(first, last, 100001)
     assert wave.charge(first, last) == pytest.approx(np.trapezoid(wave.current(times), times), rel=1e-3)
-    assert wave.charge(first, last) == pytest.approx(20 * FF * float(wave.voltage(last) - wave.voltage(first)))
+    # with no coupling to the gate, the switch charges the load and the node's own capacitance
+    inside = (wave.times >= first) & (wave.times <= last)
+    steps, levels = wave.times[inside], wave.voltages[inside]
+    gates = VDD * np.minimum(steps / (0.3 * NS), 1.0)
+    total = 20 * FF + model.node(np.full(len(steps), 1.0), gates, levels)[0]
+    stored = np.trapezoid(total, levels)
+    assert wave.charge(steps[0], steps[-1]) == pytest.approx(stored, rel=2e-3)
+    assert wave.charge(steps[0], steps[-1]) > 20 * FF * (levels[-1] - levels[0])
     assert float(wave.voltage(wave.delay() + 0.15 * NS)) == pytest.approx(0.9, abs=1e-9)
 
 
@@ -113,5 +120,5 @@ def test_the_closed_forms_count_the_node_s_own_capacitance_in_the_load():
     model = load_model(fits(), "nfet_01v8")
     wave = model.evaluate("paper", [1.0], [10 * FF], [0.2 * NS])[0]
     own = model.node(1.0, VDD, model.final_level(1.0) / 2)[0]
-    assert wave.form.load_f == pytest.approx(10 * FF + own)
-    assert isinstance(wave.form, ClosedForm)
+    assert wave.load_f == pytest.approx(10 * FF + own)
+    assert isinstance(wave, ClosedForm)

@@ -103,46 +103,23 @@ class SwitchModel:
             raise ModelError(f"{len(widths)} widths, {len(loads)} loads and {len(taus)} ramps")
         if variant == "numerical":
             return integrate(self, widths, loads, taus)
+        # the node holds the switch's own capacitance besides the load, taken at half the final level
         waves = []
         for width, load, tau in zip(widths, loads, taus):
             switch = self.switch(width)
             own, _ = self.node(width, self.vdd, switch.final_level / 2)
-            waves.append(Loaded(ClosedForm(switch, load + float(own), tau, variant), load))
+            waves.append(ClosedForm(switch, load + float(own), tau, variant))
         return waves
 
 
-class Loaded:
-    """A closed form whose node holds the switch's own capacitance besides the load; charge is the load's."""
-
-    def __init__(self, form, load_f):
-        self.form = form
-        self.load_f = load_f
-
-    def delay(self):
-        return self.form.delay()
-
-    def final_level(self):
-        return self.form.final_level()
-
-    def voltage(self, time):
-        return self.form.voltage(time)
-
-    def current(self, time):
-        """The load's current."""
-        return self.form.current(time) * self.load_f / self.form.load_f
-
-    def charge(self, first, last):
-        """The charge delivered to the load between two times."""
-        return self.load_f * float(self.form.voltage(last) - self.form.voltage(first))
-
-
 class Trajectory:
-    """One point of the numerical variant: its output voltage at the integration's times."""
+    """One point of the numerical variant: its output voltage and the charge that has passed the switch, at the
+    integration's times."""
 
-    def __init__(self, times, voltages, load_f, tau_s, final, vdd):
+    def __init__(self, times, voltages, charges, tau_s, final, vdd):
         self.times = np.asarray(times)
         self.voltages = np.asarray(voltages)
-        self.load_f = load_f
+        self.charges = np.asarray(charges)
         self.tau_s = tau_s
         self.final = final
         self.vdd = vdd
@@ -151,7 +128,8 @@ class Trajectory:
         return np.interp(time, self.times, self.voltages)
 
     def current(self, time):
-        return self.load_f * np.interp(time, self.times[1:], np.diff(self.voltages) / np.diff(self.times))
+        """The switch's current, as the slope of its charge between integration steps."""
+        return np.interp(time, self.times[1:], np.diff(self.charges) / np.diff(self.times))
 
     def crossing(self, level):
         above = np.nonzero(self.voltages >= level)[0]
@@ -177,7 +155,8 @@ class Trajectory:
         return self.final
 
     def charge(self, first, last):
-        return self.load_f * float(self.voltage(last) - self.voltage(first))
+        """The charge that passed the switch between two times."""
+        return float(np.interp(last, self.times, self.charges) - np.interp(first, self.times, self.charges))
 
 
 def uniform(axis, name):
@@ -247,18 +226,21 @@ def integrate(model, widths, loads, taus):
     finals = model.final_level(widths)
 
     def slope(time, vout, which):
+        """dVout/dt and the switch's current."""
         ramping = time < taus[which]
         vgate = np.where(ramping, vdd * time / taus[which], vdd)
         own, coupling = batch.node(vgate, vout, which)
         rate = np.where(ramping, vdd / taus[which], 0.0)
-        return (batch.current(vgate, vout, which) + coupling * rate) / (loads[which] + own)
+        current = batch.current(vgate, vout, which)
+        return (current + coupling * rate) / (loads[which] + own), current
 
     time = np.zeros(count)
     vout = np.zeros(count)
+    passed = np.zeros(count)
     step = taus / RAMP_STEPS
     alive = np.arange(count)
-    # each step's times and levels of the points then alive, joined per point at the end
-    history = [(np.arange(count), time.copy(), vout.copy())]
+    # each step's times, levels and charges of the points then alive, joined per point at the end
+    history = [(np.arange(count), time.copy(), vout.copy(), passed.copy())]
     for _ in range(MAX_STEPS):
         if not len(alive):
             break
@@ -270,14 +252,15 @@ def integrate(model, widths, loads, taus):
             conductance = np.abs(batch.current(vgate, level + 1e-3, alive) - batch.current(vgate, level, alive)) / 1e-3
             stable = STABLE_SHARE * (loads[alive] + own) / np.maximum(conductance, 1e-30)
             taken = np.where(ramping, taus[alive] / RAMP_STEPS, np.minimum(taken * GROWTH, stable))
-        first = slope(now, level, alive)
-        second = slope(now + taken / 2, level + taken * first / 2, alive)
-        third = slope(now + taken / 2, level + taken * second / 2, alive)
-        fourth = slope(now + taken, level + taken * third, alive)
+        first, first_current = slope(now, level, alive)
+        second, second_current = slope(now + taken / 2, level + taken * first / 2, alive)
+        third, third_current = slope(now + taken / 2, level + taken * second / 2, alive)
+        fourth, fourth_current = slope(now + taken, level + taken * third, alive)
         level = level + taken * (first + 2 * second + 2 * third + fourth) / 6
+        charge = passed[alive] + taken * (first_current + 2 * second_current + 2 * third_current + fourth_current) / 6
         now = now + taken
-        time[alive], vout[alive], step[alive] = now, level, taken
-        history.append((alive, now, level))
+        time[alive], vout[alive], passed[alive], step[alive] = now, level, charge, taken
+        history.append((alive, now, level, charge))
         switched = batch.current(np.where(now < taus[alive], vdd * now / taus[alive], vdd), level, alive)
         alive = alive[~((now >= taus[alive]) & (switched <= limit[alive]))]
     else:
@@ -286,9 +269,10 @@ def integrate(model, widths, loads, taus):
     order = np.argsort(points, kind="stable")
     times = np.concatenate([entry[1] for entry in history])[order]
     voltages = np.concatenate([entry[2] for entry in history])[order]
+    charges = np.concatenate([entry[3] for entry in history])[order]
     ends = np.cumsum(np.bincount(points, minlength=count))
     starts = ends - np.bincount(points, minlength=count)
-    return [Trajectory(times[first:last], voltages[first:last], float(loads[index]), float(taus[index]),
+    return [Trajectory(times[first:last], voltages[first:last], charges[first:last], float(taus[index]),
                        float(finals[index]), vdd) for index, (first, last) in enumerate(zip(starts, ends))]
 
 

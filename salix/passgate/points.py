@@ -55,7 +55,7 @@ def draw(seed=SEED, count=COUNT, fit_widths=None):
     strata = [generator.permutation(count) for _ in range(3)]
     points = []
     for number in range(count):
-        for attempt in range(REDRAWS):
+        for _ in range(REDRAWS):
             share = (strata[0][number] + generator.random()) / count
             width = round(log_value(*WIDTHS_UM, share), 2)
             if not any(math.isclose(width, fit, abs_tol=1e-9) for fit in fit_widths):
