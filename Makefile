@@ -59,9 +59,12 @@ built: lib
 paths: lib
 	$(PY) -m salix paths --corner $(CORNER) --jobs $(JOBS) --report build/paths/timed_paths_$(CORNER).md
 
-# device fits and threshold lines of the pass-transistor model, which signoff/passgate.toml judges
+# device fits and threshold lines of the pass-transistor model, which signoff/passgate.toml judges, then the
+# waveform model against ngspice on the unseen points, whose gate fails the target
 passgate: $(VENV)/installed
 	$(PY) -m salix passgate fit --corner $(CORNER) --jobs $(JOBS) --report build/passgate/passgate_fits_$(CORNER).md
+	$(PY) -m salix passgate validate --corner $(CORNER) --jobs $(JOBS) \
+	    --report build/passgate/passgate_validation_$(CORNER).md
 
 # every configuration runs, and the target fails when any of them fails
 signoff: lib sample passgate

@@ -103,6 +103,102 @@ the threshold, where the current turns from the alpha-power law into subthreshol
 The 490 sweeps of both devices took 32 s on two cores (``taskset -c 2,3``, an empty build folder, 20 December
 2026).
 
+Waveform model
+--------------
+
+``salix/passgate/model.py`` gives, for sky130_fd_pr__nfet_01v8 in the structure of the paper's Fig. 1 (node A at
+VDD, the gate ramping from 0 to VDD over tau, C_L on node C, which starts at 0 V), the output voltage and the
+switch's current at any time, the delay from the gate's 50% of VDD to the output's, the charge that passes the
+switch in any window, and the final level. A width between the fitted ones takes the fits of the two around it:
+the laws per unit width and the line, interpolated in 1/W, because narrow-width effects go as 1/W; the node's
+charges in W, because junction and overlap grow linearly with W. Every variant's final level is the line's
+V_out(inf) = (VDD - d2)/(1 + d1). Where it lies below 50% of VDD the delay does not exist, and the model gives
+none.
+
+``paper``
+    implements section 3 as published: no current up to 1.3 t_n, region 1 with the linear current of eq. 4 and
+    gamma from eq. 5, the plateau from t_p of eq. 7, and region 3 with the exponential tail whose beta comes from
+    the charge balance of eqs. 11 and 12, or the fast case of section 3.2 when t_p falls after tau. The paper
+    matches eq. 5 at tau/4. At 1.8 V that point lies before conduction starts, because 1.3 t_n = 1.3 V_TO tau /
+    VDD = 0.43 tau at V_TO = 0.6 V, so eq. 5 has no real solution there. The matching point is moved to
+    t_1 = 1.3 t_n + (tau - 1.3 t_n)/4, a quarter of the way from the start of conduction to the end of the ramp.
+    k_s and alpha of eq. 5 are those of the low region at V_DS 1.8 V.
+
+``exact``
+    replaces region 3 by the exact solution of eq. 3 with the gate at VDD, C_L dV_out/dt = k_s (1 + d1)^alpha
+    (V_out(inf) - V_out)^alpha, with k_s and alpha of the low region at V_DS 1.2 V, where the output spends its
+    tail.
+
+``numerical``
+    integrates the node's charge balance, (C_L + C_own) dV_out/dt = I(V_G, V_out) + C_c dV_G/dt, with the pass
+    fit's current, the line's threshold, the node's own capacitance C_own = css + capbs + cgso and its coupling to
+    the gate C_c = cgso - csg, both read from the charge grid. Every point of a batch is integrated at once by a
+    fourth-order Runge-Kutta scheme with a step of its own: 50 steps over the ramp, then steps that grow by 10%,
+    held to half the node's time constant, until the switch's current has fallen to I_0 W/L. A point that has
+    finished leaves the arithmetic. Against 400 steps and a growth of 1%, this moved no delay of 1,000 points by
+    more than 0.56%.
+
+The closed forms count the node's own capacitance at half the final level in C_L. Their charge is the load's
+whole charge, C ΔV, while the numerical variant's is the integral of the switch's current, which also holds the
+charge that the gate couples into node C.
+
+Validation
+----------
+
+``salix passgate validate --corner tt_025C_1v80`` simulates Fig. 1 in ngspice (``salix/spice/passgate_fig1.sp``)
+at 48 points that no fit used, drawn once in log space with a fixed seed (``salix/passgate/points.py``, committed as
+``tests/cases/passgate/unseen_points.toml``): W 0.42 to 3 um, none a fitted width, C_L 3 to 200 fF and tau 0.01
+to 1.5 ns. Each run measures the delay, the final level (V(C) when the channel current has fallen to I_0 W/L, the
+criterion of V_TN), and the channel charge from the start of the ramp to the time when V(C) reaches half of its
+final level and to the final-level time.
+
+A delay error is judged against 5% of ngspice's delay or 2 ps, whichever is larger, a charge error against 5% or
+0.05 fF times VDD, and the final level at 5%. A delay is compared only where both the model and ngspice cross 50%
+of VDD, and a point where only one of them does fails. The points fall into classes by load per width (below
+12 fF/um, 12 to 50 fF/um, above) and by whether the input is fast or slow against the load (t_p of eq. 7 after or
+before tau). Points whose ngspice final level lies within 5% of 50% of VDD form a class of their own, judged on
+final level and charge; there are none at tt_025C_1v80, where the final levels lie between 1.02 V and 1.06 V.
+
+The gate holds the worst point of every class, not the median, on the numerical variant, which salix-check uses.
+A class whose worst delay or charge misses is left out of the model's domain (``build/passgate/CORNER/domain.json``)
+and must stand in ``signoff/pending`` as ``salix:passgate_class_NAME`` with its measured error, and the command
+fails otherwise. A final level that misses fails the command at any point, because the final level of the nMOS
+gate-driven structure is never left out. ``make test`` runs the command in CI.
+
+In the run of the committed report (``reports/passgate_validation_tt_025C_1v80.md``) every class of the numerical
+variant passed: worst delay share 0.53, worst charge share 0.25 and worst final level -0.63%, with the median
+delay error of each class within 0.5%. The closed forms miss in every class. ``paper`` is 17% to 56% fast in its
+class medians, because its exponential tail starts from the plateau current, which the low-region law of eq. 5
+overstates, and ends at 87% of the final level, where the real current falls as a power of the remaining swing.
+``exact`` comes within 9% in its medians and misses by up to 2.2 shares. Beside the paper's Table 2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Varied
+     - Paper's error (%)
+     - ``paper`` here (%)
+   * - C_L 30 fF, W 1.8 um
+     - tau 0.8, 0.5, 0.2, 0.05 ns
+     - 3.0, 4.9, 5.3, 17.6
+     - -9.2, -18.6, -40.9, -53.2
+   * - C_L 50 fF, tau 0.5 ns
+     - W 3.6, 0.9, 0.72 um
+     - 6.6, 1.0, 3.3
+     - -12.1, -50.2, -54.1
+   * - tau 0.5 ns, W 1.8 um
+     - C_L 500, 100, 50, 30 fF
+     - 5.2, 4.1, 6.1, 4.9
+     - -49.7, -46.6, -30.5, -18.6
+
+W 3.6 um lies past the fitted widths, and W 0.36 um was not run, because the kit's combined library holds no
+nfet_01v8 below W 0.42 um at L 0.15 um. The numerical variant is within 1.2% at every configuration of the table.
+
+A batch of 1,000 points took 0.84 s in one process, 0.84 ms a point, against 0.27 s to 0.58 s a transient of
+the same structure in ngspice, once its models are loaded (``reports/study/passgate_speed.md``), so the model is
+300 to 650 times faster than a transient. The aim of 1,000 times is not met.
+
 Sign-off
 --------
 
