@@ -202,9 +202,10 @@ the same structure in ngspice, once its models are loaded (``reports/study/passg
 Sign-off
 --------
 
-``signoff/passgate.toml`` judges the fits with two benches of ``salix/passgate/bench.py``, which read
-``build/passgate/CORNER/fits.json`` and build their decks from ``salix/spice/passgate_threshold.sp`` and signoff's
-model header, apart from the fit's decks.
+``signoff/passgate.toml`` judges the model with three benches of ``salix/passgate/bench.py``, which read
+``build/passgate/CORNER/fits.json`` and build their decks from templates of their own
+(``salix/spice/passgate_threshold.sp``, ``salix/spice/passgate_waveform_bench.sp``) and signoff's model header,
+apart from the fit's and the validation's decks.
 
 ``threshold``
     finds V_TN with ngspice's own ``meas dc ... when`` on a 1 mV gate step, at outputs of 0.025 V and then every
@@ -213,14 +214,25 @@ model header, apart from the fit's decks.
     ``vto_error_pct``, the fit's V_TO of the nMOS at W 1 um against the bench's V_TN at zero output.
 
 ``fit``
-    sweeps each region's bias on gate points halfway between the fit's, and the general fit at outputs and drain
-    voltages that the fit never swept, and prints each region's and the general fit's rms error in percent,
+    sweeps each region's bias on gate points halfway between the fit's, and the general and pass fits at outputs
+    and drain voltages that the fit never swept, and prints each region's and each law's rms error in percent,
     worst over the widths.
 
-The specification (``signoff/passgate.limits.toml``) holds ``worst_error_pct`` and ``vto_error_pct`` at 5 or less.
-The fit figures stand in stretch rows, which record them and gate nothing. In the run of 20 December 2026 the
-line's worst error was 2.92% (nfet_01v8 at W 0.42 um and 0.025 V, where the tangent about Vout0 is furthest from
-the curve), and V_TO agreed within 0.004%. The general fit's rms error at the bench's biases was 6.7% for the
-nMOS and 4.4% for the pMOS, above the fit's own figures, because the bench's biases lie between the fit's.
-The limits file is written by this step and is not locked yet, because the waveform model adds rows to it.
+``waveform``
+    simulates Fig. 1 at 20 unseen points of a draw of its own, writes each run's waveform and reads the delay,
+    the final level and the channel charge from it, and prints the numerical variant's worst ``delay_share``,
+    ``charge_share`` (both shares of the validation's allowances) and ``final_level_pct``. Points of a class that
+    ``domain.json`` leaves out of the domain are left out of the delay and charge, never out of the final level.
 
+The specification (``signoff/passgate.limits.toml``) holds the threshold line and V_TO at 5% or less, the
+waveform's delay and charge shares at 1 or less, and its final level (row ``nmos_final_level``) at 5% or less.
+The fits' rms errors stand in stretch rows, which record them and gate nothing. The planted fault
+``tests/faults/d1_zero.patch`` forces d1 to zero in the line, which moves the final level at W 1 um from 1.036 V
+to 1.186 V. signoff's ``[[fault]] d1_zero`` refits in a copy and expects ``nmos_final_level`` to fail.
+
+In the run of 20 December 2026 the line's worst error was 2.92% (nfet_01v8 at W 0.42 um and 0.025 V, where the
+tangent about Vout0 is furthest from the curve), V_TO agreed within 0.004%, and the waveform bench gave a delay
+share of 0.47, a charge share of 0.15 and a final level within 0.63%. Under the d1 fault the final level missed by
+15.0% and the fault was caught. V_TO is compared with a threshold found by the same criterion, so that row tests
+the sweep and not the line: at zero output the line gives d2, 2.5% above V_TO at W 1 um. The limits file is not
+locked yet, because the second half of step 7 adds rows to it.

@@ -3,14 +3,21 @@ import math
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from salix.kit import kit
 from salix.passgate import bench
-from salix.passgate.bench import (BenchError, FitResult, Setting, ThresholdPoint, figure_lines, fit_figures,
-                                  measure_thresholds, region_errors, region_key, sources, threshold_figures)
+from salix.passgate import points as unseen
+from salix.passgate.bench import (BenchError, FitResult, Setting, ThresholdPoint, Trace, WaveJudged, WaveMeasured,
+                                  figure_lines, fit_figures, judge_waves, measure_thresholds, measure_wave,
+                                  read_domain, region_errors, region_key, simulate_waves, sources,
+                                  threshold_figures, waveform_figures, waveform_points, waveform_table)
 from salix.passgate.devices import DEVICES, device
 from salix.passgate.fits import RegionFit, Residuals
+from salix.passgate.model import SwitchModel
+from salix.passgate.points import Point
+from salix.passgate.validate import CLASSES
 from salix.spice.runner import Runner
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -140,7 +147,7 @@ def test_missing_header_fails(tmp_path, environment, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("text", [None, "{\"corner\": \"tt_025C_1v80\", ", "[]"])
-@pytest.mark.parametrize("which", ["threshold", "fit"])
+@pytest.mark.parametrize("which", ["threshold", "fit", "waveform"])
 def test_missing_or_garbled_fits_file_fails_naming_it(tmp_path, environment, capsys, which, text):
     path = tmp_path / "fits.json"
     if text is not None:
@@ -237,3 +244,314 @@ def test_threshold_agrees_with_a_second_simulation(tmp_path, name, vout):
     assert found == pytest.approx(crossing(voltages, currents, target), abs=1e-3)
     # twice the threshold current moves V_TN by tens of millivolts, far past the tolerance above
     assert abs(found - crossing(voltages, currents, 2 * target)) > 1e-2
+
+
+# waveform bench
+
+VDD = 1.8
+SAMPLE_POINT = Point("w01", 1.0, 10e-15, 0.1e-9)
+
+
+def judged(delay_s=100e-12, spice_delay_s=100e-12, level_v=1.04, spice_level_v=1.04, charge_c=20e-15,
+           spice_charge_c=20e-15, out=False, point=SAMPLE_POINT):
+    """One point of the waveform bench; the window to half the final level holds half the charge."""
+    measured = WaveMeasured(spice_delay_s, spice_level_v, 0.2e-9, 1e-9, spice_charge_c / 2, spice_charge_c)
+    return WaveJudged(point, measured, delay_s, level_v, charge_c / 2, charge_c, "medium_load_slow", out, VDD)
+
+
+def domain_data(out=()):
+    classes = {"in": {}, "out": {}, "empty": {}}
+    for name in CLASSES:
+        classes["out" if name in out else "in"][name] = {"points": 1}
+    return {"corner": "tt_025C_1v80", "device": "nfet_01v8", "variant": "numerical",
+            "bounds": {"delay_share": 0.05, "delay_floor_s": 2e-12, "charge_share": 0.05, "charge_floor_f": 5e-17,
+                       "level_pct": 5.0},
+            "classes": classes}
+
+
+@pytest.mark.parametrize("spice_delay_s, allowance_s", [(100e-12, 5e-12), (20e-12, 2e-12)])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("past, above", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_delay_by_the_bar_prints_on_its_side(spice_delay_s, allowance_s, side, past, above):
+    entry = judged(delay_s=spice_delay_s + side * allowance_s * past, spice_delay_s=spice_delay_s)
+    figures = printed(figure_lines(waveform_figures([entry])))
+    assert (figures["delay_share"] > 1) is above
+    assert figures["delay_share"] == pytest.approx(1, abs=1e-5)
+
+
+@pytest.mark.parametrize("spice_charge_c, allowance_c", [(20e-15, 1e-15), (0.5e-15, 0.05e-15 * VDD)])
+@pytest.mark.parametrize("past, above", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_charge_by_the_bar_prints_on_its_side(spice_charge_c, allowance_c, past, above):
+    entry = judged(charge_c=spice_charge_c - allowance_c * past, spice_charge_c=spice_charge_c)
+    figures = printed(figure_lines(waveform_figures([entry])))
+    assert (figures["charge_share"] > 1) is above
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_waveform_point_is_picked_in_either_order(order):
+    # the first point has the larger delay and final level errors, the second the larger charge error
+    first = judged(delay_s=104e-12, level_v=1.04 * 0.97, charge_c=20.2e-15)
+    second = judged(delay_s=98e-12, level_v=1.04 * 1.01, charge_c=19.4e-15)
+    figures = waveform_figures([first, second][::order])
+    assert figures == {"delay_share": pytest.approx(0.8), "charge_share": pytest.approx(0.6),
+                       "final_level_pct": pytest.approx(3.0)}
+
+
+@pytest.mark.parametrize("delay_s, spice_delay_s, said", [
+    (None, 100e-12, "only ngspice crosses 50% of VDD"),
+    (100e-12, None, "only the model crosses 50% of VDD"),
+])
+def test_a_crossing_on_one_side_only_prints_a_share_above_one(delay_s, spice_delay_s, said):
+    entry = judged(delay_s=delay_s, spice_delay_s=spice_delay_s)
+    figures = printed(figure_lines(waveform_figures([judged(), entry])))
+    assert figures["delay_share"] > 1
+    assert said in waveform_table([entry], "domain.json")
+
+
+def test_neither_crossing_leaves_the_delay_out():
+    figures = waveform_figures([judged(delay_s=None, spice_delay_s=None), judged(delay_s=101e-12)])
+    assert figures["delay_share"] == pytest.approx(0.2)
+    with pytest.raises(BenchError, match="no point of the draw is judged on its delay"):
+        waveform_figures([judged(delay_s=None, spice_delay_s=None)])
+
+
+def test_a_final_level_near_half_of_vdd_is_judged_on_level_and_charge_only():
+    entry = judged(delay_s=None, spice_level_v=0.9 * 1.04, level_v=0.9 * 1.04 * 1.02, charge_c=22e-15)
+    figures = waveform_figures([judged(), entry])
+    assert figures == {"delay_share": 0.0, "charge_share": pytest.approx(2.0), "final_level_pct": pytest.approx(2.0)}
+
+
+def test_an_out_of_domain_point_leaves_delay_and_charge_but_not_the_final_level():
+    inside = judged(delay_s=101e-12, charge_c=20.1e-15, level_v=1.04 * 1.01)
+    outside = judged(delay_s=300e-12, charge_c=40e-15, level_v=1.04 * 1.07, out=True,
+                     point=Point("w02", 1.0, 5e-15, 1e-9))
+    figures = waveform_figures([inside, outside])
+    assert figures == {"delay_share": pytest.approx(0.2), "charge_share": pytest.approx(0.1),
+                       "final_level_pct": pytest.approx(7.0)}
+    table = waveform_table([inside, outside], "domain.json")
+    assert "left out: class medium_load_slow is out of the model's domain" in table
+    assert "Left out of delay_share and charge_share: w02." in table
+    with pytest.raises(BenchError, match="every point of the draw lies out of the model's domain"):
+        waveform_figures([judged(out=True)])
+
+
+# the model of the placing test
+
+def model_fits():
+    widths = {}
+    for width in (0.42, 1.0, 3.0):
+        regions = [{"name": name, "k_s": 4e-4 * width, "alpha": alpha}
+                   for name, alpha in (("low_vds_1.80", 1.8), ("low_vds_1.20", 1.9))]
+        law = dict(GENERAL, c0=-8.1 + math.log(width), kappa=1.0, m=0.5, sigma=0.0)
+        widths[f"{width:g}"] = {"line": {"v_to": 0.6, "d1": 0.145, "d2": 0.614, "vout0": 0.6, "final_level": 1.037},
+                                "regions": regions, "pass": law}
+    grid = [[1e-16] * 19 for _ in range(13)]
+    charges = {"widths_um": [0.42, 3.0], "vs": [round(0.1 * step, 1) for step in range(13)],
+               "vgate": [round(0.1 * step, 1) for step in range(19)],
+               **{name: [grid, [[3 * value for value in row] for row in grid]]
+                  for name in ("css", "csg", "capbs", "cgso")}}
+    return {"corner": "tt_025C_1v80", "vdd": VDD, "temp": 25.0,
+            "devices": {"nfet_01v8": {"widths": widths, "charges": charges, "diffusion_um": 0.26}}}
+
+
+class Wave:
+    """A model wave whose charge is half its whole before 1 ns, so at the test's half-level time of 0.5 ns, and
+    whole from then on, so at its final-level time of 2 ns."""
+
+    def __init__(self, delay_s, level_v, charge_c):
+        self.delay_s, self.level_v, self.charge_c = delay_s, level_v, charge_c
+
+    def delay(self):
+        return self.delay_s
+
+    def final_level(self):
+        return self.level_v
+
+    def charge(self, first, last):
+        return self.charge_c * (0.5 if last < 1e-9 else 1.0)
+
+
+class Model(SwitchModel):
+    def __init__(self, waves):
+        super().__init__(model_fits(), "nfet_01v8")
+        self.waves = waves
+
+    def evaluate(self, variant, widths, loads, taus):
+        assert variant == "numerical" and len(widths) == len(self.waves)
+        return self.waves
+
+
+def test_points_of_a_class_out_of_the_domain_are_placed_out(tmp_path, environment):
+    # C_L / W puts the first point in a light load class and the second in a heavy one
+    points = [Point("w01", 1.1, 5e-15, 0.2e-9), Point("w02", 0.5, 100e-15, 0.02e-9)]
+    found = [WaveMeasured(100e-12, 1.04, 0.5e-9, 2e-9, 10e-15, 20e-15)] * 2
+    path = tmp_path / "domain.json"
+    path.write_text(json.dumps(domain_data(out=[name for name in CLASSES if name.startswith("heavy_load")])))
+    setting = bench.setting_from_environment()
+    waves = [Wave(101e-12, 1.05, 20.1e-15), Wave(300e-12, 1.12, 40e-15)]
+    results = judge_waves(Model(waves), points, found, read_domain(path, setting), VDD)
+    assert [entry.name.split("_")[0] for entry in results] == ["light", "heavy"]
+    assert [entry.out for entry in results] == [False, True]
+    assert waveform_figures(results) == {"delay_share": pytest.approx(0.2), "charge_share": pytest.approx(0.1),
+                                         "final_level_pct": pytest.approx(7.6923, abs=1e-4)}
+
+
+@pytest.mark.parametrize("damage, said", [
+    (None, "domain.json is missing; salix passgate validate writes it"),
+    ("{\"corner\": ", "domain.json: Expecting value"),
+    (lambda data: data.update(corner="ss_100C_1v60"), "is for corner 'ss_100C_1v60'"),
+    (lambda data: data["classes"]["in"].pop("light_load_fast"), "lists the classes"),
+    (lambda data: data["bounds"].update(delay_share=0.1), "judged its classes by delay_share 0.1"),
+    (lambda data: data["classes"].pop("out"), "classes must hold in, out and empty"),
+])
+def test_a_missing_or_garbled_domain_file_fails_the_bench(tmp_path, environment, capsys, damage, said):
+    fits = write_fits(tmp_path, fits_data())
+    if isinstance(damage, str):
+        (tmp_path / "domain.json").write_text(damage)
+    elif damage is not None:
+        data = domain_data()
+        damage(data)
+        (tmp_path / "domain.json").write_text(json.dumps(data))
+    assert bench.main(["waveform", "--fits", str(fits)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith("bench: ") and said in captured.err and captured.out == ""
+    assert not (tmp_path / "out").exists()
+
+
+# ngspice's runs, read
+
+def trace_text(rows, instance="m.xm.msky130_fd_pr__nfet_01v8"):
+    lines = [f" time v(g) v(c) @{instance}[id]"]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+# a hand-made run: the gate ramps over 100 ps after 20 ps, V(C) rises at 1 V/ns on 10 uA to 1 V and stays, the
+# current falls to 0.1 uA 100 ps later
+HAND_ROWS = [(0.0, 0.0, 0.0, 0.0), (20e-12, 0.0, 0.0, 10e-6), (120e-12, 1.8, 0.1, 10e-6),
+             (1020e-12, 1.8, 1.0, 10e-6), (1120e-12, 1.8, 1.0, 0.1e-6), (2000e-12, 1.8, 1.0, 0.05e-6)]
+HAND_THRESHOLD_A = 0.1e-6 / 0.15
+
+
+def hand_trace(rows=HAND_ROWS):
+    return Trace(*(np.array(column) for column in zip(*rows)))
+
+
+def test_a_hand_made_run_is_read_as_by_hand():
+    found = measure_wave(hand_trace(), SAMPLE_POINT, VDD, HAND_THRESHOLD_A, "hand")
+    share = math.log(15) / math.log(100)
+    assert found.delay_s == pytest.approx(920e-12 - 70e-12)
+    assert found.final_time_s == pytest.approx(1000e-12 + share * 100e-12)
+    assert found.final_level_v == pytest.approx(1.0)
+    assert found.half_level_time_s == pytest.approx(500e-12)
+    assert found.half_level_charge_c == pytest.approx(5e-15)
+    falling = 10e-6 - 9.9e-6 * share
+    assert found.final_charge_c == pytest.approx(10e-15 + (10e-6 + falling) / 2 * share * 100e-12)
+
+
+def test_a_run_that_never_reaches_the_threshold_current_fails():
+    rows = [row[:3] + (max(row[3], 1e-6),) for row in HAND_ROWS]
+    with pytest.raises(BenchError, match="never falls to I_0 W/L = 6.667e-07 A after the ramp"):
+        measure_wave(hand_trace(rows), SAMPLE_POINT, VDD, HAND_THRESHOLD_A, "hand")
+
+
+def test_a_level_below_half_of_vdd_is_no_crossing():
+    rows = [(time, gate, output * 0.8, current) for time, gate, output, current in HAND_ROWS]
+    found = measure_wave(hand_trace(rows), SAMPLE_POINT, VDD, HAND_THRESHOLD_A, "hand")
+    assert found.delay_s is None and found.final_level_v == pytest.approx(0.8)
+
+
+class Written:
+    """A runner that writes the given files where ngspice would and returns the given results."""
+
+    def __init__(self, results, files):
+        self.results, self.files = results, files
+
+    def run(self, deck):
+        deck.folder.mkdir(parents=True, exist_ok=True)
+        for name, text in self.files.items():
+            (deck.folder / name).write_text(text)
+        return self.results
+
+
+@pytest.mark.parametrize("results, files, said", [
+    ([{"points": 6}], {}, "ngspice wrote no"),
+    ([{}], {"wave_w01.txt": trace_text(HAND_ROWS)}, "a run of None time points"),
+    ([{"points": 7}], {"wave_w01.txt": trace_text(HAND_ROWS)}, "holds 6 time points, ngspice took 7"),
+    ([{"points": 6}], {"wave_w01.txt": trace_text(HAND_ROWS).replace("1.000000000e+00", "nan", 1)}, "line 5 is"),
+    ([{"points": 6}], {"wave_w01.txt": trace_text(HAND_ROWS).replace("2.000000000e-09", "2.0e-09 x", 1)}, "line 7"),
+    ([{"points": 6}], {"wave_w01.txt": trace_text(HAND_ROWS, "m.xm.other")}, "does not start with the columns"),
+    ([], {"wave_w01.txt": trace_text(HAND_ROWS)}, "0 ngspice results for 1 runs"),
+])
+def test_a_missing_or_garbled_ngspice_result_fails(tmp_path, environment, results, files, said):
+    setting = bench.setting_from_environment()
+    # a file of an earlier run is never read again
+    (tmp_path / "runs").mkdir()
+    (tmp_path / "runs" / "wave_w01.txt").write_text(trace_text(HAND_ROWS))
+    with pytest.raises(BenchError, match=re.escape(said)):
+        simulate_waves([SAMPLE_POINT], 0.26, setting, Written(results, files), tmp_path / "runs")
+
+
+def test_the_draw_is_the_bench_s_own():
+    points = waveform_points()
+    assert bench.WAVEFORM_SEED != unseen.SEED and len(points) == bench.WAVEFORM_COUNT == 20
+    committed = {(point.width_um, point.load_f, point.tau_s) for point in unseen.read()}
+    assert not committed & {(point.width_um, point.load_f, point.tau_s) for point in points}
+
+
+# against a second deck
+
+def second_deck(tmp_path, header, point):
+    """The Fig. 1 structure in a plain deck of its own, with a gate wait of 50 ps, a step ten times finer than the
+    bench's and ngspice's meas: delay, final level, half-level time and the two charges, times from the start of
+    the ramp."""
+    wait, instance = 50e-12, "m.xm.msky130_fd_pr__nfet_01v8"
+    threshold = 0.1e-6 * point.width_um / 0.15
+    folder = tmp_path / "second"
+    folder.mkdir()
+    width, diffusion = point.width_um, 0.26
+    (folder / "deck.sp").write_text("\n".join([
+        "* second deck", f'.include "{header}"', "vtop top 0 1.8",
+        f"vin in 0 pwl(0 0 {wait:g} 0 {wait + point.tau_s:g} 1.8)",
+        f"xm top in out 0 sky130_fd_pr__nfet_01v8 w={width:g} l=0.15 as={width * diffusion:g} "
+        f"ad={width * diffusion:g} ps={2 * width + 2 * diffusion:g} pd={2 * width + 2 * diffusion:g}",
+        f"cload out 0 {point.load_f:g}", ".ic v(out)=0", f".save v(in) v(out) @{instance}[id]", ".control",
+        "tran 0.1p 3n 0 0.1p", f"let id = @{instance}[id]",
+        "meas tran t_in when v(in)=0.9 rise=1", "meas tran t_out when v(out)=0.9 rise=1",
+        f"meas tran t_final when id={threshold:.9g} td={wait + point.tau_s:g} fall=1",
+        "meas tran v_final find v(out) at=$&t_final", "let level = v_final / 2",
+        "meas tran t_half when v(out)=$&level rise=1",
+        f"meas tran q_half integ id from={wait:g} to=$&t_half",
+        f"meas tran q_final integ id from={wait:g} to=$&t_final",
+        'echo "@@ delay=$&t_out $&t_in final=$&v_final half=$&t_half final_time=$&t_final '
+        'q_half=$&q_half q_final=$&q_final"', ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True, text=True,
+                          timeout=120)
+    line = re.search(r"(?m)^@@ delay=(\S+) (\S+) final=(\S+) half=(\S+) final_time=(\S+) q_half=(\S+) "
+                     r"q_final=(\S+)$", done.stdout)
+    assert line, done.stdout[-2000:]
+    t_out, t_in, final, half, final_time, q_half, q_final = map(float, line.groups())
+    return {"delay": t_out - t_in, "final": final, "half": half - wait, "final_time": final_time - wait,
+            "q_half": q_half, "q_final": q_final}
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_a_waveform_run_agrees_with_a_second_deck(tmp_path):
+    header = kit_header(tmp_path)
+    setting = Setting(header, "tt_025C_1v80", 1.8, 25.0, tmp_path / "bench")
+    found = simulate_waves([SAMPLE_POINT], 0.26, setting, Runner(tmp_path / "runner", workers=1, cache=False),
+                           tmp_path / "bench")[0]
+    deck = (tmp_path / "bench" / "deck.sp").read_text()
+    assert deck.startswith("* salix passgate waveform bench") and deck.count(".include") == 1 and ".lib" not in deck
+    second = second_deck(tmp_path, header, SAMPLE_POINT)
+    # a factor of 2 in charge, or a delay from the wrong edge, misses these by far
+    assert found.delay_s == pytest.approx(second["delay"], rel=2e-3)
+    assert found.final_level_v == pytest.approx(second["final"], abs=1e-3)
+    assert found.half_level_time_s == pytest.approx(second["half"], rel=2e-3)
+    assert found.final_time_s == pytest.approx(second["final_time"], rel=2e-3)
+    assert found.half_level_charge_c == pytest.approx(second["q_half"], rel=2e-3)
+    assert found.final_charge_c == pytest.approx(second["q_final"], rel=2e-3)
+    # the final level of the fit's DC criterion at W 1 um, 1.037 V, and the charge that stores it in C_L
+    assert found.final_level_v == pytest.approx(1.037, abs=0.02)
+    assert 0 < found.final_charge_c - 10e-15 * found.final_level_v < 2e-15

@@ -10,9 +10,14 @@ import numpy as np
 
 from ..errors import SalixError, SimulationError
 from ..spice.runner import Deck, Run, Runner, atomic_write, render
+from . import points as unseen
 from .devices import DEVICES, LENGTH_UM, Device
+from .devices import device as find_device
 from .fits import GENERAL_LEAST_OVERDRIVE_V, GeneralFit, Line, RegionFit, Residuals
+from .model import load_model
+from .points import Point
 from .sweeps import GATE_STEP_V, biases
+from .validate import CLASSES, class_of, loaded_switch, plateau_ratio
 
 # the threshold bench steps the gate ten times finer than the fit, and ngspice's meas interpolates between points
 THRESHOLD_GATE_STEP_V = 0.001
@@ -129,8 +134,8 @@ def read_general(entry, vdd, where, name="general"):
     return GeneralFit(**fields, residuals=read_residuals(entry.get("residuals"), where))
 
 
-def read_fits(path, setting):
-    """Every device and width of the fits file, checked against the corner that signoff runs."""
+def load_fits(path, setting):
+    """The fits file as it stands, checked against the corner that signoff runs."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing; salix passgate fit writes it")
@@ -146,6 +151,14 @@ def read_fits(path, setting):
     if not (math.isclose(vdd, setting.vdd, abs_tol=1e-9) and math.isclose(temp, setting.temp, abs_tol=1e-9)):
         raise BenchError(f"{path} holds fits at {vdd:g} V, {temp:g} C; signoff runs {setting.vdd:g} V, "
                          f"{setting.temp:g} C")
+    return data
+
+
+def read_fits(path, setting):
+    """Every device and width of the fits file, checked against the corner that signoff runs."""
+    path = Path(path)
+    data = load_fits(path, setting)
+    vdd = float(data["vdd"])
 
     found = []
     for device in DEVICES:
@@ -467,6 +480,411 @@ def fit_table(results):
     return "\n".join(lines) + "\n"
 
 
+# waveform bench
+
+# a draw of unseen points of the bench's own, apart from the validation's committed seed
+WAVEFORM_SEED = 20270111
+WAVEFORM_COUNT = 20
+WAVEFORM_VARIANT = "numerical"
+GATE_WAIT_S = 20e-12
+# the stop time owes nothing to the model under test: after the ramp, TAIL_SPANS times the time that I_0 W/L takes
+# to charge the load, and a bound on the node's own capacitance, by TAIL_V. On the bench's points ngspice reached
+# I_0 W/L within 26% of that time after the ramp.
+TAIL_V = 0.1
+TAIL_SPANS = 2
+OWN_BOUND_F_PER_UM = 2e-15
+WAVE_STEPS = 2000
+WAVE_FILE = "wave_{name}.txt"
+ECHO_START_V = 1e-3
+
+# bounds, which the domain file must have judged its classes by
+DELAY_SHARE = 0.05
+DELAY_FLOOR_S = 2e-12
+CHARGE_SHARE = 0.05
+CHARGE_FLOOR_F = 0.05e-15
+NEAR_HALF_SHARE = 0.05
+# where only one of the model and ngspice crosses 50% of VDD, the delay share prints as this
+MISMATCH_SHARE = 1000.0
+
+
+def waveform_points():
+    return unseen.draw(seed=WAVEFORM_SEED, count=WAVEFORM_COUNT)
+
+
+def read_domain(path, setting):
+    """The classes that the validation found out of the gated variant's domain."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; salix passgate validate writes it")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not isinstance(data, dict):
+        raise BenchError(f"{path} holds no domain")
+    for key, wanted in (("corner", setting.corner), ("device", unseen.DEVICE), ("variant", WAVEFORM_VARIANT)):
+        if data.get(key) != wanted:
+            raise BenchError(f"{path} is for {key} {data.get(key)!r}, the bench judges {wanted}")
+    bounds = data.get("bounds")
+    for key, wanted in (("delay_share", DELAY_SHARE), ("delay_floor_s", DELAY_FLOOR_S),
+                        ("charge_share", CHARGE_SHARE), ("charge_floor_f", CHARGE_FLOOR_F)):
+        found = number(bounds, key, f"{path} bounds")
+        if not math.isclose(found, wanted, rel_tol=1e-9):
+            raise BenchError(f"{path} judged its classes by {key} {found:g}, the bench by {wanted:g}")
+    classes = data.get("classes")
+    sides = [classes.get(side) if isinstance(classes, dict) else None for side in ("in", "out", "empty")]
+    if not all(isinstance(side, dict) for side in sides):
+        raise BenchError(f"{path}: classes must hold in, out and empty")
+    listed = [name for side in sides for name in side]
+    if sorted(listed) != sorted(CLASSES):
+        raise BenchError(f"{path} lists the classes {sorted(listed)}, the validation has {sorted(CLASSES)}")
+    return set(sides[1])
+
+
+def diffusion_of(data, path):
+    entry = data["devices"].get(unseen.DEVICE)
+    value = entry.get("diffusion_um") if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise BenchError(f"{path}: {unseen.DEVICE} has a diffusion of {value!r} um")
+    return float(value)
+
+
+def rounded_up(value):
+    """value up to three significant digits."""
+    scale = 10 ** (math.floor(math.log10(value)) - 2)
+    return math.ceil(value / scale - 1e-9) * scale
+
+
+def wave_stop(point, threshold_a):
+    """The run's time step and its stop, a whole number of steps, so that ngspice has no sliver of a step left at
+    the stop time."""
+    tail = (point.load_f + OWN_BOUND_F_PER_UM * point.width_um) * TAIL_V / threshold_a
+    step = rounded_up((GATE_WAIT_S + point.tau_s + TAIL_SPANS * tail) / WAVE_STEPS)
+    return step, step * WAVE_STEPS
+
+
+def wave_file(point):
+    return WAVE_FILE.format(name=point.name)
+
+
+def wave_run(point, switch, vdd, diffusion_um):
+    instance = switch.instance()
+    step, stop = wave_stop(point, switch.current_threshold(point.width_um))
+    measures = ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave_file(point)} v(g) v(c) @{instance}[id]",
+                "let points = length(time)",
+                f"meas tran echo_ramp when v(g)={vdd / 2:.9g} rise=1",
+                "let echo_start = v(c)[0]",
+                f"let echo_w = @{instance}[w]",
+                f"let echo_as = @{instance}[as]",
+                "let echo_load = @cl[capacitance]"]
+    area = point.width_um * diffusion_um * 1e-12
+    echo = {"echo_ramp": (GATE_WAIT_S + point.tau_s / 2, 1e-15 + 1e-6 * point.tau_s),
+            "echo_start": (0.0, ECHO_START_V), "echo_w": (point.width_um * 1e-6, point.width_um * 1e-12),
+            "echo_as": (area, area * 1e-6), "echo_load": (point.load_f, point.load_f * 1e-9)}
+    return Run(params={"w": point.width_um, "cload": point.load_f, "tau": point.tau_s}, step=step, stop=stop,
+               measures=measures, results=["points"], echo=echo, kind="waveform", max_step=step)
+
+
+def wave_deck(folder, switch, setting, diffusion_um, runs):
+    circuit = render("passgate_waveform_bench.sp", {
+        "model": switch.model, "corner": setting.corner, "header": setting.header, "vdd": f"{setting.vdd:.9g}",
+        "instance": switch.instance(), "wait": f"{GATE_WAIT_S:.9g}", "length": f"{LENGTH_UM:g}",
+        "diffusion": f"{diffusion_um:g}",
+    })
+    return Deck(name="waveform", folder=Path(folder), circuit=circuit, runs=runs,
+                defaults={"w": 1.0, "cload": 10e-15, "tau": 1e-10}, label=f"{switch.name} waveform")
+
+
+@dataclass
+class Trace:
+    times: np.ndarray
+    gate: np.ndarray
+    output: np.ndarray
+    current: np.ndarray
+
+
+def read_trace(path, count, instance, where):
+    """ngspice's time points of one run: time, gate, output and channel current."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{where}: ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    header = ["time", "v(g)", "v(c)", f"@{instance}[id]"]
+    if not lines or lines[0].split() != header:
+        raise BenchError(f"{where}: {path} does not start with the columns {' '.join(header)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{where}: {path} line {number} is {line.strip()!r}")
+        rows.append(values)
+    if len(rows) != count:
+        raise BenchError(f"{where}: {path} holds {len(rows)} time points, ngspice took {count:g}")
+    times, gate, output, current = np.array(rows).T
+    if len(rows) < 2 or times[0] != 0 or not np.all(np.diff(times) > 0):
+        raise BenchError(f"{where}: the times of {path} do not rise from 0")
+    return Trace(times, gate, output, current)
+
+
+def first_rise(times, values, level):
+    """The first time at which values reach level, between the time points around it; None when they never do."""
+    above = np.nonzero(values >= level)[0]
+    if not len(above):
+        return None
+    later = above[0]
+    if later == 0:
+        return float(times[0])
+    before = later - 1
+    share = (level - values[before]) / (values[later] - values[before])
+    return float(times[before] + share * (times[later] - times[before]))
+
+
+def first_fall(times, current, target, start):
+    """The first time from start on at which the current is at or below target, between the time points around it
+    in log current; None when it never is."""
+    if np.interp(start, times, current) <= target:
+        return float(start)
+    below = np.nonzero((times > start) & (current <= target))[0]
+    if not len(below):
+        return None
+    later = below[0]
+    before = later - 1
+    high, low = current[before], current[later]
+    if low > 0:
+        share = (math.log(high) - math.log(target)) / (math.log(high) - math.log(low))
+    else:
+        share = (high - target) / (high - low)
+    return max(float(start), float(times[before] + share * (times[later] - times[before])))
+
+
+def integral(times, values, first, last):
+    """The trapezoidal integral of values from first to last, exact for values linear between time points."""
+    def area(time):
+        index = int(np.clip(np.searchsorted(times, time, side="right") - 1, 0, len(times) - 2))
+        span = times[index + 1] - times[index]
+        slope = (values[index + 1] - values[index]) / span
+        into = time - times[index]
+        before = np.sum(np.diff(times[:index + 1]) * (values[1:index + 1] + values[:index]) / 2)
+        return before + values[index] * into + slope * into * into / 2
+    return float(area(last) - area(first))
+
+
+@dataclass
+class WaveMeasured:
+    """One ngspice run, every time from the start of the gate ramp. delay_s is None when V(C) stays below 50% of VDD
+    up to the final-level time."""
+    delay_s: float
+    final_level_v: float
+    half_level_time_s: float
+    final_time_s: float
+    half_level_charge_c: float
+    final_charge_c: float
+
+
+def measure_wave(trace, point, vdd, threshold_a, where):
+    times = trace.times
+    if abs(trace.output[0]) > ECHO_START_V:
+        raise BenchError(f"{where}: V(C) starts at {trace.output[0]:.4g} V")
+    gate_half = first_rise(times, trace.gate, vdd / 2)
+    if gate_half is None:
+        raise BenchError(f"{where}: the gate never reaches 50% of VDD")
+    final_time = first_fall(times, trace.current, threshold_a, GATE_WAIT_S + point.tau_s)
+    if final_time is None:
+        raise BenchError(f"{where}: the channel current never falls to I_0 W/L = {threshold_a:.4g} A after the ramp, "
+                         f"up to the stop at {times[-1]:.4g} s")
+    final_level = float(np.interp(final_time, times, trace.output))
+    if not 0 < final_level < vdd:
+        raise BenchError(f"{where}: a final level of {final_level:.4g} V")
+    half_time = first_rise(times, trace.output, final_level / 2)
+    if half_time is None or not GATE_WAIT_S < half_time <= final_time:
+        raise BenchError(f"{where}: V(C) reaches half its final level at {half_time!r} s, the final-level time is "
+                         f"{final_time:.4g} s")
+    output_half = first_rise(times, trace.output, vdd / 2)
+    delay = output_half - gate_half if output_half is not None and output_half <= final_time else None
+    return WaveMeasured(delay, final_level, half_time - GATE_WAIT_S, final_time - GATE_WAIT_S,
+                        integral(times, trace.current, GATE_WAIT_S, half_time),
+                        integral(times, trace.current, GATE_WAIT_S, final_time))
+
+
+def simulate_waves(points, diffusion_um, setting, runner, folder):
+    """One run of the Fig. 1 structure per point, all in one deck and one ngspice process."""
+    switch = find_device(unseen.DEVICE)
+    folder = Path(folder)
+    for point in points:
+        (folder / wave_file(point)).unlink(missing_ok=True)
+    deck = wave_deck(folder, switch, setting, diffusion_um,
+                     [wave_run(point, switch, setting.vdd, diffusion_um) for point in points])
+    results = runner.run(deck)
+    if len(results) != len(points):
+        raise BenchError(f"{len(results)} ngspice results for {len(points)} runs")
+    found = []
+    for point, result in zip(points, results):
+        where = f"ngspice at {point.where()}"
+        count = result.get("points") if isinstance(result, dict) else None
+        if isinstance(count, bool) or not isinstance(count, (int, float)) or not count >= 2:
+            raise BenchError(f"{where}: a run of {count!r} time points")
+        trace = read_trace(folder / wave_file(point), count, switch.instance(), where)
+        found.append(measure_wave(trace, point, setting.vdd, switch.current_threshold(point.width_um), where))
+    return found
+
+
+@dataclass
+class WaveJudged:
+    """The model's wave at one point against ngspice's. delay_s is None when the model's output stays below 50% of
+    VDD; out is True when the validation placed the point's class out of the model's domain."""
+    point: Point
+    measured: WaveMeasured
+    delay_s: float
+    final_level_v: float
+    half_level_charge_c: float
+    final_charge_c: float
+    name: str
+    out: bool
+    vdd: float
+
+    @property
+    def near_half(self):
+        return abs(self.measured.final_level_v - self.vdd / 2) <= NEAR_HALF_SHARE * self.vdd / 2
+
+    @property
+    def delay_share(self):
+        """The delay error over its allowance, None where the delay is not judged."""
+        if self.out or self.near_half or (self.delay_s is None and self.measured.delay_s is None):
+            return None
+        if self.delay_s is None or self.measured.delay_s is None:
+            return MISMATCH_SHARE
+        allowance = max(DELAY_SHARE * abs(self.measured.delay_s), DELAY_FLOOR_S)
+        return abs(self.delay_s - self.measured.delay_s) / allowance
+
+    @property
+    def delay_note(self):
+        if self.out:
+            return f"left out: class {self.name} is out of the model's domain"
+        if self.near_half:
+            return f"left out: final level within {NEAR_HALF_SHARE:.0%} of 50% of VDD"
+        if self.delay_s is None and self.measured.delay_s is None:
+            return "neither crosses 50% of VDD"
+        if self.measured.delay_s is None:
+            return "mismatch: only the model crosses 50% of VDD"
+        if self.delay_s is None:
+            return "mismatch: only ngspice crosses 50% of VDD"
+        return ""
+
+    @property
+    def charge_share(self):
+        """The worse of the two windows' charge errors over their allowances."""
+        pairs = ((self.half_level_charge_c, self.measured.half_level_charge_c),
+                 (self.final_charge_c, self.measured.final_charge_c))
+        return max(abs(model - spice) / max(CHARGE_SHARE * abs(spice), CHARGE_FLOOR_F * self.vdd)
+                   for model, spice in pairs)
+
+    @property
+    def level_pct(self):
+        return (self.final_level_v / self.measured.final_level_v - 1) * 100
+
+
+def build_model(data):
+    try:
+        return load_model(data, unseen.DEVICE)
+    except SalixError as error:
+        raise BenchError(f"the model cannot be built from the fits: {error}") from None
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise BenchError(f"the model cannot be built from the fits: {error!r}") from None
+
+
+def judge_waves(model, points, found, out_classes, vdd):
+    """The model's variant at each point against ngspice, each point placed in the validation's classes."""
+    try:
+        waves = list(model.evaluate(WAVEFORM_VARIANT, [point.width_um for point in points],
+                                    [point.load_f for point in points], [point.tau_s for point in points]))
+    except (SalixError, ArithmeticError) as error:
+        raise BenchError(f"the {WAVEFORM_VARIANT} model fails on the bench's points: {error}") from None
+    if len(waves) != len(points):
+        raise BenchError(f"{len(waves)} model waves for {len(points)} points")
+    judged = []
+    for point, measured, wave in zip(points, found, waves):
+        try:
+            ratio = plateau_ratio(*loaded_switch(model, point), point.tau_s)
+            name = class_of(point, measured, ratio, vdd)
+            entry = WaveJudged(point, measured, wave.delay(), float(wave.final_level()),
+                               float(wave.charge(0.0, measured.half_level_time_s)),
+                               float(wave.charge(0.0, measured.final_time_s)), name, name in out_classes, vdd)
+        except (SalixError, ArithmeticError) as error:
+            raise BenchError(f"the {WAVEFORM_VARIANT} model fails at {point.where()}: {error}") from None
+        values = (entry.final_level_v, entry.half_level_charge_c, entry.final_charge_c)
+        if entry.delay_s is not None:
+            values += (entry.delay_s,)
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"the {WAVEFORM_VARIANT} model gives {values} at {point.where()}")
+        judged.append(entry)
+    return judged
+
+
+def waveform_figures(judged):
+    if not judged:
+        raise BenchError("no point to judge the model on")
+    delays = [entry.delay_share for entry in judged if entry.delay_share is not None]
+    charges = [entry.charge_share for entry in judged if not entry.out]
+    if not charges:
+        raise BenchError("every point of the draw lies out of the model's domain")
+    if not delays:
+        raise BenchError("no point of the draw is judged on its delay")
+    return {"delay_share": max(delays), "charge_share": max(charges),
+            "final_level_pct": max(abs(entry.level_pct) for entry in judged)}
+
+
+def picoseconds(value):
+    return "no crossing" if value is None else f"{value * 1e12:.2f}"
+
+
+def waveform_table(judged, domain_path):
+    out = sorted({entry.name for entry in judged if entry.out})
+    lines = [f"The {WAVEFORM_VARIANT} variant against ngspice on {len(judged)} points drawn with seed "
+             f"{WAVEFORM_SEED}, in the Fig. 1 structure, times from the start of the gate ramp. A delay share is the "
+             f"error over the greater of {DELAY_SHARE:.0%} of ngspice's delay and {DELAY_FLOOR_S * 1e12:g} ps; where "
+             f"only one of the model and ngspice crosses 50% of VDD, the point is a mismatch and its delay share "
+             f"prints as {MISMATCH_SHARE:g}. A charge share is the error over the greater of {CHARGE_SHARE:.0%} of "
+             f"ngspice's channel charge and {CHARGE_FLOOR_F * 1e15:g} fF times VDD, the worse of the windows to half "
+             f"the final level and to the final level, whose charges the charge columns give in that order. A point "
+             f"whose final level lies within {NEAR_HALF_SHARE:.0%} of 50% of VDD is not judged on its delay. Classes "
+             f"out of the domain in {domain_path}: {', '.join(out) or 'none among these points'}; their points count "
+             f"only in the final level.", "",
+             "| point | W um | C_L fF | tau ns | class | ngspice delay ps | model delay ps | delay share | "
+             "ngspice final V | model final V | final level % | ngspice charge fC | model charge fC | charge share |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in judged:
+        point, measured, share = entry.point, entry.measured, entry.delay_share
+        if share is None:
+            delay = entry.delay_note
+        else:
+            delay = f"{share:.3f}" + (f" ({entry.delay_note})" if entry.delay_note else "")
+        charge = f"{entry.charge_share:.3f}" + (" (left out)" if entry.out else "")
+        lines.append(f"| {point.name} | {point.width_um:g} | {point.load_f * 1e15:g} | {point.tau_s * 1e9:g} | "
+                     f"{entry.name}{' (out)' if entry.out else ''} | {picoseconds(measured.delay_s)} | "
+                     f"{picoseconds(entry.delay_s)} | {delay} | {measured.final_level_v:.4f} | "
+                     f"{entry.final_level_v:.4f} | {entry.level_pct:+.2f} | "
+                     f"{measured.half_level_charge_c * 1e15:.3f}, {measured.final_charge_c * 1e15:.3f} | "
+                     f"{entry.half_level_charge_c * 1e15:.3f}, {entry.final_charge_c * 1e15:.3f} | {charge} |")
+    left = [entry.point.name for entry in judged if entry.out]
+    lines += ["", f"Left out of delay_share and charge_share: {', '.join(left) or 'none'}."]
+    return "\n".join(lines) + "\n"
+
+
+def waveform_bench(fits_path, setting, runner):
+    data = load_fits(fits_path, setting)
+    domain_path = Path(fits_path).parent / "domain.json"
+    out_classes = read_domain(domain_path, setting)
+    diffusion_um = diffusion_of(data, fits_path)
+    model = build_model(data)
+    points = waveform_points()
+    found = simulate_waves(points, diffusion_um, setting, runner, setting.folder / "salix" / "waveform")
+    judged = judge_waves(model, points, found, out_classes, setting.vdd)
+    return judged, domain_path
+
+
 # command line
 
 def figure_lines(figures):
@@ -477,13 +895,15 @@ def figure_lines(figures):
 
 def run(bench, fits_path):
     setting = setting_from_environment()
-    fitted = read_fits(fits_path, setting)
     runner = Runner(setting.folder / "salix", workers=1, cache=False)
-    if bench == "threshold":
-        points, origins = threshold_bench(fitted, setting, runner)
+    if bench == "waveform":
+        judged, domain_path = waveform_bench(fits_path, setting, runner)
+        figures, table = waveform_figures(judged), waveform_table(judged, domain_path)
+    elif bench == "threshold":
+        points, origins = threshold_bench(read_fits(fits_path, setting), setting, runner)
         figures, table = threshold_figures(points, origins), threshold_table(points, origins)
     else:
-        results = fit_bench(fitted, setting, runner)
+        results = fit_bench(read_fits(fits_path, setting), setting, runner)
         figures, table = fit_figures(results), fit_table(results)
     atomic_write(setting.folder / f"{bench}.md", table)
     return figures
@@ -491,8 +911,9 @@ def run(bench, fits_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m salix.passgate.bench")
-    parser.add_argument("bench", choices=("threshold", "fit"))
-    parser.add_argument("--fits", required=True)
+    parser.add_argument("bench", choices=("threshold", "fit", "waveform"))
+    parser.add_argument("--fits", required=True, help="the fits file; the waveform bench reads the validation's "
+                                                      "domain.json beside it")
     arguments = parser.parse_args(argv)
     try:
         figures = run(arguments.bench, arguments.fits)
