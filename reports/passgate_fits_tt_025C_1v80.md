@@ -1,6 +1,6 @@
 # Switch device fits, tt_025C_1v80
 
-Made by `salix passgate fit --jobs 2` on 20 December 2026 with ngspice-45 and the kit's combined model library, 0 DC sweeps and operating points in 0 processes (1576 from the cache), 6 s. Each device is swept in the pass bias of the reference paper's Fig. 1 (drain at VDD, source at the output, body at ground, gate from 0 to VDD in 10 mV steps), the pMOS in its mirror, at L 0.15 um. V_TN is the gate-source voltage at which the current is I_0 W/L with I_0 = 0.1 uA. Every fit is made on every other gate point of its region and judged on the points between, and its errors are the model's current over ngspice's less one.
+Made by `salix passgate fit --jobs 4` on 20 December 2026 with ngspice-45 and the kit's combined model library, 0 DC sweeps and operating points in 0 processes (1576 from the cache), 5 s. Each device is swept in the pass bias of the reference paper's Fig. 1 (drain at VDD, source at the output, body at ground, gate from 0 to VDD in 10 mV steps), the pMOS in its mirror, at L 0.15 um. V_TN is the gate-source voltage at which the current is I_0 W/L with I_0 = 0.1 uA. Every fit is made on every other gate point of its region and judged on the points between, and its errors are the model's current over ngspice's less one.
 
 ## sky130_fd_pr__nfet_01v8
 
