@@ -109,8 +109,12 @@ within 10%, and a path past that fails the command and CI. The committed report 
 sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at the widths of the switches of mux4_2 and xnor3_1, and
 fits the alpha-power law of the reference paper per bias region, a general current law, and the threshold line
 V_TN = d1 Vout + d2. It writes build/passgate/CORNER/fits.json and the report `reports/passgate_fits_CORNER.md`.
-The reference manual's chapter "Switch devices" defines each fit. `signoff run signoff/passgate.toml` judges the
-threshold line and records the fits' errors with benches of its own.
+`salix passgate validate` (part of `make passgate`) runs the waveform model's three variants against ngspice on
+48 unseen points of the reference paper's Fig. 1 structure, writes `reports/passgate_validation_CORNER.md` and the
+model's domain, and fails when a class of the numerical variant misses without a pending row or any final level
+misses. The reference manual's chapter "Switch devices" defines each fit and variant. `signoff run
+signoff/passgate.toml` judges the threshold line and the waveform on points of its own, records the fits' errors,
+and plants the d1 fault.
 
 ## Sign-off
 
