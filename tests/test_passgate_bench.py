@@ -9,7 +9,7 @@ import pytest
 from salix.kit import kit
 from salix.passgate import bench
 from salix.passgate import points as unseen
-from salix.passgate.bench import (BenchError, FitResult, Setting, ThresholdPoint, Trace, WaveJudged, WaveMeasured,
+from salix.passgate.bench import (BenchError, FitResult, Setting, ThresholdPoint, Trace, WaveJudged,
                                   figure_lines, fit_figures, judge_waves, measure_thresholds, measure_wave,
                                   read_domain, region_errors, region_key, simulate_waves, sources,
                                   threshold_figures, waveform_figures, waveform_points, waveform_table)
@@ -17,7 +17,7 @@ from salix.passgate.devices import DEVICES, device
 from salix.passgate.fits import RegionFit, Residuals
 from salix.passgate.model import SwitchModel
 from salix.passgate.points import Point
-from salix.passgate.validate import CLASSES
+from salix.passgate.validate import CLASSES, Measured
 from salix.spice.runner import Runner
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -255,7 +255,7 @@ SAMPLE_POINT = Point("w01", 1.0, 10e-15, 0.1e-9)
 def judged(delay_s=100e-12, spice_delay_s=100e-12, level_v=1.04, spice_level_v=1.04, charge_c=20e-15,
            spice_charge_c=20e-15, out=False, point=SAMPLE_POINT):
     """One point of the waveform bench; the window to half the final level holds half the charge."""
-    measured = WaveMeasured(spice_delay_s, spice_level_v, 0.2e-9, 1e-9, spice_charge_c / 2, spice_charge_c)
+    measured = Measured(spice_delay_s, spice_level_v, 0.2e-9, 1e-9, spice_charge_c / 2, spice_charge_c)
     return WaveJudged(point, measured, delay_s, level_v, charge_c / 2, charge_c, "medium_load_slow", out, VDD)
 
 
@@ -384,7 +384,7 @@ class Model(SwitchModel):
 def test_points_of_a_class_out_of_the_domain_are_placed_out(tmp_path, environment):
     # C_L / W puts the first point in a light load class and the second in a heavy one
     points = [Point("w01", 1.1, 5e-15, 0.2e-9), Point("w02", 0.5, 100e-15, 0.02e-9)]
-    found = [WaveMeasured(100e-12, 1.04, 0.5e-9, 2e-9, 10e-15, 20e-15)] * 2
+    found = [Measured(100e-12, 1.04, 0.5e-9, 2e-9, 10e-15, 20e-15)] * 2
     path = tmp_path / "domain.json"
     path.write_text(json.dumps(domain_data(out=[name for name in CLASSES if name.startswith("heavy_load")])))
     setting = bench.setting_from_environment()

@@ -17,7 +17,7 @@ from .fits import GENERAL_LEAST_OVERDRIVE_V, GeneralFit, Line, RegionFit, Residu
 from .model import load_model
 from .points import Point
 from .sweeps import GATE_STEP_V, biases
-from .validate import CLASSES, class_of, loaded_switch, plateau_ratio
+from .validate import CLASSES, Measured, class_of, loaded_switch, plateau_ratio
 
 # the threshold bench steps the gate ten times finer than the fit, and ngspice's meas interpolates between points
 THRESHOLD_GATE_STEP_V = 0.001
@@ -672,18 +672,6 @@ def integral(times, values, first, last):
     return float(area(last) - area(first))
 
 
-@dataclass
-class WaveMeasured:
-    """One ngspice run, every time from the start of the gate ramp. delay_s is None when V(C) stays below 50% of VDD
-    up to the final-level time."""
-    delay_s: float
-    final_level_v: float
-    half_level_time_s: float
-    final_time_s: float
-    half_level_charge_c: float
-    final_charge_c: float
-
-
 def measure_wave(trace, point, vdd, threshold_a, where):
     times = trace.times
     if abs(trace.output[0]) > ECHO_START_V:
@@ -704,7 +692,7 @@ def measure_wave(trace, point, vdd, threshold_a, where):
                          f"{final_time:.4g} s")
     output_half = first_rise(times, trace.output, vdd / 2)
     delay = output_half - gate_half if output_half is not None and output_half <= final_time else None
-    return WaveMeasured(delay, final_level, half_time - GATE_WAIT_S, final_time - GATE_WAIT_S,
+    return Measured(delay, final_level, half_time - GATE_WAIT_S, final_time - GATE_WAIT_S,
                         integral(times, trace.current, GATE_WAIT_S, half_time),
                         integral(times, trace.current, GATE_WAIT_S, final_time))
 
@@ -736,7 +724,7 @@ class WaveJudged:
     """The model's wave at one point against ngspice's. delay_s is None when the model's output stays below 50% of
     VDD; out is True when the validation placed the point's class out of the model's domain."""
     point: Point
-    measured: WaveMeasured
+    measured: Measured
     delay_s: float
     final_level_v: float
     half_level_charge_c: float
