@@ -89,9 +89,11 @@ Each cell at each corner has three decks (capacitance, whole tables with the scr
 the states that the screen kept), and a deck of more than 800 runs is split among several processes. Each ngspice
 process has one thread, and no more run at once than `--jobs`. `salix pincap` reports its progress on stderr and
 prints its process and transient counts per cell when it finishes. On 2 cores (`taskset -c 0,1`), a fresh clone's
-`.ci/run` of commit c863ca7 with an empty HOME took 1,846 s in all (run of 20 December 2026). Of that, the tests
-took 194 s, the extracted six-cell library 7,918 transients in 1,159 s, the plain sample 992 transients in 100 s,
-and the round trip of the 18 kit files 78 s. The rest was both signoff runs and the OpenSTA and Yosys checks.
+`.ci/run` of commit 22b9e27 with an empty HOME took 2,126 s in all (run of 20 December 2026, with other work on
+the machine's other cores). Of that, the tests took 291 s, the extracted six-cell library 7,918 transients in
+1,109 s, the plain sample 992 transients in 144 s, the switch fits 48 s, the waveform validation 37 s and the timed
+paths 35 s. The rest was the three signoff runs, the tests of the built library, the round trip of the 18 kit files
+and the OpenSTA and Yosys checks.
 
 ## Timed paths
 
