@@ -95,7 +95,7 @@ tt_025C_1v80 the report's run gave, at W 1 um:
 Device                         V_TO (V)  d1      d2 (V)    Final (V)   Region rms (%)       General rms (%)
 =============================  ========  ======  ========  ==========  ===================  ================
 sky130_fd_pr__nfet_01v8        0.5995    0.1449  0.6142    1.0371      0.8 to 8.8           4.8
-sky130_fd_pr__pfet_01v8_hvt    0.7695    0.1886  0.7789    0.8604      0.6 to 8.4           3.8
+sky130_fd_pr__pfet_01v8_hvt    0.7695    0.1886  0.7789    0.8604      0.6 to 8.4           3.7
 =============================  ========  ======  ========  ==========  ===================  ================
 
 The high regions hold within about 1% rms. The low regions reach 7% to 10% rms, with their worst errors next to
