@@ -312,13 +312,17 @@ def workers(text):
     return value
 
 
-def cell_options(command, netlist=True):
+def run_options(command):
     command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
-    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
-                         help="short cell names, comma-separated (default: the six cells of the library)")
     command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
     command.add_argument("--jobs", type=jobs, default=None,
                          help="ngspice processes at once, at least 1 (default: one per core)")
+
+
+def cell_options(command, netlist=True):
+    run_options(command)
+    command.add_argument("--cells", default=",".join(DEFAULT_CELLS),
+                         help="short cell names, comma-separated (default: the six cells of the library)")
     if netlist:
         command.add_argument("--netlist", choices=NETLISTS, default="extracted",
                              help="Magic's C-only extraction from salix extract, or the kit's SPICE (default: %(default)s)")
@@ -371,10 +375,7 @@ def main(argv=None):
     command = commands.add_parser("paths", help="time the paths of sta/designs/paths.toml in OpenSTA and ngspice, "
                                                 "and fail where they differ by more than 10%%")
     command.set_defaults(function=paths)
-    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
-    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
-    command.add_argument("--jobs", type=jobs, default=None,
-                         help="ngspice processes at once, at least 1 (default: one per core)")
+    run_options(command)
     command.add_argument("--library", default=None,
                          help="Liberty file to time (default: BUILD/lib/salix_pincap_lib_CORNER.lib)")
     command.add_argument("--report", default=None, help="default: reports/timed_paths_CORNER.md")
@@ -384,19 +385,13 @@ def main(argv=None):
     command = operations.add_parser("fit", help="sweep the switch devices in ngspice and fit their alpha-power laws "
                                                 "and threshold lines")
     command.set_defaults(function=passgate_fit)
-    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
-    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
-    command.add_argument("--jobs", type=jobs, default=None,
-                         help="ngspice processes at once, at least 1 (default: one per core)")
+    run_options(command)
     command.add_argument("--report", default=None, help="default: reports/passgate_fits_CORNER.md")
     command = operations.add_parser("validate", help="run the waveform model's variants against ngspice on the "
                                                      "unseen points, and fail where a class of the gated variant "
                                                      "misses without a pending row")
     command.set_defaults(function=passgate_validate)
-    command.add_argument("--corner", default="tt_025C_1v80", help="kit corner, as the kit names it (default: %(default)s)")
-    command.add_argument("--build", default="build", help="build folder (default: %(default)s)")
-    command.add_argument("--jobs", type=jobs, default=None,
-                         help="ngspice processes at once, at least 1 (default: one per core)")
+    run_options(command)
     command.add_argument("--report", default=None, help="default: reports/passgate_validation_CORNER.md")
 
     lib_options(commands)

@@ -5,6 +5,7 @@ import pytest
 from salix.pincap.cells import Cell, Output
 from salix.pincap.corner import Corner
 from salix.liberty.function import Function
+from salix.spice.runner import Runner
 
 CASES = Path(__file__).parent / "cases"
 
@@ -26,3 +27,20 @@ def inverter_cell():
 def three_state_cell():
     return Cell("tri", ["A", "EN_B", "VGND", "VNB", "VPB", "VPWR", "Z"], ["A", "EN_B"],
                 [Output("Z", Function("A"), Function("EN_B"))])
+
+
+class DeckReached(Exception):
+    pass
+
+
+@pytest.fixture
+def decks(monkeypatch):
+    """Deck names that a test reaches; the first run stops the test instead of starting ngspice."""
+    reached = []
+
+    def stop(runner, deck):
+        reached.append(deck.name)
+        raise DeckReached
+
+    monkeypatch.setattr(Runner, "run", stop)
+    return reached

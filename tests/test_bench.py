@@ -2,13 +2,12 @@ import re
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, DeckReached
 from salix.errors import SalixError
 from salix.liberty.errors import LibertyError
 from salix.liberty.parser import parse_file
 from salix.pincap import bench
 from salix.pincap.bench import compare, error_share, ports_of, written_figures
-from salix.spice.runner import Runner
 
 FF = 1e-15
 GARBLED = CASES / "bench" / "garbled_figures.lib"
@@ -76,10 +75,6 @@ def not_a_number(path, text):
     return rf"{re.escape(path.name)}:{line_of(path, text)}: A capacitance '{re.escape(text)}' is not a number"
 
 
-class DeckReached(Exception):
-    pass
-
-
 @pytest.fixture
 def signoff(monkeypatch):
     def setup(netlist, corner="tt_025C_1v80"):
@@ -91,17 +86,6 @@ def signoff(monkeypatch):
             monkeypatch.setenv("SIGNOFF_CORNER", corner)
     return setup
 
-
-@pytest.fixture
-def decks(monkeypatch):
-    reached = []
-
-    def stop(runner, deck):
-        reached.append(deck.name)
-        raise DeckReached
-
-    monkeypatch.setattr(Runner, "run", stop)
-    return reached
 
 
 def fixed_copy(folder, garbled):

@@ -122,3 +122,13 @@ def test_the_closed_forms_count_the_node_s_own_capacitance_in_the_load():
     own = model.node(1.0, VDD, model.final_level(1.0) / 2)[0]
     assert wave.load_f == pytest.approx(10 * FF + own)
     assert isinstance(wave, ClosedForm)
+
+
+@pytest.mark.parametrize("spoil", [lambda entry: entry["widths"]["2"].pop("pass"),
+                                   lambda entry: entry["charges"].pop("vs"),
+                                   lambda entry: entry["widths"]["0.5"]["line"].update(d1="steep")])
+def test_garbled_fits_are_refused_with_one_error(spoil):
+    data = fits()
+    spoil(data["devices"]["nfet_01v8"])
+    with pytest.raises(ModelError, match="the model cannot be built from the fits of nfet_01v8"):
+        load_model(data, "nfet_01v8").switch(1.0)

@@ -348,7 +348,7 @@ def test_the_command_writes_its_domain_and_fails_by_the_gate(tmp_path, monkeypat
     monkeypatch.setattr(validate, "simulate", simulate)
     monkeypatch.setattr(validate, "find_kit", lambda: None)
     monkeypatch.setattr(validate, "corner_of", lambda name, kit: type("Corner", (), {"vdd": VDD})())
-    monkeypatch.setattr(validate, "build_model", lambda data, name: Model(level_v))
+    monkeypatch.setattr(validate, "load_model", lambda data, name: Model(level_v))
     monkeypatch.setattr(validate, "ngspice_version", lambda: "ngspice-test")
     arguments = ("tt_025C_1v80", build, 1, tmp_path / "report.md", "salix passgate validate")
     if said is None:

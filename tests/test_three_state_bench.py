@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, DeckReached
 from salix.errors import SalixError
 from salix.kit import kit, model_section
 from salix.liberty.errors import LibertyError
@@ -63,10 +63,6 @@ def closed_form(timing_type, edge, slew_s, index_f):
     return middle - 0.5 * ramp, high - low
 
 
-class DeckReached(Exception):
-    pass
-
-
 @pytest.fixture
 def signoff(monkeypatch):
     def setup(netlist=CASES / "bench" / "tribuf.spice"):
@@ -75,17 +71,6 @@ def signoff(monkeypatch):
         monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_1v80")
     return setup
 
-
-@pytest.fixture
-def decks(monkeypatch):
-    reached = []
-
-    def stop(runner, deck):
-        reached.append(deck.name)
-        raise DeckReached
-
-    monkeypatch.setattr(Runner, "run", stop)
-    return reached
 
 
 def edited(folder, old, new, name="edited.lib"):

@@ -693,8 +693,8 @@ def measure_wave(trace, point, vdd, threshold_a, where):
     output_half = first_rise(times, trace.output, vdd / 2)
     delay = output_half - gate_half if output_half is not None and output_half <= final_time else None
     return Measured(delay, final_level, half_time - GATE_WAIT_S, final_time - GATE_WAIT_S,
-                        integral(times, trace.current, GATE_WAIT_S, half_time),
-                        integral(times, trace.current, GATE_WAIT_S, final_time))
+                    integral(times, trace.current, GATE_WAIT_S, half_time),
+                    integral(times, trace.current, GATE_WAIT_S, final_time))
 
 
 def simulate_waves(points, diffusion_um, setting, runner, folder):
@@ -772,15 +772,6 @@ class WaveJudged:
     @property
     def level_pct(self):
         return (self.final_level_v / self.measured.final_level_v - 1) * 100
-
-
-def build_model(data):
-    try:
-        return load_model(data, unseen.DEVICE)
-    except SalixError as error:
-        raise BenchError(f"the model cannot be built from the fits: {error}") from None
-    except (KeyError, TypeError, ValueError, IndexError) as error:
-        raise BenchError(f"the model cannot be built from the fits: {error!r}") from None
 
 
 def judge_waves(model, points, found, out_classes, vdd):
@@ -866,7 +857,7 @@ def waveform_bench(fits_path, setting, runner):
     domain_path = Path(fits_path).parent / "domain.json"
     out_classes = read_domain(domain_path, setting)
     diffusion_um = diffusion_of(data, fits_path)
-    model = build_model(data)
+    model = load_model(data, unseen.DEVICE)
     points = waveform_points()
     found = simulate_waves(points, diffusion_um, setting, runner, setting.folder / "salix" / "waveform")
     judged = judge_waves(model, points, found, out_classes, setting.vdd)

@@ -16,6 +16,17 @@ STABLE_SHARE = 0.5
 MAX_STEPS = 20000
 
 
+def number_fields(entry, names):
+    """The named fields of a fits entry as finite floats."""
+    found = {}
+    for name in names:
+        value = entry[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"{name} is {value!r}")
+        found[name] = float(value)
+    return found
+
+
 def bracket(widths, width, inverse=False):
     """Indices of the two fitted widths around width, and its share of the way from the first to the second,
     linear in W or in 1/W; the end intervals carry on past the fitted widths."""
@@ -32,21 +43,43 @@ class SwitchModel:
     """One switch device at one corner, at any width through interpolation between the fitted widths."""
 
     def __init__(self, data, device_name):
+        try:
+            self._read(data, device_name)
+        except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
+            raise ModelError(f"the model cannot be built from the fits of {device_name}: {error!r}") from None
+
+    def _read(self, data, device_name):
         if device_name not in data.get("devices", {}):
             raise ModelError(f"the fits hold no device {device_name}")
         entry = data["devices"][device_name]
         self.device = find_device(device_name)
         self.vdd = float(data["vdd"])
         self.widths = sorted(float(width) for width in entry["widths"])
-        self.fits = [entry["widths"][f"{width:g}"] for width in self.widths]
-        self.lines = [fit["line"] for fit in self.fits]
-        self.regions = [{region["name"]: region for region in fit["regions"]} for fit in self.fits]
+        if len(self.widths) < 2:
+            raise ModelError(f"{device_name}: {len(self.widths)} fitted widths, two are needed")
+        fits = [entry["widths"][f"{width:g}"] for width in self.widths]
+        self.lines = [number_fields(fit["line"], ("v_to", "d1", "d2")) for fit in fits]
+        self.regions = [{region["name"]: number_fields(region, ("k_s", "alpha")) for region in fit["regions"]}
+                        for fit in fits]
         for name in (START_REGION, TAIL_REGION):
             if any(name not in regions for regions in self.regions):
                 raise ModelError(f"{device_name}: a width has no fit of region {name}")
         # the gate-driven switch stays in the pass bias, so it takes the law fitted there
-        self.laws = [fit["pass"] for fit in self.fits]
-        self.charges = entry["charges"]
+        self.laws = [number_fields(fit["pass"], PARAMETERS + ("phi", "vout0")) for fit in fits]
+
+        # every charge table on one evenly spaced grid of output and gate voltage, at two widths
+        charges = entry["charges"]
+        self.charges = {"widths_um": [float(width) for width in charges["widths_um"]],
+                        "vs": list(map(float, charges["vs"])), "vgate": list(map(float, charges["vgate"]))}
+        shape = (2, len(self.charges["vs"]), len(self.charges["vgate"]))
+        for name in ("css", "csg", "capbs", "cgso"):
+            table = np.asarray(charges[name], dtype=float)
+            if table.shape != shape or not np.all(np.isfinite(table)):
+                raise ModelError(f"{device_name}: the charge table {name} is not {shape[0]} by {shape[1]} by "
+                                 f"{shape[2]} finite values")
+            self.charges[name] = table
+        uniform(self.charges["vs"], "output")
+        uniform(self.charges["vgate"], "gate")
 
     # closed-form inputs
 

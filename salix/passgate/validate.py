@@ -488,13 +488,6 @@ def outside(point, widths):
 
 # command
 
-def build_model(data, name):
-    try:
-        return load_model(data, name)
-    except (KeyError, TypeError, ValueError, IndexError) as error:
-        raise ValidationError(f"the model cannot be built from the fits: {error!r}") from None
-
-
 def run(corner_name, build="build", jobs=None, report=None, command="salix passgate validate", pending=PENDING,
         points=None):
     started = time.time()
@@ -513,7 +506,7 @@ def run(corner_name, build="build", jobs=None, report=None, command="salix passg
     for row in rows:
         row.note = outside(row.point, widths)
     simulated = [row for row in rows if row.point.width_um >= LEAST_MODEL_WIDTH_UM]
-    model = build_model(data, switch_device.name)
+    model = load_model(data, switch_device.name)
     pending_rows = pending_classes(pending)
 
     runner = Runner(build, jobs or len(os.sched_getaffinity(0)))
