@@ -54,12 +54,14 @@ refused before any ngspice run. Runs that finished stay in build/cache when a co
 
 ## Using the library
 
-Read `build/lib/salix_pincap_lib_tt_025C_1v80.lib`, or its committed copy in libs/, with `read_liberty` in
-OpenSTA. It holds the six cells only, so a design that uses other kit cells needs the kit's Liberty file of the
-same corner as well. OpenSTA, given two libraries that hold the same cell, times that cell with the library read
-last, while `report_lib_cell` names the first, and it warns of nothing. Read the kit's file first and Salix's
-last. This was seen with OpenSTA 3.1.0 on mux2i_1 A0 to Y at 0.1 ns and 10 fF, where the path took 0.2420 ns
-with the kit's file alone or read last and 0.2411 ns with Salix's alone or read last.
+Read `build/lib/salix_pincap_lib_tt_025C_1v80.lib`, or its committed copy in libs/, with `read_liberty` in OpenSTA.
+It holds the six cells only, so a design that uses other kit cells needs the kit's Liberty file of the same corner
+as well. ABC cannot map with the six cells alone, because they include no inverter and no two-input gate, so
+synthesis reads them merged with kit cells that do (reference manual, chapter "Liberty files", Merge). OpenSTA,
+given two libraries that hold the same cell, times that cell with the library read last, while `report_lib_cell`
+names the first, and it warns of nothing. Read the kit's file first and Salix's last. This was seen with OpenSTA
+3.1.0 on mux2i_1 A0 to Y at 0.1 ns and 10 fF, where the path took 0.2420 ns with the kit's file alone or read last
+and 0.2411 ns with Salix's alone or read last.
 
 ## Tools
 
@@ -67,7 +69,7 @@ with the kit's file alone or read last and 0.2411 ns with Salix's alone or read 
 |---|---|---|
 | ngspice | every measurement, and the capacitance benches | `make lib`, `make test` |
 | OpenSTA (`sta`) | reading every written Liberty file (sta/read_libs.tcl), comparing paths and arcs of a library with its round-tripped or scaled copy, the max-slew test, and the timed paths with their SDF | `make test` |
-| Yosys and yosys-abc | mapping synth/designs/small.v with the six-cell library and proving the mapped netlist equal to it, and mapping with the kit's file and its round-tripped copy | `make test` |
+| Yosys and yosys-abc | mapping synth/designs/small.v with the six-cell library merged with the kit's inv_1, buf_1 and nand2_1, and proving the mapped netlist equal to it, and mapping with the kit's file and its round-tripped copy | `make test` |
 | signoff | the project's sign-off | `make test` |
 | Magic | C-only extraction of the kit layouts (`salix extract`, `make extract`) | `make lib`, `make test` |
 
